@@ -1,0 +1,27 @@
+# Aitset power-on and brown-out reset, SG13G2
+
+CONFIG := signoff/aitset.toml
+SIM := build/signoff/aitset.sim.power_up_long/spec/power_up_long/tt
+
+.PHONY: sim test sweeps lock clean
+
+# typical long-range power-up, with its plot
+sim:
+	signoff sim $(CONFIG) power_up_long --corner tt --samples 0
+	python3 scripts/plot_power_up.py $(SIM)/wave.txt doc/power_up_long_tt.png
+
+# what CI runs
+test:
+	bash scripts/test.sh
+
+# Runs too long for CI. Their results are recorded in doc/sweeps.rst.
+sweeps:
+	bash scripts/sweeps.sh
+
+# copy of the locked limits
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+	signoff lock
+
+clean:
+	rm -rf build

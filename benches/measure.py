@@ -1,0 +1,296 @@
+#!/usr/bin/env python3
+"""Figures of the macro benches, taken from the waveforms that each deck writes."""
+
+import math
+import os
+import sys
+
+# Times that start at 1.08 V are taken from the ideal source, never the macro pin.
+START_LEVEL = 1.08
+
+# A source that ends at exactly 1.08 V (the slow corner) still counts as reaching it.
+REACH_TOLERANCE = 1e-6
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wave(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no waveform was written")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too few lines for a waveform")
+    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in lines[0]]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(names)} expected")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: not a finite number")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns[names[0]]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return columns
+
+
+def signal(wave, name):
+    if name not in wave:
+        raise MeasureError(f"the waveform has no signal {name}")
+    return wave[name]
+
+
+def _interpolate(t0, v0, t1, v1, level):
+    if v1 == v0:
+        return t1
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def crossing(time, values, level, rising, start=0.0, what="signal"):
+    """First time after start where values pass level in the given direction."""
+    for index in range(1, len(time)):
+        if time[index] <= start:
+            continue
+        before, after = values[index - 1], values[index]
+        if rising and before < level <= after or not rising and before > level >= after:
+            found = _interpolate(time[index - 1], before, time[index], after, level)
+            if found >= start:
+                return found
+    edge = "rise" if rising else "fall"
+    raise MeasureError(f"{what} does not {edge} through {level:.4g} after {start:.6g} s")
+
+
+def reaches(time, values, level, start=0.0, what="source"):
+    """First time after start where a rising source reaches level, ending exactly on it included."""
+    for index in range(len(time)):
+        if time[index] < start:
+            continue
+        if values[index] >= level - REACH_TOLERANCE:
+            if index == 0 or values[index - 1] >= level or time[index - 1] < start:
+                return time[index]
+            return min(time[index], _interpolate(time[index - 1], values[index - 1],
+                                                 time[index], values[index], level))
+    raise MeasureError(f"{what} never reaches {level:.4g} V after {start:.6g} s")
+
+
+def falls_below(time, values, level, start=0.0, what="source"):
+    """First time after start where values drop below level."""
+    for index in range(len(time)):
+        if time[index] < start:
+            continue
+        if values[index] < level:
+            if index == 0 or time[index - 1] < start:
+                return time[index]
+            return _interpolate(time[index - 1], values[index - 1], time[index], values[index], level)
+    raise MeasureError(f"{what} never falls below {level:.4g} V after {start:.6g} s")
+
+
+def value_at(time, values, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise MeasureError(f"{instant:.6g} s lies outside the run ({time[0]:.6g} to {time[-1]:.6g} s)")
+    for index in range(1, len(time)):
+        if time[index] >= instant:
+            t0, t1 = time[index - 1], time[index]
+            if t1 == t0:
+                return values[index]
+            return values[index - 1] + (values[index] - values[index - 1]) * (instant - t0) / (t1 - t0)
+    return values[-1]
+
+
+def average(time, values, begin, end):
+    """Time average over [begin, end], trapezoidal."""
+    if end <= begin:
+        raise MeasureError("an average needs a window of positive length")
+    if begin < time[0] or end > time[-1]:
+        raise MeasureError(f"the window {begin:.6g} to {end:.6g} s is not inside the run")
+    points = [(begin, value_at(time, values, begin))]
+    points += [(t, v) for t, v in zip(time, values) if begin < t < end]
+    points.append((end, value_at(time, values, end)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (end - begin)
+
+
+def extreme(time, values, begin, end, highest=True):
+    """Largest (or smallest) value over [begin, end], the window's ends included."""
+    if end < begin:
+        raise MeasureError("a window must not end before it begins")
+    inside = [v for t, v in zip(time, values) if begin <= t <= end]
+    inside += [value_at(time, values, begin), value_at(time, values, end)]
+    return max(inside) if highest else min(inside)
+
+
+def ratio(numerator, denominator):
+    return [n / d if d > 0 else 0.0 for n, d in zip(numerator, denominator)]
+
+
+# Bench figures. Each takes the waves of one run and the corner's supply, and
+# returns figures in the units of the limits file.
+
+
+def release_time(wave, vdd, start):
+    """RESET_N rising through half of the corner's supply, first time after start."""
+    return crossing(signal(wave, "time"), signal(wave, "reset_n"), 0.5 * vdd, True, start, "RESET_N")
+
+
+def generator_ratio(wave, instant):
+    """Generator current at instant over its value at the end of the run."""
+    time = signal(wave, "time")
+    drop = [supply - gate for supply, gate in zip(signal(wave, "vddm"), signal(wave, "nb"))]
+    settled = drop[-1]
+    if settled <= 0:
+        raise MeasureError("the generator carries no current at the end of the run")
+    return value_at(time, drop, instant) / settled
+
+
+def power_up(waves, vdd, long_range=True):
+    wave = waves["wave"]
+    time, source = signal(wave, "time"), signal(wave, "vsrc")
+    start = reaches(time, source, START_LEVEL)
+    ramp_end = reaches(time, source, max(source) - REACH_TOLERANCE)
+    figures = {"duration_ms": (release_time(wave, vdd, 0.0) - start) * 1e3}
+    if long_range:
+        figures["start_ratio"] = generator_ratio(wave, ramp_end + 1e-3)
+    return figures
+
+
+def rising_threshold(time, supply, trip):
+    """Supply where TRIP falls again after the supply was lowered to 0.7 V and raised slowly."""
+    lowest = min(range(len(time)), key=lambda index: supply[index] if time[index] > 0.5e-3 else math.inf)
+    released = crossing(time, ratio(trip, supply), 0.5, False, time[lowest], "TRIP over VDD")
+    return value_at(time, supply, released)
+
+
+def ramp_slow(waves, vdd, long_range=True):
+    wave = waves["wave"]
+    time, source, reset = signal(wave, "time"), signal(wave, "vsrc"), signal(wave, "reset_n")
+    threshold = rising_threshold(time, signal(wave, "vddt"), signal(wave, "tript"))
+    window_end = reaches(time, source, threshold)
+    figures = {
+        "rise_v": threshold,
+        "low_pct": 100 * extreme(time, reset, 0.0, window_end) / vdd,
+    }
+    if long_range:
+        start = reaches(time, source, START_LEVEL)
+        ramp_end = reaches(time, source, max(source) - REACH_TOLERANCE)
+        figures["after_ms"] = (release_time(wave, vdd, 0.0) - start) * 1e3
+        figures["start_ratio"] = generator_ratio(wave, ramp_end + 1e-3)
+    return figures
+
+
+def brownout(waves, vdd):
+    wave = waves["wave"]
+    time, source, supply = signal(wave, "time"), signal(wave, "vsrc"), signal(wave, "vddm")
+    released = release_time(wave, vdd, 0.0)
+    fall = falls_below(time, source, max(source) - 1e-3, released)
+    if fall - released < 50e-3:
+        raise MeasureError(f"held released for {1e3 * (fall - released):.1f} ms, under 50 ms")
+    reset_share = ratio(signal(wave, "reset_n"), supply)
+    asserted = crossing(time, reset_share, 0.5, False, fall, "RESET_N over VDD")
+    trip_share = ratio(signal(wave, "trip"), supply)
+    trip_rise = crossing(time, trip_share, 0.5, True, fall, "TRIP over VDD")
+    hold = signal(wave, "vh")
+    falling_v = value_at(time, supply, trip_rise)
+    rising_v = rising_threshold(time, supply, signal(wave, "trip"))
+    return {
+        "threshold_v": value_at(time, supply, asserted),
+        "trip_v": falling_v,
+        "rise_v": rising_v,
+        "hysteresis_mv": 1e3 * (rising_v - falling_v),
+        "hold_droop_mv": 1e3 * (value_at(time, hold, fall) - value_at(time, hold, trip_rise)),
+    }
+
+
+def dip(waves, vdd, long_range=True):
+    wave = waves["wave"]
+    time, source, supply = signal(wave, "time"), signal(wave, "vsrc"), signal(wave, "vddm")
+    released = release_time(wave, vdd, 0.0)
+    begin = falls_below(time, source, max(source) - 1e-3, released)
+    bottom = min(source)
+    recovered = reaches(time, source, START_LEVEL, falls_below(time, source, bottom + 1e-3, begin))
+    reset_share = ratio(signal(wave, "reset_n"), supply)
+    asserted = crossing(time, reset_share, 0.1, False, begin, "RESET_N over VDD")
+    trip = crossing(time, ratio(signal(wave, "trip"), supply), 0.5, True, begin, "TRIP over VDD")
+    clear_end = crossing(time, ratio(signal(wave, "clr"), supply), 0.5, False, recovered, "CLR over VDD")
+    gap = value_at(time, supply, clear_end) - value_at(time, signal(wave, "tnode"), clear_end)
+    again = release_time(wave, vdd, begin)
+    return {
+        "assert_us": (asserted - begin) * 1e6,
+        "trip_us": (trip - begin) * 1e6,
+        "clear_gap_mv": 1e3 * gap,
+        "duration_ms": (again - recovered) * 1e3,
+    }
+
+
+def iq(waves, vdd):
+    wave = waves["wave"]
+    time = signal(wave, "time")
+    released = release_time(wave, vdd, 0.0)
+    current = signal(wave, "isup")
+    return {"iq_na": 1e9 * average(time, current, released, released + 10e-3)}
+
+
+def leakage(waves, vdd):
+    wave = waves["sweep"]
+    return {"node_pa": 1e12 * max(abs(value) for value in signal(wave, "ileak"))}
+
+
+def ripple(waves, vdd):
+    wave = waves["wave"]
+    time, supply = signal(wave, "time"), signal(wave, "vddm")
+    begin = signal(wave, "time")[0]
+    share = ratio(signal(wave, "reset_n"), supply)
+    return {"min_pct": 100 * extreme(time, share, begin, time[-1], highest=False)}
+
+
+BENCHES = {
+    "power_up_long": (power_up, ["wave"], {"long_range": True}),
+    "power_up_short": (power_up, ["wave"], {"long_range": False}),
+    "ramp_slow_long": (ramp_slow, ["wave"], {"long_range": True}),
+    "ramp_slow_short": (ramp_slow, ["wave"], {"long_range": False}),
+    "brownout": (brownout, ["wave"], {}),
+    "dip_long": (dip, ["wave"], {"long_range": True}),
+    "dip_short": (dip, ["wave"], {"long_range": False}),
+    "iq": (iq, ["wave"], {}),
+    "leakage": (leakage, ["sweep"], {}),
+    "ripple": (ripple, ["wave"], {}),
+}
+
+
+def figures(bench, folder, vdd):
+    if bench not in BENCHES:
+        raise MeasureError(f"no bench named {bench}")
+    function, files, options = BENCHES[bench]
+    waves = {name: read_wave(os.path.join(folder, name + ".txt")) for name in files}
+    return function(waves, vdd, **options)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: measure.py BENCH (in a run folder named by SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        results = figures(argv[1], folder, vdd)
+    except KeyError:
+        print("measure.py: SIGNOFF_VDD is not set", file=sys.stderr)
+        return 1
+    except MeasureError as error:
+        print(f"measure.py: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

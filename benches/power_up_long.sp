@@ -1,0 +1,26 @@
+Aitset power-up, long range, 100 us ramp
+
+* supply and strap
+VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd})
+RSUP vsrc vddm 1
+VRNG rangesrc 0 {vdd}
+RRNG rangesrc range 1k
+
+.include ip/aitset_por.spice
+XDUT vddm 0 range reset_n aitset_por
+
+* RESET_N load: one buffer input and the wire to it
+XLOAD load_out reset_n vsrc 0 sg13g2_buf_4
+CWIRE reset_n 0 200f
+
+.control
+save vsrc vddm reset_n xdut.nb xdut.tnode
+tran 10u 45m 0 10u
+let nb = v(xdut.nb)
+let tnode = v(xdut.tnode)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata wave.txt v(vsrc) v(vddm) v(reset_n) nb tnode
+.endc
+.end

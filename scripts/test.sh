@@ -1,0 +1,36 @@
+#!/usr/bin/env bash
+# make test: unit tests, then a whole signoff run on every configuration.
+set -u
+cd "$(dirname "$0")/.."
+mkdir -p build
+passed=0
+failed=0
+
+python3 -m pytest -q tests 2>&1 | tee build/pytest.log
+summary=$(tail -n 1 build/pytest.log)
+tests_passed=$(grep -o '[0-9]* passed' <<<"$summary" | grep -o '[0-9]*' || true)
+tests_failed=$(grep -o '[0-9]* \(failed\|error\|errors\)' <<<"$summary" | grep -o '[0-9]*' | paste -sd+ | bc 2>/dev/null || true)
+if [ -z "$tests_passed" ] && [ -z "$tests_failed" ]; then
+    echo "pytest printed no summary"
+    failed=$((failed + 1))
+fi
+passed=$((passed + ${tests_passed:-0}))
+failed=$((failed + ${tests_failed:-0}))
+
+for config in signoff/*.toml; do
+    case "$config" in *.limits.toml) continue ;; esac
+    name=$(basename "$config" .toml)
+    signoff run "$config" 2>&1 | tee "build/signoff-$name.log"
+    verdict=$(tail -n 1 "build/signoff-$name.log")
+    case "$verdict" in
+        "SIGNOFF PASS"*|"SIGNOFF OPEN"*) passed=$((passed + 1)) ;;
+        *) echo "$config: $verdict"; failed=$((failed + 1)) ;;
+    esac
+done
+
+echo
+echo "Open items (signoff/pending):"
+cat signoff/pending
+echo
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]

@@ -1,0 +1,65 @@
+# Aitset
+
+Aitset is a power-on and brown-out reset macro for the 1.2 V core domain of
+IHP SG13G2. It holds the active-low RESET_N for about 10 ms (RANGE high) or
+1 ms (RANGE low) after VDD comes up, asserts it again on brown-outs and supply
+dips, and stays released while digital logic shares its supply. Every device is
+sg13_lv, and the macro is specified from 1.08 to 1.32 V and 0 to 70 C.
+
+The delay comes from a cascaded current-mirror divider. A resistor and NMOS
+diode make about 100 nA, three decade mirror stages divide it down to 100 pA,
+and that current discharges a 1.7 pF MIM capacitor hanging from VDD until the
+capacitor's lower plate (TNODE) crosses the low threshold of a Schmitt trigger.
+In the short range the last stage runs 1:1, so the chain is tapped one stage
+early.
+
+```
+ VDD ──┬──────────────┬─────────────────────┬───────────────────────┐
+       │              │                 cmim 1.7 pF                  │
+       │              │                     │ TNODE                  │
+   aitset_bias ─NB─► aitset_divider ─ICH──► ├──► aitset_schmitt ───► RESET_N
+   R + NMOS diode    ÷10 ÷10 ÷10        aitset_timer   6T Schmitt,
+   100 nA            100 pA or 1 nA     PMOS switch    qualifier, latch,
+                     (RANGE)            across cmim    driver
+                          │ PB, NG3           ▲ CLRN      ▲ CLR, GOOD
+                          ▼                   │           │
+                      aitset_bod ─────────────┴───────────┘
+                      held reference, sense PMOS, filter, clear hold
+ VSS ──────────────────────────────────────────────────────────────────
+```
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.2 V core supply, also the supply that is watched |
+| VSS | ground | |
+| RANGE | input | high selects the long range (10 ms), low the short range (1 ms); a static strap |
+| RESET_N | output | low while in reset; drives one sg13g2_buf_4 input and 200 fF of wire |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make sim` | the typical long-range power-up; prints the duration and writes `doc/power_up_long_tt.png` |
+| `make test` | the unit tests, then `signoff run` on every configuration in `signoff/`, then the open items |
+| `make sweeps` | the runs too long for CI (not written yet, see `signoff/pending`) |
+
+The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
+pytest, NumPy and Matplotlib (`requirements.txt`), and `signoff`, the sign-off
+command installed on the design machines. `signoff` runs every bench at the
+corners of `signoff/aitset.limits.toml` and holds each figure to its limit.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is on the list in `signoff/pending`.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `ip/` | one SPICE subcircuit a file: the three mirror units, the five blocks and the top `aitset_por` |
+| `benches/` | ngspice decks, `measure.py` (the figures of the macro benches) and `dip_timing.py` |
+| `signoff/` | the configuration, the locked limits and the open items |
+| `tests/` | pytest for the measurement code, with its inputs in `tests/cases/` |
+| `doc/` | design review, design failures, benches and their CPU time |
