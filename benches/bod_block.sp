@@ -16,7 +16,7 @@ VRNG rng 0 {vdd}
 RRNG rng range 1k
 ET t 0 vdd 0 0.6
 XB vdd 0 nb aitset_bias
-XD vdd 0 nb range t t pb ng3 aitset_divider
+XD vdd 0 nb range t pb ng3 aitset_divider
 
 * block, with its own supply ammeter
 VIQ vdd vdut 0

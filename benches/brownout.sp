@@ -3,8 +3,8 @@ Aitset brown-out threshold, 1 V/ms fall after 50 ms released
 * supply and strap
 VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd} 55m {vdd} {55m+(vdd-0.5)*1m} 0.5 {55.5m+(vdd-0.5)*1m} 0.5 {55.5m+(vdd-0.5)*11m} {vdd})
 RSUP vsrc vddm 1
-VRNG rangesrc 0 0
-RRNG rangesrc range 1k
+* RANGE strapped to ground through 1 kOhm
+RRNG range 0 1k
 
 .include ip/aitset_por.spice
 XDUT vddm 0 range reset_n aitset_por

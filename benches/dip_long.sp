@@ -3,8 +3,8 @@ Aitset supply dip to 0.6 V for 20 us, long range
 * supply and strap
 VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd} 42m {vdd} {42m+10n} 0.6 {42m+20.01u} 0.6 {42m+20.02u} {vdd})
 RSUP vsrc vddm 1
-VRNG rangesrc 0 {vdd}
-RRNG rangesrc range 1k
+* RANGE strapped to the supply through 1 kOhm, so it ramps with VDD
+RRNG vsrc range 1k
 
 .include ip/aitset_por.spice
 XDUT vddm 0 range reset_n aitset_por

@@ -3,8 +3,8 @@ Aitset supply dip to 0.6 V for 20 us, short range
 * supply and strap
 VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd} 5m {vdd} {5m+10n} 0.6 {5m+20.01u} 0.6 {5m+20.02u} {vdd})
 RSUP vsrc vddm 1
-VRNG rangesrc 0 0
-RRNG rangesrc range 1k
+* RANGE strapped to ground through 1 kOhm
+RRNG range 0 1k
 
 .include ip/aitset_por.spice
 XDUT vddm 0 range reset_n aitset_por

@@ -34,8 +34,7 @@ DECK = """Aitset long-range power-up with one supply dip
 
 VSRC vsrc 0 PWL({pwl})
 RSUP vsrc vddm 1
-VRNG rangesrc 0 {vdd}
-RRNG rangesrc range 1k
+RRNG vsrc range 1k
 XDUT vddm 0 range reset_n aitset_por
 XLOAD load_out reset_n vsrc 0 sg13g2_buf_4
 CWIRE reset_n 0 200f

@@ -1,20 +1,23 @@
-divider block: chain currents in both ranges
+divider block: reference and charge currents in both ranges
+* The charge output ICH sits on a source at half the supply, where TNODE spends
+* the timing. Prints the reference, the long- and short-range charge currents
+* and the block's supply current.
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 1
 VRNG rng 0 {vdd}
 RRNG rng range 1k
 VT t 0 {0.5*vdd}
-VT9 t9 0 {0.5*vdd}
 XB vdd 0 nb aitset_bias
-XD vdd 0 nb range t t9 pb ng3 aitset_divider
+XD vdd 0 nb range t pb ng3 aitset_divider
 .control
 op
-let iref_na = (v(vdd)-v(nb))/8e6*1e9
-echo "long_ich_pa = $&i(vt)"
-echo "long_ich9_pa = $&i(vt9)"
+let il = -i(vt)*1e12
+echo "long_pa = $&il"
 alter VRNG dc=0
 op
-echo "short_ich9_pa = $&i(vt9)"
-echo "iq_na = $&i(vsup)"
+let is = -i(vt)*1e12
+echo "short_pa = $&is"
+let iq = -i(vsup)*1e9
+echo "iq_na = $&iq"
 .endc
 .end

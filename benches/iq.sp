@@ -3,8 +3,8 @@ Aitset quiescent current over the 10 ms after a long-range release
 * supply and strap
 VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd})
 RSUP vsrc vddm 1
-VRNG rangesrc 0 {vdd}
-RRNG rangesrc range 1k
+* RANGE strapped to the supply through 1 kOhm, so it ramps with VDD
+RRNG vsrc range 1k
 
 .include ip/aitset_por.spice
 XDUT vddm 0 range reset_n aitset_por

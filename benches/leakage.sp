@@ -1,8 +1,8 @@
 Aitset leakage into the timing node, long range, switch off
 
 VSUP vdd 0 {vdd}
-VRNG rangesrc 0 {vdd}
-RRNG rangesrc range 1k
+* RANGE strapped to the supply through 1 kOhm, so it ramps with VDD
+RRNG vdd range 1k
 
 * clear released, supply good
 VCLRN clrnsrc 0 {vdd}
@@ -19,7 +19,7 @@ ET tnode 0 share 0 {vdd}
 VCH tnode ich 0
 
 XBIAS vdd 0 nb aitset_bias
-XDIV vdd 0 nb range ich tnode pb ng3 aitset_divider
+XDIV vdd 0 nb range ich pb ng3 aitset_divider
 XTIMER vdd 0 tnode clrn aitset_timer
 XSCHMITT vdd 0 tnode good clr nb pb ng3 reset_n aitset_schmitt
 XLOAD load_out reset_n vdd 0 sg13g2_buf_4

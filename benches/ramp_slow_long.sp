@@ -3,8 +3,8 @@ Aitset 10 ms supply ramp, long range
 * supply and strap
 VSRC vsrc 0 PWL(0 0 10u 0 10.01m {vdd})
 RSUP vsrc vddm 1
-VRNG rangesrc 0 {vdd}
-RRNG rangesrc range 1k
+* RANGE strapped to the supply through 1 kOhm, so it ramps with VDD
+RRNG vsrc range 1k
 
 .include ip/aitset_por.spice
 XDUT vddm 0 range reset_n aitset_por
@@ -17,7 +17,8 @@ CWIRE reset_n 0 200f
 * settled, lowered to 0.7 V, then raised at 0.1 V/ms until TRIP falls.
 VTHR vthrsrc 0 PWL(0 0 100u {vdd} 2m {vdd} {2m+(vdd-0.7)*1m} 0.7 {2.2m+(vdd-0.7)*1m} 0.7 {2.2m+(vdd-0.7)*11m} {vdd})
 RTHR vthrsrc vddt 1
-XTHR vddt 0 range reset_t aitset_por
+RRNGT vthrsrc ranget 1k
+XTHR vddt 0 ranget reset_t aitset_por
 CTHR reset_t 0 200f
 
 .control

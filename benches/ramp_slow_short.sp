@@ -3,8 +3,8 @@ Aitset 10 ms supply ramp, short range
 * supply and strap
 VSRC vsrc 0 PWL(0 0 10u 0 10.01m {vdd})
 RSUP vsrc vddm 1
-VRNG rangesrc 0 0
-RRNG rangesrc range 1k
+* RANGE strapped to ground through 1 kOhm
+RRNG range 0 1k
 
 .include ip/aitset_por.spice
 XDUT vddm 0 range reset_n aitset_por

@@ -15,8 +15,8 @@ VDIP rip dip PULSE(0 {vdd-0.7} 5m 10n 10n 100n 1u)
 
 RSUP dip sup 1
 LSUP sup vddm 2n
-VRNG rangesrc 0 0
-RRNG rangesrc range 1k
+* RANGE strapped to ground through 1 kOhm
+RRNG range 0 1k
 
 .include ip/aitset_por.spice
 XDUT vddm 0 range reset_n aitset_por

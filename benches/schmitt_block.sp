@@ -19,7 +19,7 @@ VMEAS vdd vdut dc 0
 
 * bias
 XB vdd 0 nb aitset_bias
-XD vdd 0 nb range sink sink pb ng3 aitset_divider
+XD vdd 0 nb range sink pb ng3 aitset_divider
 RRANGE vdd range 1k
 VSINK sink 0 dc {vdd/2}
 

@@ -3,7 +3,7 @@ timer block: switch off-current and recovery after a clear
 * bias and timing-node sink
 VSUP vdd 0 dc {vdd}
 XB vdd 0 nb aitset_bias
-XD vdd 0 nb range tnode tnode pb ng3 aitset_divider
+XD vdd 0 nb range tnode pb ng3 aitset_divider
 RRANGE vdd range 1k
 
 * off-current, gate at VDD, TNODE swept

@@ -51,6 +51,10 @@ XM2 X VH TAIL VSS sg13_lv_nmos w=1u l=4u as=0.340p ad=0.340p ps=2.68u pd=2.68u
 XM3 X X VDD VDD sg13_lv_pmos w=0.5u l=4u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XM4 G X VDD VDD sg13_lv_pmos w=0.5u l=4u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMC VH G VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* 20 fF from VDD on G: the copy loop's fast node had only MC's gate on it and
+* the amplifier swung it faster than the simulator could follow on the ramp
+* (see the design failures). Tied to VDD so that a supply step leaves MC off.
+XCG VDD G cap_cmim w=3.6u l=3.6u
 
 * hold, 1.4 pF, so the n3 sink droops it 0.07 mV/us
 XCH VH VSS cap_cmim w=30.5u l=30.5u
@@ -60,6 +64,11 @@ XSH VH NG3 VSS VSS aitset_n3
 * At power-up VH starts at 0 V and the sense PMOS would read good from about
 * 0.45 V. VHN stays high, and holds VS low, until VH passes about 0.25 V.
 XQP VHN PB VDD VDD aitset_p2
+* On a 100 us ramp PB rides up with VDD on its 1.7 pF of gate load, the p2
+* pull-up above is off and the reference is not up yet. 20 fF from VDD then
+* carries VHN up with the supply, and XQV holds VS low until VH is valid. A
+* first cut without it read good at 0.55 V on the ramp (see the design failures).
+XQCC VDD VHN cap_cmim w=3.6u l=3.6u
 XQ1 VHN VH q1 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XQ2 q1 VH VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XQV VS VHN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
@@ -102,7 +111,10 @@ XMD CLRP H VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.9
 XDS CLRP NB VSS VSS aitset_n1
 
 * outputs
-XO1P CLRN CLRP VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The CLRN pull-up is a weak 0.15/10 um PMOS: CLRN turns the clear switch off
+* over about a microsecond instead of a nanosecond, which spares the timing
+* node a sharp charge kick and the simulator a stiff step.
+XO1P CLRN CLRP VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XO1N CLRN CLRP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XO2P CLR CLRN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XO2N CLR CLRN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -115,5 +127,8 @@ CW_VH VH VSS 2f
 CW_VR VR VSS 2f
 CW_H H VSS 1f
 CW_G G VSS 1f
+CW_MS ms VSS 1f
+CW_CLRP CLRP VSS 1f
+CW_F F VSS 1f
 
 .ends aitset_bod

@@ -1,11 +1,23 @@
 * aitset_divider: three decade mirror stages from NB down to the timing sink
+*
+* Stage 1 (NMOS 1:10 off the bias diode) gives 10 nA, stage 2 (PMOS 10:1)
+* gives 1 nA, stage 3 (NMOS 10:1) sinks 100 pA from TNODE.
+*
+* The range switch sits on the diode side of stage 3. In the long range all ten
+* stage-3 diode units carry the 1 nA, so the single output unit copies 1/10 of
+* it. In the short range nine diode units have their sources lifted to VDD
+* through SR, the tenth carries the whole 1 nA and the output unit copies all
+* of it: the chain is tapped one stage early. Only one unit ever faces TNODE,
+* so the short-range switch adds no leakage to the timing node (a first cut
+* with nine extra output units on TNODE leaked 9.9 pA there at fast and 70 C,
+* see the design failures).
+*
+* Spare outputs PB and NG3 bias the detector and the Schmitt.
 
+.subckt aitset_divider VDD VSS NB RANGE ICH PB NG3
 
-
-
-.subckt aitset_divider VDD VSS NB RANGE ICH ICH9 PB NG3
-
-* stage 1, 10 nA into the stage-2 diode
+* stage 1, 10 nA into the stage-2 diode (1 of 11 units sharing NB with the
+* ten-unit bias diode)
 XS1 PB NB VSS VSS aitset_n1
 
 * stage 2 diode, ten units
@@ -23,40 +35,27 @@ XD210 PB PB VDD VDD aitset_p2
 * stage 2 output, 1 nA into the stage-3 diode
 XS2 NG3 PB VDD VDD aitset_p2
 
-* stage 3 diode, ten units
-XD31 NG3 NG3 VSS VSS aitset_n3
-XD32 NG3 NG3 VSS VSS aitset_n3
-XD33 NG3 NG3 VSS VSS aitset_n3
-XD34 NG3 NG3 VSS VSS aitset_n3
-XD35 NG3 NG3 VSS VSS aitset_n3
-XD36 NG3 NG3 VSS VSS aitset_n3
-XD37 NG3 NG3 VSS VSS aitset_n3
-XD38 NG3 NG3 VSS VSS aitset_n3
-XD39 NG3 NG3 VSS VSS aitset_n3
-XD310 NG3 NG3 VSS VSS aitset_n3
+* stage 3 diode: one unit always to VSS, nine units to SR, which is VSS in
+* the long range and VDD in the short range
+XD30 NG3 NG3 VSS VSS aitset_n3
+XD31 NG3 NG3 SR VSS aitset_n3
+XD32 NG3 NG3 SR VSS aitset_n3
+XD33 NG3 NG3 SR VSS aitset_n3
+XD34 NG3 NG3 SR VSS aitset_n3
+XD35 NG3 NG3 SR VSS aitset_n3
+XD36 NG3 NG3 SR VSS aitset_n3
+XD37 NG3 NG3 SR VSS aitset_n3
+XD38 NG3 NG3 SR VSS aitset_n3
+XD39 NG3 NG3 SR VSS aitset_n3
 
-* stage 3 output, 100 pA from the timing node
+* stage 3 output, 100 pA (long) or 1 nA (short) from the timing node
 XS3 ICH NG3 VSS VSS aitset_n3
 
-* Short-range units. Their common source SR is a buffered copy of RANGE, so in
-* the long range it sits at VDD and the units see the timing node as their
-* source with the gate 0.3 V or more below it. That holds them off far harder
-* than a gate switch at zero gate-source voltage would.
-XR1 ICH9 NG3 SR VSS aitset_n3
-XR2 ICH9 NG3 SR VSS aitset_n3
-XR3 ICH9 NG3 SR VSS aitset_n3
-XR4 ICH9 NG3 SR VSS aitset_n3
-XR5 ICH9 NG3 SR VSS aitset_n3
-XR6 ICH9 NG3 SR VSS aitset_n3
-XR7 ICH9 NG3 SR VSS aitset_n3
-XR8 ICH9 NG3 SR VSS aitset_n3
-XR9 ICH9 NG3 SR VSS aitset_n3
-
-* RANGE buffer, static strap so no crossing current
-XMB1 RANGEN RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMB2 RANGEN RANGE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMB3 SR RANGEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMB4 SR RANGEN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+* SR = not RANGE. Minimum devices: RANGE is a static strap, and SR only
+* carries the nine units' 0.9 nA in the long range (a 0.3/0.13 NMOS drops
+* well under 1 mV at that current).
+XMB1 SR RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMB2 SR RANGE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
 * wire load estimates, remove once drawn
 CW_PB PB VDD 5f

@@ -106,6 +106,21 @@ XO3 RESET_N CLR VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=
 XO4 RESET_N DRIVEN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire load estimates, remove once drawn
+* The feed node swings rail to rail on 8 nA. With no more than its junctions
+* on it, the simulator stops on the ramp (see the design failures); 10 fF is
+* about the wire that will join the eight feed units to XN3.
+CW_FEED feed VSS 10f
+* The trigger and the latch are loops of positive feedback. A node of such a
+* loop with only its junctions on it can flip in no time, and the simulator
+* then stops. Each gets the 1 to 2 fF that its wire will have.
+CW_SOUT SOUT VSS 2f
+CW_PSTACK pstack VSS 1f
+CW_NSTACK nstack VSS 1f
+CW_HEAD head VSS 1f
+CW_SETN SETN VSS 1f
+CW_LQ LQ VSS 1f
+CW_LQN LQN VSS 1f
+CW_DRIVEN DRIVEN VSS 2f
 CW_PB PB VDD 3f
 CW_CLR CLR VSS 3f
 CW_GOOD GOOD VSS 2f
