@@ -14,7 +14,7 @@ sim:
 test:
 	bash scripts/test.sh
 
-# Runs too long for CI. Their results are recorded in doc/sweeps.rst.
+# Runs too long for CI (not written yet; the script says what they will hold).
 sweeps:
 	bash scripts/sweeps.sh
 

@@ -110,3 +110,51 @@ on an extracted layout yet, because there is no layout.
        ``low_pct`` window there.
      - ``ramp_slow_long`` and ``ramp_slow_short`` at every corner
        (schematic), figure ``rise_v``.
+
+Whether each run exists yet
+---------------------------
+
+From ``signoff run signoff/aitset.toml`` on 2026-12-25, schematic. "Stops"
+means the bench exists and runs, but the whole-macro transient stops with
+"timestep too small" before the figure (see the design failures); the row is
+then in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Case
+     - State of its run
+   * - R1
+     - ``leakage`` runs at fast: 2.29 pA into TNODE, limit 10 pA, met.
+       ``clear_gap_mv`` in ``dip_long`` and ``dip_short``: stops before the dip.
+   * - R2
+     - ``dip_long`` and ``dip_short`` exist; they stop before the dip.
+   * - R3
+     - The 0 to 70 C sweep of ``bod_block`` is not written yet (pending).
+       ``brownout`` stops at 0.40 ms (tt).
+   * - R4
+     - ``brownout`` with its 50 ms hold exists; it stops in the power-up.
+   * - R5
+     - ``dip_timing`` exists; its undisturbed base run stops.
+   * - R6
+     - ``trip_us`` in the dip benches and ``ripple``: both stop before their
+       figures.
+   * - R7
+     - ``tests/test_measure.py`` runs in CI and passes.
+   * - R8
+     - ``iq`` exists; it stops at 15.0 ms (tt), before the release.
+   * - R9
+     - ``leakage`` at fast, as R1: met.
+   * - R10
+     - ``brownout`` prints ``rise_v`` and ``hysteresis_mv``; it stops first.
+   * - S1
+     - The fix is in the schematic (GOOD from VS ahead of the filter; SOUT
+       qualified for about 30 us typical before it can set the latch).
+       ``dip_timing`` with its 0.4, 3 and 20 us dips exists; its base run
+       stops, so the case is still open.
+   * - S2
+     - The second macro in ``ramp_slow_long`` and ``ramp_slow_short`` measures
+       the rising threshold from a settled state and ends the ``low_pct``
+       window there; both benches stop in the power-up, so the case is still
+       open.

@@ -37,15 +37,43 @@ early.
 
 ## Results
 
-RESULTS_TABLE
+Schematic figures, from `signoff run signoff/aitset.toml` on 2026-12-25
+(verdict SIGNOFF OPEN: all that failed is on the open list). Nothing here is
+signed off. Every macro bench runs, but the whole-macro transient still stops
+with "timestep too small" before its figure, at the ramp, the end of the clear
+or the trigger's switching (see `doc/failures.rst`); only the leakage row,
+a DC sweep, has a figure yet.
+
+| Row | Limit | Worst value | Corner | Met |
+|---|---|---|---|---|
+| function_typical | long range at tt, 4 to 40 ms | not measured | tt | no: the transient stops at 15.0 ms |
+| long_duration | 4 to 40 ms, every corner | not measured | all | no: stops |
+| long_duration_mismatch | 4 to 40 ms, 30 seeds | not measured | tt | no: stops |
+| short_duration | 0.4 to 4 ms | not measured | all | no: stops |
+| ramp_low_long, ramp_low_short | at most 10% | not measured | all | no: stops |
+| ramp_release_long | at least 0 ms | not measured | all | no: stops |
+| startup_fast_ramp, startup_slow_ramp | at least 0.9 | not measured | all | no: stops |
+| bod_threshold | 0.75 to 1.02 V | not measured | all | no: stops |
+| bod_threshold_mismatch | 0.75 to 1.02 V, 30 seeds | not measured | all | no: stops |
+| dip_assert_long, dip_assert_short | at most 20 us | not measured | all | no: stops |
+| dip_duration_long | 4 to 40 ms | not measured | all | no: stops |
+| dip_duration_short | 0.4 to 4 ms | not measured | all | no: stops |
+| supply_rejection | at least 90% | not measured | all | no: stops |
+| node_leakage | at most 10 pA | 2.29 pA | fast | yes |
+| iq | at most 500 nA | not measured | tt | no: stops |
+| model_agreement | at most 15% | not built | all | no: no model yet |
+| iq_fast (stretch) | at most 1000 nA | not measured | fast | no: stops |
+| long_longest, long_shortest (stretch) | at most 40 ms, at least 4 ms | not measured | all | no: stops |
+| dip_timing_early (own) | at most 0.1 ms | not measured | all | no: stops |
+| dip_timing_redo (own) | at least 4 ms | not measured | all | no: stops |
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sim` | the typical long-range power-up; prints the duration and writes `doc/power_up_long_tt.png` |
+| `make sim` | the typical long-range power-up; prints the duration and writes `doc/power_up_long_tt.png` (it fails for now: the transient stops at 15 ms, see `doc/failures.rst`) |
 | `make test` | the unit tests, then `signoff run` on every configuration in `signoff/`, then the open items |
-| `make sweeps` | the runs too long for CI (not written yet, see `signoff/pending`) |
+| `make sweeps` | the runs too long for CI; not written yet, it prints what it will hold (see `signoff/pending`) |
 
 The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
 pytest, NumPy and Matplotlib (`requirements.txt`), and `signoff`, the sign-off
