@@ -106,5 +106,12 @@ an operating point, with TNODE set to 1.0 V and VDD steady, falls at 60 mV/ms.
 In that run CLR also ended at about 70 us, far sooner than the 150 to 500 us
 clear hold, because H reached 0.66 V on the ramp. Neither cause is known yet.
 
+The trigger's switching was then run on its own at tt (bias, divider, timer
+and Schmitt from an operating point with TNODE set to 0.42 V, VDD steady):
+after 0.47 ms the run took steps of about a nanosecond and had reached only
+0.52 ms after 15 minutes of CPU, when it was stopped. So the trigger alone,
+with its 2 nA head and 8 nA feed, already troubles the simulator at its
+switching; why has not been found yet.
+
 Until the macro's transient runs through, every macro row stands in the open
 items with this reason.
