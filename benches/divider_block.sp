@@ -1,7 +1,7 @@
 divider block: reference and charge currents in both ranges
 * The charge output ICH sits on a source at half the supply, where TNODE spends
-* the timing. Prints the reference, the long- and short-range charge currents
-* and the block's supply current.
+* the timing. Prints the long- and short-range charge currents and the supply
+* current of bias and divider in the short range.
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 1
 VRNG rng 0 {vdd}

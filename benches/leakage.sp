@@ -1,7 +1,7 @@
 Aitset leakage into the timing node, long range, switch off
 
 VSUP vdd 0 {vdd}
-* RANGE strapped to the supply through 1 kOhm, so it ramps with VDD
+* RANGE strapped to the supply through 1 kOhm: the long range
 RRNG vdd range 1k
 
 * clear released, supply good

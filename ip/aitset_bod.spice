@@ -67,7 +67,7 @@ XQP VHN PB VDD VDD aitset_p2
 * On a 100 us ramp PB rides up with VDD on its 1.7 pF of gate load, the p2
 * pull-up above is off and the reference is not up yet. 20 fF from VDD then
 * carries VHN up with the supply, and XQV holds VS low until VH is valid. A
-* first cut without it read good at 0.55 V on the ramp (see the design failures).
+* first cut without it read good at 0.57 V on the ramp (see the design failures).
 XQCC VDD VHN cap_cmim w=3.6u l=3.6u
 XQ1 VHN VH q1 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XQ2 q1 VH VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
@@ -111,9 +111,9 @@ XMD CLRP H VDD VDD sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.9
 XDS CLRP NB VSS VSS aitset_n1
 
 * outputs
-* The CLRN pull-up is a weak 0.15/10 um PMOS: CLRN turns the clear switch off
-* over about a microsecond instead of a nanosecond, which spares the timing
-* node a sharp charge kick and the simulator a stiff step.
+* The CLRN pull-up is a weak 0.15/10 um PMOS, so CLRN turns the clear switch
+* off slowly. With a 0.3/0.13 um pull-up the macro's power-up stopped at the
+* end of the clear (see the design failures).
 XO1P CLRN CLRP VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XO1N CLRN CLRP VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XO2P CLR CLRN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

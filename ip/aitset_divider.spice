@@ -52,8 +52,8 @@ XD39 NG3 NG3 SR VSS aitset_n3
 XS3 ICH NG3 VSS VSS aitset_n3
 
 * SR = not RANGE. Minimum devices: RANGE is a static strap, and SR only
-* carries the nine units' 0.9 nA in the long range (a 0.3/0.13 NMOS drops
-* well under 1 mV at that current).
+* carries the nine units' 0.9 nA in the long range, which a 0.3/0.13 NMOS
+* with its gate at VDD passes with a drop far below the units' own.
 XMB1 SR RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMB2 SR RANGE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 

@@ -110,9 +110,9 @@ XO4 RESET_N DRIVEN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u 
 * on it, the simulator stops on the ramp (see the design failures); 10 fF is
 * about the wire that will join the eight feed units to XN3.
 CW_FEED feed VSS 10f
-* The trigger and the latch are loops of positive feedback. A node of such a
-* loop with only its junctions on it can flip in no time, and the simulator
-* then stops. Each gets the 1 to 2 fF that its wire will have.
+* The nodes of the trigger and latch loops get the 1 to 2 fF that their wires
+* will have. They were added while chasing the simulator's stops, and did not
+* cure them (see the design failures).
 CW_SOUT SOUT VSS 2f
 CW_PSTACK pstack VSS 1f
 CW_NSTACK nstack VSS 1f
