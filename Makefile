@@ -1,7 +1,7 @@
 # Aitset power-on and brown-out reset, SG13G2
 
 CONFIG := signoff/aitset.toml
-SIM := build/signoff/aitset.sim.power_up_long/spec/power_up_long/tt
+SIM := build/signoff/aitset.sim.power_up_long/spec/power_up_long/tt/power_up_long
 
 .PHONY: sim test sweeps lock clean
 

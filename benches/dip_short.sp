@@ -1,27 +1,36 @@
-Aitset supply dip to 0.6 V for 20 us, short range
+Aitset supply dip to 0.6 V for 20 us, short range, from the released state
 
-* supply and strap
-VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd} 5m {vdd} {5m+10n} 0.6 {5m+20.01u} 0.6 {5m+20.02u} {vdd})
+* Released at the start: TNODE empty and the latch set by initial conditions,
+* everything else from the operating point, which in DC is the settled state.
+* The dip starts at 1 ms, with 10 ns edges.
+VSRC vsrc 0 PWL(0 {vdd} 1m {vdd} {1m+10n} 0.6 {1m+20.01u} 0.6 {1m+20.02u} {vdd})
 RSUP vsrc vddm 1
 * RANGE strapped to ground through 1 kOhm
 RRNG range 0 1k
 
 .include ip/aitset_por.spice
 XDUT vddm 0 range reset_n aitset_por
+.ic v(xdut.tnode)=0 v(xdut.xschmitt.lq)={vdd} v(xdut.xschmitt.lqn)=0
 
 * RESET_N load: one buffer input and the wire to it
 XLOAD load_out reset_n vsrc 0 sg13g2_buf_4
 CWIRE reset_n 0 200f
 
+* the run ends once RESET_N is up again, or 2 ms after the longest allowed duration
+.csparam released={0.9*vdd}
+
 .control
-save vsrc vddm reset_n xdut.tnode xdut.clr xdut.xbod.trip
-tran 2u 10m 0 2u
+save vsrc vddm reset_n xdut.tnode xdut.clr xdut.good xdut.xbod.trip xdut.xschmitt.sout xdut.xschmitt.lq
+stop when time > 1.1m when v(reset_n) > $&released
+tran 2u 7m 0 2u
 let tnode = v(xdut.tnode)
 let clr = v(xdut.clr)
 let trip = v(xdut.xbod.trip)
+let fired = v(xdut.xschmitt.sout)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata wave.txt v(vsrc) v(vddm) v(reset_n) tnode clr trip
+wrdata switch.txt v(vddm) v(reset_n) clr v(xdut.good) trip fired v(xdut.xschmitt.lq)
 .endc
 .end

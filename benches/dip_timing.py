@@ -4,17 +4,15 @@
 We first time an undisturbed power-up, then repeat it with one dip placed at a
 share of that duration. A dip that trips the detector must be followed by the
 whole duration again. One that does not trip it must leave the release where it
-was. Runs one ngspice process at a time in the run folder that signoff gives.
+was. Runs one ngspice process at a time, each case in a folder of its own.
 """
 
 import os
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(__file__))
 import measure  # noqa: E402
-
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+import windowed  # noqa: E402
 
 # width (s), bottom (V), share of the undisturbed duration
 CASES = {
@@ -28,66 +26,51 @@ TRIPPING = ["dip20_60", "dip20_90"]
 EDGE = 10e-9
 
 DECK = """Aitset long-range power-up with one supply dip
-.include {header}
-.include {netlist}
-.include {root}/ip/aitset_por.spice
-
 VSRC vsrc 0 PWL({pwl})
 RSUP vsrc vddm 1
 RRNG vsrc range 1k
+.include ip/aitset_por.spice
 XDUT vddm 0 range reset_n aitset_por
 XLOAD load_out reset_n vsrc 0 sg13g2_buf_4
 CWIRE reset_n 0 200f
+.csparam released={{0.9*vdd}}
 
 .control
-save vsrc vddm reset_n
+save vsrc vddm reset_n xdut.clr xdut.good xdut.xbod.trip xdut.xschmitt.sout xdut.xschmitt.lq
+stop when time > {after} when v(reset_n) > $&released
 tran 10u {stop} 0 10u
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata {name}.txt v(vsrc) v(vddm) v(reset_n)
+wrdata wave.txt v(vsrc) v(vddm) v(reset_n)
+wrdata switch.txt v(vddm) v(reset_n) v(xdut.clr) v(xdut.good) v(xdut.xbod.trip) v(xdut.xschmitt.sout) v(xdut.xschmitt.lq)
 .endc
 .end
 """
 
 
-def spiceinit(folder):
-    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    lines += [f"osdi {kit}/{name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-
 def run(folder, name, vdd, stop, dip=None):
     points = [(0, 0), (10e-6, 0), (110e-6, vdd)]
+    after = 0.0
     if dip:
         start, width, bottom = dip
         points += [(start, vdd), (start + EDGE, bottom), (start + EDGE + width, bottom),
                    (start + 2 * EDGE + width, vdd)]
+        after = start + 2 * EDGE + width
     pwl = " ".join(f"{t:.9g} {v:.6g}" for t, v in points)
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       root=ROOT, pwl=pwl, vdd=vdd, stop=f"{stop:.6g}", name=name)
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    with open(os.path.join(folder, name + ".log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise measure.MeasureError(f"ngspice failed on {name}, see {name}.log")
-    with open(os.path.join(folder, name + ".log")) as log:
-        for line in log:
-            if line.startswith("Error") or "simulation(s) aborted" in line:
-                raise measure.MeasureError(f"{name}: {line.strip()}")
-    return measure.read_wave(os.path.join(folder, name + ".txt"))
+    place = os.path.join(folder, name)
+    os.makedirs(place, exist_ok=True)
+    template = os.path.join(place, "template.sp")
+    with open(template, "w") as handle:
+        handle.write(DECK.format(pwl=pwl, stop=f"{stop:.6g}", after=f"{after:.9g}"))
+    windowed.write_spiceinit(place)
+    windowed.simulate(place, name, template)
+    return measure.read_wave(os.path.join(place, "wave.txt"))
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    spiceinit(folder)
-
     base = run(folder, "base", vdd, 45e-3)
     time, source = base["time"], base["vsrc"]
     start = measure.reaches(time, source, measure.START_LEVEL)

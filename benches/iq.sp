@@ -14,12 +14,14 @@ XLOAD load_out reset_n vsrc 0 sg13g2_buf_4
 CWIRE reset_n 0 200f
 
 .control
-save vsrc vddm reset_n
-tran 10u 45m 0 10u
+save vsrc vddm reset_n xdut.clr xdut.good xdut.xbod.trip xdut.xschmitt.sout xdut.xschmitt.lq
+tran 10u 40m 0 10u
 let isup = (v(vsrc) - v(vddm)) / 1
+let fired = v(xdut.xschmitt.sout)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata wave.txt v(vsrc) v(vddm) v(reset_n) isup
+wrdata switch.txt v(vddm) v(reset_n) v(xdut.clr) v(xdut.good) v(xdut.xbod.trip) fired v(xdut.xschmitt.lq)
 .endc
 .end

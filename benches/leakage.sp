@@ -19,9 +19,9 @@ ET tnode 0 share 0 {vdd}
 VCH tnode ich 0
 
 XBIAS vdd 0 nb aitset_bias
-XDIV vdd 0 nb range ich pb ng3 aitset_divider
+XDIV vdd 0 nb range ich pb ng3h aitset_divider
 XTIMER vdd 0 tnode clrn aitset_timer
-XSCHMITT vdd 0 tnode good clr nb pb ng3 reset_n aitset_schmitt
+XSCHMITT vdd 0 tnode good clr nb pb ng3h reset_n aitset_schmitt
 XLOAD load_out reset_n vdd 0 sg13g2_buf_4
 CWIRE reset_n 0 200f
 

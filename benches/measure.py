@@ -136,6 +136,21 @@ def ratio(numerator, denominator):
 # returns figures in the units of the limits file.
 
 
+def last_crossing(time, values, level, rising, end, what="signal"):
+    """Last time before end where values pass level in the given direction."""
+    found = None
+    for index in range(1, len(time)):
+        if time[index] > end:
+            break
+        before, after = values[index - 1], values[index]
+        if rising and before < level <= after or not rising and before > level >= after:
+            found = _interpolate(time[index - 1], before, time[index], after, level)
+    if found is None:
+        edge = "rise" if rising else "fall"
+        raise MeasureError(f"{what} does not {edge} through {level:.4g} before {end:.6g} s")
+    return found
+
+
 def release_time(wave, vdd, start):
     """RESET_N rising through half of the corner's supply, first time after start."""
     return crossing(signal(wave, "time"), signal(wave, "reset_n"), 0.5 * vdd, True, start, "RESET_N")
@@ -152,27 +167,36 @@ def generator_ratio(wave, instant):
 
 
 def power_up(waves, vdd, long_range=True):
+    """Duration from the source passing 1.08 V, RESET_N over the ramp, and the qualification."""
     wave = waves["wave"]
-    time, source = signal(wave, "time"), signal(wave, "vsrc")
+    time, source, supply = signal(wave, "time"), signal(wave, "vsrc"), signal(wave, "vddm")
     start = reaches(time, source, START_LEVEL)
     ramp_end = reaches(time, source, max(source) - REACH_TOLERANCE)
-    figures = {"duration_ms": (release_time(wave, vdd, 0.0) - start) * 1e3}
+    released = release_time(wave, vdd, 0.0)
+    fired = last_crossing(time, ratio(signal(wave, "fired"), supply), 0.5, True, released,
+                          "the trigger output over VDD")
+    figures = {
+        "duration_ms": (released - start) * 1e3,
+        "low_pct": 100 * extreme(time, signal(wave, "reset_n"), 0.0, ramp_end) / vdd,
+        "qual_us": (released - fired) * 1e6,
+    }
     if long_range:
         figures["start_ratio"] = generator_ratio(wave, ramp_end + 1e-3)
     return figures
 
 
-def rising_threshold(time, supply, trip):
-    """Supply where TRIP falls again after the supply was lowered to 0.7 V and raised slowly."""
-    lowest = min(range(len(time)), key=lambda index: supply[index] if time[index] > 0.5e-3 else math.inf)
-    released = crossing(time, ratio(trip, supply), 0.5, False, time[lowest], "TRIP over VDD")
+def rising_threshold(wave):
+    """Supply where TRIP falls again after the supply was lowered to its bottom and raised slowly."""
+    time, supply = signal(wave, "time"), signal(wave, "vddm")
+    bottom = min(range(len(time)), key=lambda index: supply[index])
+    released = crossing(time, ratio(signal(wave, "trip"), supply), 0.5, False, time[bottom], "TRIP over VDD")
     return value_at(time, supply, released)
 
 
 def ramp_slow(waves, vdd, long_range=True):
     wave = waves["wave"]
     time, source, reset = signal(wave, "time"), signal(wave, "vsrc"), signal(wave, "reset_n")
-    threshold = rising_threshold(time, signal(wave, "vddt"), signal(wave, "tript"))
+    threshold = rising_threshold(waves["rise"])
     window_end = reaches(time, source, threshold)
     figures = {
         "rise_v": threshold,
@@ -186,20 +210,25 @@ def ramp_slow(waves, vdd, long_range=True):
     return figures
 
 
+def released_before(wave, instant):
+    """Fails unless RESET_N sits above 90% of the supply just before instant."""
+    time, supply = signal(wave, "time"), signal(wave, "vddm")
+    share = value_at(time, signal(wave, "reset_n"), instant) / value_at(time, supply, instant)
+    if share < 0.9:
+        raise MeasureError(f"RESET_N is at {100 * share:.1f}% of VDD before the disturbance, not released")
+
+
 def brownout(waves, vdd):
+    """Falling threshold (RESET_N through half of VDD) on the 1 V/ms fall, and the rising one."""
     wave = waves["wave"]
     time, source, supply = signal(wave, "time"), signal(wave, "vsrc"), signal(wave, "vddm")
-    released = release_time(wave, vdd, 0.0)
-    fall = falls_below(time, source, max(source) - 1e-3, released)
-    if fall - released < 50e-3:
-        raise MeasureError(f"held released for {1e3 * (fall - released):.1f} ms, under 50 ms")
-    reset_share = ratio(signal(wave, "reset_n"), supply)
-    asserted = crossing(time, reset_share, 0.5, False, fall, "RESET_N over VDD")
-    trip_share = ratio(signal(wave, "trip"), supply)
-    trip_rise = crossing(time, trip_share, 0.5, True, fall, "TRIP over VDD")
+    fall = falls_below(time, source, max(source) - 1e-3)
+    released_before(wave, fall)
+    asserted = crossing(time, ratio(signal(wave, "reset_n"), supply), 0.5, False, fall, "RESET_N over VDD")
+    trip_rise = crossing(time, ratio(signal(wave, "trip"), supply), 0.5, True, fall, "TRIP over VDD")
     hold = signal(wave, "vh")
     falling_v = value_at(time, supply, trip_rise)
-    rising_v = rising_threshold(time, supply, signal(wave, "trip"))
+    rising_v = rising_threshold(wave)
     return {
         "threshold_v": value_at(time, supply, asserted),
         "trip_v": falling_v,
@@ -209,11 +238,21 @@ def brownout(waves, vdd):
     }
 
 
-def dip(waves, vdd, long_range=True):
+def hold(waves, vdd):
+    """Drift of the held gate from 5 to 50 ms after the release."""
+    wave = waves["wave"]
+    time, held = signal(wave, "time"), signal(wave, "vh")
+    released = release_time(wave, vdd, 0.0)
+    early, late = value_at(time, held, released + 5e-3), value_at(time, held, released + 50e-3)
+    return {"vh_drift_mv": 1e3 * abs(late - early), "vh_v": late}
+
+
+def dip(waves, vdd):
+    """RESET_N's fall after the dip's start, and the duration after the supply recovers."""
     wave = waves["wave"]
     time, source, supply = signal(wave, "time"), signal(wave, "vsrc"), signal(wave, "vddm")
-    released = release_time(wave, vdd, 0.0)
-    begin = falls_below(time, source, max(source) - 1e-3, released)
+    begin = falls_below(time, source, max(source) - 1e-3)
+    released_before(wave, begin)
     bottom = min(source)
     recovered = reaches(time, source, START_LEVEL, falls_below(time, source, bottom + 1e-3, begin))
     reset_share = ratio(signal(wave, "reset_n"), supply)
@@ -225,6 +264,7 @@ def dip(waves, vdd, long_range=True):
     return {
         "assert_us": (asserted - begin) * 1e6,
         "trip_us": (trip - begin) * 1e6,
+        "clear_us": (clear_end - recovered) * 1e6,
         "clear_gap_mv": 1e3 * gap,
         "duration_ms": (again - recovered) * 1e3,
     }
@@ -246,22 +286,27 @@ def leakage(waves, vdd):
 def ripple(waves, vdd):
     wave = waves["wave"]
     time, supply = signal(wave, "time"), signal(wave, "vddm")
-    begin = signal(wave, "time")[0]
+    begin = time[0]
+    released_before(wave, begin)
     share = ratio(signal(wave, "reset_n"), supply)
     return {"min_pct": 100 * extreme(time, share, begin, time[-1], highest=False)}
 
 
 BENCHES = {
-    "power_up_long": (power_up, ["wave"], {"long_range": True}),
-    "power_up_short": (power_up, ["wave"], {"long_range": False}),
-    "ramp_slow_long": (ramp_slow, ["wave"], {"long_range": True}),
-    "ramp_slow_short": (ramp_slow, ["wave"], {"long_range": False}),
-    "brownout": (brownout, ["wave"], {}),
-    "dip_long": (dip, ["wave"], {"long_range": True}),
-    "dip_short": (dip, ["wave"], {"long_range": False}),
-    "iq": (iq, ["wave"], {}),
-    "leakage": (leakage, ["sweep"], {}),
-    "ripple": (ripple, ["wave"], {}),
+    "power_up_long": (power_up, {"wave": "power_up_long/wave"}, {"long_range": True}),
+    "power_up_short": (power_up, {"wave": "power_up_short/wave"}, {"long_range": False}),
+    "ramp_slow_long": (ramp_slow, {"wave": "ramp_slow_long/wave", "rise": "rise_threshold/wave"},
+                       {"long_range": True}),
+    "ramp_slow_short": (ramp_slow, {"wave": "ramp_slow_short/wave", "rise": "rise_threshold/wave"},
+                        {"long_range": False}),
+    "brownout": (brownout, {"wave": "brownout/wave"}, {}),
+    "brownout_short": (brownout, {"wave": "brownout_short/wave"}, {}),
+    "hold": (hold, {"wave": "hold/wave"}, {}),
+    "dip_long": (dip, {"wave": "dip_long/wave"}, {}),
+    "dip_short": (dip, {"wave": "dip_short/wave"}, {}),
+    "iq": (iq, {"wave": "iq/wave"}, {}),
+    "leakage": (leakage, {"sweep": "sweep"}, {}),
+    "ripple": (ripple, {"wave": "ripple/wave"}, {}),
 }
 
 
@@ -269,7 +314,7 @@ def figures(bench, folder, vdd):
     if bench not in BENCHES:
         raise MeasureError(f"no bench named {bench}")
     function, files, options = BENCHES[bench]
-    waves = {name: read_wave(os.path.join(folder, name + ".txt")) for name in files}
+    waves = {name: read_wave(os.path.join(folder, path + ".txt")) for name, path in files.items()}
     return function(waves, vdd, **options)
 
 

@@ -13,14 +13,20 @@ XDUT vddm 0 range reset_n aitset_por
 XLOAD load_out reset_n vsrc 0 sg13g2_buf_4
 CWIRE reset_n 0 200f
 
+* the run ends once RESET_N is up, or 2 ms after the longest allowed duration
+.csparam released={0.9*vdd}
+
 .control
-save vsrc vddm reset_n xdut.nb xdut.tnode
-tran 10u 45m 0 10u
+save vsrc vddm reset_n xdut.nb xdut.tnode xdut.clr xdut.good xdut.xbod.trip xdut.xschmitt.sout xdut.xschmitt.lq
+stop when v(reset_n) > $&released
+tran 10u 42m 0 10u
 let nb = v(xdut.nb)
 let tnode = v(xdut.tnode)
+let fired = v(xdut.xschmitt.sout)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata wave.txt v(vsrc) v(vddm) v(reset_n) nb tnode
+wrdata wave.txt v(vsrc) v(vddm) v(reset_n) nb tnode fired
+wrdata switch.txt v(vddm) v(reset_n) v(xdut.clr) v(xdut.good) v(xdut.xbod.trip) fired v(xdut.xschmitt.lq)
 .endc
 .end

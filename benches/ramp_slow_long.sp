@@ -13,22 +13,19 @@ XDUT vddm 0 range reset_n aitset_por
 XLOAD load_out reset_n vsrc 0 sg13g2_buf_4
 CWIRE reset_n 0 200f
 
-* Second macro, fed apart, for the rising detector threshold of this corner:
-* settled, lowered to 0.7 V, then raised at 0.1 V/ms until TRIP falls.
-VTHR vthrsrc 0 PWL(0 0 100u {vdd} 2m {vdd} {2m+(vdd-0.7)*1m} 0.7 {2.2m+(vdd-0.7)*1m} 0.7 {2.2m+(vdd-0.7)*11m} {vdd})
-RTHR vthrsrc vddt 1
-RRNGT vthrsrc ranget 1k
-XTHR vddt 0 ranget reset_t aitset_por
-CTHR reset_t 0 200f
+* the run ends once RESET_N is up, or 2 ms after the longest allowed duration
+.csparam released={0.9*vdd}
 
 .control
-save vsrc vddm reset_n xdut.nb vddt xthr.xbod.trip
-tran 10u 60m 0 10u
+save vsrc vddm reset_n xdut.nb xdut.clr xdut.good xdut.xbod.trip xdut.xschmitt.sout xdut.xschmitt.lq
+stop when v(reset_n) > $&released
+tran 10u 52m 0 10u
 let nb = v(xdut.nb)
-let tript = v(xthr.xbod.trip)
+let fired = v(xdut.xschmitt.sout)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata wave.txt v(vsrc) v(vddm) v(reset_n) nb v(vddt) tript
+wrdata wave.txt v(vsrc) v(vddm) v(reset_n) nb
+wrdata switch.txt v(vddm) v(reset_n) v(xdut.clr) v(xdut.good) v(xdut.xbod.trip) fired v(xdut.xschmitt.lq)
 .endc
 .end

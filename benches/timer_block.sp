@@ -3,7 +3,7 @@ timer block: switch off-current and recovery after a clear
 * bias and timing-node sink
 VSUP vdd 0 dc {vdd}
 XB vdd 0 nb aitset_bias
-XD vdd 0 nb range tnode pb ng3 aitset_divider
+XD vdd 0 nb range tnode pb ng3h aitset_divider
 RRANGE vdd range 1k
 
 * off-current, gate at VDD, TNODE swept
@@ -24,7 +24,7 @@ XT vdd 0 tnode clrn aitset_timer
 VCLR clrsrc 0 dc {vdd}
 RCLR clrsrc clr 1k
 RGOOD good 0 1k
-XS vdd 0 tnode good clr nb pb ng3 reset_n aitset_schmitt
+XS vdd 0 tnode good clr nb pb ng3h reset_n aitset_schmitt
 CWIRE reset_n 0 200f
 
 .control

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases
 through it at the worst corner. A second review of the plan added two more
-cases (S1, S2). Each finding below has the run that covers it. "Schematic"
-means the run exists on the transistor-level schematic. Nothing here is run
-on an extracted layout yet, because there is no layout.
+cases (S1, S2), and a review of the first assembled macro added N1 to N9.
+Each finding below has the run that covers it. "Schematic" means the run
+exists on the transistor-level schematic. Nothing here is run on an extracted
+layout yet, because there is no layout.
 
 .. list-table::
    :header-rows: 1
@@ -111,50 +112,73 @@ on an extracted layout yet, because there is no layout.
      - ``ramp_slow_long`` and ``ramp_slow_short`` at every corner
        (schematic), figure ``rise_v``.
 
-Whether each run exists yet
----------------------------
-
-From ``signoff run signoff/aitset.toml`` on 2026-12-25, schematic. "Stops"
-means the bench exists and runs, but the whole-macro transient stops with
-"timestep too small" before the figure (see the design failures); the row is
-then in ``signoff/pending``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 92
-
-   * - Case
-     - State of its run
-   * - R1
-     - ``leakage`` runs at fast: 2.29 pA into TNODE, limit 10 pA, met.
-       ``clear_gap_mv`` in ``dip_long`` and ``dip_short``: stops before the dip.
-   * - R2
-     - ``dip_long`` and ``dip_short`` exist; they stop before the dip.
-   * - R3
-     - The 0 to 70 C sweep of ``bod_block`` is not written yet (pending).
-       ``brownout`` stops at 0.40 ms (tt).
-   * - R4
-     - ``brownout`` with its 50 ms hold exists; it stops in the power-up.
-   * - R5
-     - ``dip_timing`` exists; its undisturbed base run stops.
-   * - R6
-     - ``trip_us`` in the dip benches and ``ripple``: both stop before their
-       figures.
-   * - R7
-     - ``tests/test_measure.py`` runs in CI and passes.
-   * - R8
-     - ``iq`` exists; it stops at 15.0 ms (tt), before the release.
-   * - R9
-     - ``leakage`` at fast, as R1: met.
-   * - R10
-     - ``brownout`` prints ``rise_v`` and ``hysteresis_mv``; it stops first.
-   * - S1
-     - The fix is in the schematic (GOOD from VS ahead of the filter; SOUT
-       qualified for about 30 us typical before it can set the latch).
-       ``dip_timing`` with its 0.4, 3 and 20 us dips exists; its base run
-       stops, so the case is still open.
-   * - S2
-     - The second macro in ``ramp_slow_long`` and ``ramp_slow_short`` measures
-       the rising threshold from a settled state and ends the ``low_pct``
-       window there; both benches stop in the power-up, so the case is still
-       open.
+   * - N1
+     - Every whole-macro transient stopped with "timestep too small" at a
+       regenerative event (the ramp, the end of the clear, the trigger), and
+       which event stopped a run moved with the step.
+     - critical
+     - One regenerative stage for each decision with plain CMOS after it,
+       and forced time points every 0.1 us in windows around every
+       switching, found pass by pass (``benches/windowed.py``).
+     - Every macro bench at tt, slow and fast and every mismatch seed;
+       ``step_check`` compares the release at the largest step and at half
+       of it (own row ``step_agreement``, at most 2%).
+   * - N2
+     - In one run the release latch flipped while its set input stayed
+       inactive, so the release bypassed the qualification delay.
+     - critical
+     - A latch that changes state only through its set and clear inputs,
+       with its loop well above what couples into it.
+     - ``power_up_long`` and ``power_up_short`` print ``qual_us``, the time
+       from the trigger's output to the release.
+   * - N3
+     - Nothing held the clear or RESET_N low at low supply; RESET_N rose to
+       0.28 V at VDD = 0.29 V on the 100 us ramp.
+     - critical
+     - CLR is TRIP or the clear hold, from complementary gates.
+     - ``power_up_long`` and ``power_up_short`` print ``low_pct`` (own rows
+       ``power_up_low_long`` and ``power_up_low_short``), and the slow-ramp
+       rows at every corner.
+   * - N4
+     - The weak CLRN pull-up's 19 fF gate coupled CLRP to the supply, and a
+       supply edge in the ripple bench fired a clear.
+     - critical
+     - No large gate on a weakly held node.
+     - ``ripple`` at every corner.
+   * - N5
+     - In 100 ns dips the hold charger and the filter conducted backwards
+       into the supply, so the clear hold ran down and a clear fired after
+       a few dips.
+     - critical
+     - The hold's end is read so that a dip cannot move it past its trip
+       point, and its charger cannot conduct backwards.
+     - ``ripple`` at every corner; ``bod_block`` prints the share of VDD
+       that CLR reaches under ripple and dips.
+   * - N6
+     - The detector's hold sink and the trigger's follower sink sat on NG3,
+       which RANGE switches, so the hold drooped ten times faster in the
+       short range.
+     - major
+     - A stage-3 diode of their own, NG3H, that RANGE never switches.
+     - ``brownout`` in the long range for the locked rows and
+       ``brownout_short`` for the own row ``bod_threshold_short``;
+       ``divider_block`` prints the fixed sink's current.
+   * - N7
+     - The clear switch's charge kicks TNODE above the supply when the clear
+       ends, which lengthens the duration.
+     - minor
+     - None needed for the rows; the kick is recorded.
+     - ``dip_long`` and ``dip_short`` print ``clear_gap_mv``.
+   * - N8
+     - At the steps that ran through, the long benches would not fit CI.
+     - major
+     - Benches end after their last event, released states for the
+       threshold and dip benches come from initial conditions, and the
+       50 ms hold is a bench of its own at the three corners.
+     - ``doc/benches.rst`` lists the CPU time of each bench.
+   * - N9
+     - The clear hold lasted about 2 ms at slow against 150 to 500 us.
+     - minor
+     - The hold is sized for its budget at slow and fast.
+     - ``dip_long`` and ``dip_short`` print ``clear_us``; ``bod_block``
+       prints ``clear_hold_us`` and ``clear_hold_dip_us``.

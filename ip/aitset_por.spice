@@ -2,8 +2,8 @@
 
 .subckt aitset_por VDD VSS RANGE RESET_N
 XBIAS VDD VSS NB aitset_bias
-XDIV VDD VSS NB RANGE TNODE PB NG3 aitset_divider
+XDIV VDD VSS NB RANGE TNODE PB NG3H aitset_divider
 XTIMER VDD VSS TNODE CLRN aitset_timer
-XBOD VDD VSS NB PB NG3 GOOD CLR CLRN aitset_bod
-XSCHMITT VDD VSS TNODE GOOD CLR NB PB NG3 RESET_N aitset_schmitt
+XBOD VDD VSS NB PB NG3H GOOD CLR CLRN aitset_bod
+XSCHMITT VDD VSS TNODE GOOD CLR NB PB NG3H RESET_N aitset_schmitt
 .ends aitset_por

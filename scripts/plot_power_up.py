@@ -28,8 +28,8 @@ def main(wave_path, png_path):
     figure.tight_layout()
     figure.savefig(png_path)
     vdd = max(wave["vsrc"])
-    duration = measure.power_up({"wave": wave}, vdd)["duration_ms"]
-    print(f"duration_ms = {duration:.4g}")
+    for name, value in measure.power_up({"wave": wave}, vdd).items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

@@ -12,21 +12,29 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 
 
 def write_wave(folder, name, columns):
-    names = list(columns)
-    with open(os.path.join(folder, name + ".txt"), "w") as handle:
-        handle.write(" ".join(names) + "\n")
+    path = os.path.join(folder, name + ".txt")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
         for row in zip(*columns.values()):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
 
-def power_up_wave(vdd, release, steps=4000, stop=20e-3):
-    """Ramp from 10 us to 110 us, RESET_N steps up at release."""
+def power_up_wave(vdd, release, steps=4000, stop=20e-3, qualification=30e-6, bump=0.0):
+    """Ramp from 10 us to 110 us, the trigger fires, RESET_N steps up at release.
+
+    bump lifts RESET_N by that many volts at 60 us, in the middle of the ramp.
+    """
+    fired_at = release - qualification
+    marks = [10e-6, 60e-6, 61e-6, 110e-6, fired_at, fired_at + 1e-9]
     time = [stop * index / steps for index in range(steps + 1)]
-    time = sorted(set(time + [10e-6, 110e-6] + ([release, release + 1e-9] if release < stop else [])))
+    time = sorted(set(time + marks + ([release, release + 1e-9] if release < stop else [])))
     source = [0.0 if t < 10e-6 else min(vdd, vdd * (t - 10e-6) / 100e-6) for t in time]
-    reset = [vdd if t > release else 0.0 for t in time]
+    reset = [vdd if t > release else (bump if 60e-6 <= t <= 61e-6 else 0.0) for t in time]
+    fired = [vdd if t > fired_at else 0.0 for t in time]
     gate = [0.35 * min(1.0, s / 0.5) for s in source]
-    return {"time": time, "v(vsrc)": source, "v(vddm)": source, "v(reset_n)": reset, "nb": gate}
+    return {"time": time, "v(vsrc)": source, "v(vddm)": source, "v(reset_n)": reset, "nb": gate,
+            "fired": fired}
 
 
 # readers
@@ -50,7 +58,7 @@ def test_short_row_fails():
 def test_missing_signal_fails(tmp_path):
     wave = power_up_wave(1.2, 13e-3)
     del wave["v(reset_n)"]
-    write_wave(str(tmp_path), "wave", wave)
+    write_wave(str(tmp_path), "power_up_long/wave", wave)
     with pytest.raises(measure.MeasureError, match="reset_n"):
         measure.figures("power_up_long", str(tmp_path), 1.2)
 
@@ -63,6 +71,15 @@ def test_crossing_rising_and_falling_are_told_apart():
     values = [0.0, 1.0, 1.0, 0.0, 0.0]
     assert measure.crossing(time, values, 0.25, True) == pytest.approx(0.25)
     assert measure.crossing(time, values, 0.25, False) == pytest.approx(2.75)
+
+
+def test_last_crossing_takes_the_last_one_before_the_end():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0]
+    values = [0.0, 1.0, 0.0, 1.0, 0.0, 1.0, 1.0]
+    assert measure.last_crossing(time, values, 0.5, True, 4.0) == pytest.approx(2.5)
+    assert measure.last_crossing(time, values, 0.5, False, 4.0) == pytest.approx(3.5)
+    with pytest.raises(measure.MeasureError):
+        measure.last_crossing(time, values, 0.5, True, 0.4)
 
 
 def test_crossing_not_found_fails():
@@ -104,16 +121,26 @@ def test_extreme_in_both_orders(values):
 
 
 @pytest.mark.parametrize("vdd", [1.08, 1.2, 1.32])
-def test_power_up_duration(tmp_path, vdd):
-    write_wave(str(tmp_path), "wave", power_up_wave(vdd, 13e-3))
+def test_power_up_figures(tmp_path, vdd):
+    write_wave(str(tmp_path), "power_up_long/wave", power_up_wave(vdd, 13e-3, bump=0.06))
     result = measure.figures("power_up_long", str(tmp_path), vdd)
     start = 10e-6 + 100e-6 * min(1.0, 1.08 / vdd)
     assert result["duration_ms"] == pytest.approx((13e-3 - start) * 1e3, rel=1e-4)
     assert result["start_ratio"] == pytest.approx(1.0)
+    assert result["low_pct"] == pytest.approx(100 * 0.06 / vdd, rel=1e-3)
+    assert result["qual_us"] == pytest.approx(30.0, abs=0.01)
+
+
+def test_power_up_qualification_takes_the_last_firing(tmp_path):
+    wave = power_up_wave(1.2, 13e-3, qualification=40e-6)
+    # an early pulse of the trigger output during the ramp does not count
+    wave["fired"] = [1.2 if 80e-6 < t < 100e-6 else f for t, f in zip(wave["time"], wave["fired"])]
+    write_wave(str(tmp_path), "power_up_short/wave", wave)
+    assert measure.figures("power_up_short", str(tmp_path), 1.2)["qual_us"] == pytest.approx(40.0, abs=0.01)
 
 
 def test_power_up_without_release_fails(tmp_path):
-    write_wave(str(tmp_path), "wave", power_up_wave(1.2, 30e-3))
+    write_wave(str(tmp_path), "power_up_short/wave", power_up_wave(1.2, 30e-3))
     with pytest.raises(measure.MeasureError, match="RESET_N"):
         measure.figures("power_up_short", str(tmp_path), 1.2)
 
@@ -126,57 +153,58 @@ def test_leakage_picks_largest_magnitude(tmp_path, order):
     assert measure.figures("leakage", str(tmp_path), 1.2)["node_pa"] == pytest.approx(4.0)
 
 
-def brownout_wave(vdd, falling, rising):
-    """Released at 2 ms, falls at 1 V/ms from 55 ms, then rises at 0.1 V/ms."""
+def brownout_wave(vdd, falling, rising, start_released=True):
+    """Released from the start, falls at 1 V/ms from 1 ms to 0.5 V, rises at 0.1 V/ms from 0.2 ms later."""
     time, source, reset, trip, hold = [], [], [], [], []
     steps = 20000
-    bottom_at = 55e-3 + (vdd - 0.5) * 1e-3
+    bottom_at = 1e-3 + (vdd - 0.5) * 1e-3
     for index in range(steps + 1):
-        t = 64e-3 * index / steps
-        if t < 110e-6:
-            v = vdd * t / 110e-6
-        elif t < 55e-3:
+        t = 10e-3 * index / steps
+        if t < 1e-3:
             v = vdd
         elif t < bottom_at:
-            v = vdd - (t - 55e-3) * 1e3
-        elif t < bottom_at + 0.5e-3:
+            v = vdd - (t - 1e-3) * 1e3
+        elif t < bottom_at + 0.2e-3:
             v = 0.5
         else:
-            v = min(vdd, 0.5 + (t - bottom_at - 0.5e-3) * 100)
-        fallen = 55e-3 < t < bottom_at + 1e-3 or (t >= bottom_at and v < rising)
+            v = min(vdd, 0.5 + (t - bottom_at - 0.2e-3) * 100)
         tripped = v < falling if t < bottom_at else v < rising
         time.append(t)
         source.append(v)
-        reset.append(0.0 if t < 2e-3 or (t > 55e-3 and (v < falling or fallen and tripped)) else v)
-        trip.append(v if (t < 1e-3 or t > 55e-3 and tripped) else 0.0)
-        hold.append(0.40 - (0.01 if t > 55e-3 else 0.0) * min(1.0, (t - 55e-3) * 1e3 if t > 55e-3 else 0))
+        low = tripped or t >= bottom_at or not start_released and t < 0.5e-3
+        reset.append(0.0 if low else v)
+        trip.append(v if tripped else 0.0)
+        hold.append(0.40 - 0.01 * min(1.0, max(0.0, (t - 1e-3) * 1e3)))
     return {"time": time, "v(vsrc)": source, "v(vddm)": source, "v(reset_n)": reset,
             "trip": trip, "vh": hold}
 
 
 def test_brownout_thresholds(tmp_path):
-    write_wave(str(tmp_path), "wave", brownout_wave(1.2, 0.88, 0.91))
+    write_wave(str(tmp_path), "brownout/wave", brownout_wave(1.2, 0.88, 0.91))
     result = measure.figures("brownout", str(tmp_path), 1.2)
     assert result["threshold_v"] == pytest.approx(0.88, abs=2e-3)
+    assert result["trip_v"] == pytest.approx(0.88, abs=2e-3)
     assert result["rise_v"] == pytest.approx(0.91, abs=2e-3)
     assert result["hysteresis_mv"] == pytest.approx(30, abs=3)
+    assert result["hold_droop_mv"] == pytest.approx(3.2, abs=0.2)
 
 
-def test_brownout_needs_50_ms_released(tmp_path):
+def test_brownout_needs_the_released_state(tmp_path):
     wave = brownout_wave(1.2, 0.88, 0.91)
-    wave["v(reset_n)"] = [0.0 if t < 10e-3 else r for t, r in zip(wave["time"], wave["v(reset_n)"])]
-    write_wave(str(tmp_path), "wave", wave)
-    with pytest.raises(measure.MeasureError, match="50 ms"):
-        measure.figures("brownout", str(tmp_path), 1.2)
+    wave["v(reset_n)"] = [0.0 if t < 1.01e-3 else r for t, r in zip(wave["time"], wave["v(reset_n)"])]
+    write_wave(str(tmp_path), "brownout_short/wave", wave)
+    with pytest.raises(measure.MeasureError, match="not released"):
+        measure.figures("brownout_short", str(tmp_path), 1.2)
 
 
 def dip_wave(vdd, start, assert_after, release_after):
-    """Released at 2 ms; a 20 us dip to 0.6 V with 10 ns edges at start."""
+    """Released from the start; a 20 us dip to 0.6 V with 10 ns edges at start."""
     edges = [start, start + 10e-9, start + 20.01e-6, start + 20.02e-6]
-    time = sorted(set([i * 1e-6 for i in range(0, 80000, 5)] + edges
+    time = sorted(set([i * 1e-6 for i in range(0, 8000, 2)] + edges
                       + [start + assert_after - 1e-9, start + assert_after, start + 3e-6 - 1e-9, start + 3e-6]))
     recover = edges[2] + 10e-9 * (1.08 - 0.6) / (vdd - 0.6)
-    time = sorted(set(time + [recover + release_after - 1e-9, recover + release_after]))
+    time = sorted(set(time + [recover + release_after - 1e-9, recover + release_after,
+                              recover + 250e-6 - 1e-9, recover + 250e-6]))
     source, reset, clear, node, trip = [], [], [], [], []
     for t in time:
         if t < start:
@@ -191,8 +219,8 @@ def dip_wave(vdd, start, assert_after, release_after):
             v = vdd
         source.append(v)
         low = start + assert_after <= t < recover + release_after
-        reset.append(0.0 if t < 2e-3 or low else v)
-        clear.append(v if start + 5e-6 <= t < recover + 300e-6 else 0.0)
+        reset.append(0.0 if low else v)
+        clear.append(v if start + 5e-6 <= t < recover + 250e-6 else 0.0)
         node.append(v - 0.005 if t >= start else 0.0)
         trip.append(v if start + 3e-6 <= t < recover + 1e-6 else 0.0)
     return {"time": time, "v(vsrc)": source, "v(vddm)": source, "v(reset_n)": reset,
@@ -201,13 +229,32 @@ def dip_wave(vdd, start, assert_after, release_after):
 
 @pytest.mark.parametrize("vdd", [1.08, 1.32])
 def test_dip_figures(tmp_path, vdd):
-    wave, recover = dip_wave(vdd, 42e-3, 6e-6, 1.5e-3)
-    write_wave(str(tmp_path), "wave", wave)
+    wave, recover = dip_wave(vdd, 1e-3, 6e-6, 1.5e-3)
+    write_wave(str(tmp_path), "dip_short/wave", wave)
     result = measure.figures("dip_short", str(tmp_path), vdd)
     assert result["assert_us"] == pytest.approx(6.0, abs=0.01)
     assert result["trip_us"] == pytest.approx(3.0, abs=0.01)
+    assert result["clear_us"] == pytest.approx(250.0, abs=0.1)
     assert result["clear_gap_mv"] == pytest.approx(5.0, abs=0.1)
     assert result["duration_ms"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_dip_needs_the_released_state(tmp_path):
+    wave, _ = dip_wave(1.2, 1e-3, 6e-6, 1.5e-3)
+    wave["v(reset_n)"] = [0.0 if t < 1.5e-3 else r for t, r in zip(wave["time"], wave["v(reset_n)"])]
+    write_wave(str(tmp_path), "dip_long/wave", wave)
+    with pytest.raises(measure.MeasureError, match="not released"):
+        measure.figures("dip_long", str(tmp_path), 1.2)
+
+
+def rise_wave(threshold):
+    """Settled at 1.2 V, down to 0.7 V, up at 0.1 V/ms; TRIP falls at threshold on the way up."""
+    steps = 6000
+    time = [6e-3 * index / steps for index in range(steps + 1)]
+    supply = [1.2 if t < 0.5e-3 else max(0.7, 1.2 - (t - 0.5e-3) * 1e3) if t < 1.2e-3
+              else min(1.2, 0.7 + (t - 1.2e-3) * 100) for t in time]
+    trip = [s if 0.9e-3 < t and s < threshold else 0.0 for t, s in zip(time, supply)]
+    return {"time": time, "v(vsrc)": supply, "v(vddm)": supply, "trip": trip}
 
 
 def test_ramp_slow_window_ends_at_rising_threshold(tmp_path):
@@ -216,16 +263,53 @@ def test_ramp_slow_window_ends_at_rising_threshold(tmp_path):
     source = [min(1.2, 1.2 * t / 10e-3) for t in time]
     # RESET_N leaks up to 0.2 V once the supply passes 0.95 V, after the 0.9 V threshold
     reset = [0.2 if 0.95 <= s and t < 25e-3 else (s if t >= 25e-3 else 0.01) for t, s in zip(time, source)]
-    threshold_supply = [1.2 if t < 2e-3 else max(0.7, 1.2 - (t - 2e-3) * 1e3) if t < 2.7e-3
-                        else min(1.2, 0.7 + (t - 2.7e-3) * 100) for t in time]
-    threshold_trip = [s if 2.3e-3 < t and s < 0.9 else 0.0 for t, s in zip(time, threshold_supply)]
-    write_wave(str(tmp_path), "wave", {"time": time, "v(vsrc)": source, "v(vddm)": source,
-                                        "v(reset_n)": reset, "nb": [0.3 * s for s in source],
-                                        "v(vddt)": threshold_supply, "tript": threshold_trip})
+    write_wave(str(tmp_path), "ramp_slow_long/wave", {"time": time, "v(vsrc)": source, "v(vddm)": source,
+                                                       "v(reset_n)": reset, "nb": [0.3 * s for s in source]})
+    write_wave(str(tmp_path), "rise_threshold/wave", rise_wave(0.9))
     result = measure.figures("ramp_slow_long", str(tmp_path), 1.2)
     assert result["rise_v"] == pytest.approx(0.9, abs=2e-3)
     assert result["low_pct"] == pytest.approx(100 * 0.01 / 1.2, rel=1e-3)
     assert result["after_ms"] == pytest.approx(25 - 9, abs=0.01)
+
+
+def test_ramp_slow_needs_its_threshold_run(tmp_path):
+    wave = power_up_wave(1.2, 13e-3)
+    write_wave(str(tmp_path), "ramp_slow_short/wave", wave)
+    with pytest.raises(measure.MeasureError):
+        measure.figures("ramp_slow_short", str(tmp_path), 1.2)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_hold_drift(tmp_path, sign):
+    wave = power_up_wave(1.2, 3e-3, steps=12000, stop=60e-3)
+    wave["vh"] = [0.4 + sign * 0.1 * max(0.0, t - 3e-3) for t in wave["time"]]
+    write_wave(str(tmp_path), "hold/wave", wave)
+    result = measure.figures("hold", str(tmp_path), 1.2)
+    assert result["vh_drift_mv"] == pytest.approx(4.5, rel=1e-3)
+
+
+def test_hold_needs_50_ms_after_release(tmp_path):
+    wave = power_up_wave(1.2, 13e-3, stop=40e-3)
+    wave["vh"] = [0.4 for _ in wave["time"]]
+    write_wave(str(tmp_path), "hold/wave", wave)
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.figures("hold", str(tmp_path), 1.2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ripple_takes_the_lowest_share(tmp_path, order):
+    supply = [1.2, 1.1, 0.7, 1.2, 0.72][::order]
+    reset = [1.2, 1.05, 0.6, 1.2, 0.70][::order]
+    write_wave(str(tmp_path), "ripple/wave", {"time": [0.0, 1e-6, 2e-6, 3e-6, 4e-6], "v(vddm)": supply,
+                                              "v(reset_n)": reset})
+    assert measure.figures("ripple", str(tmp_path), 1.2)["min_pct"] == pytest.approx(100 * 0.6 / 0.7)
+
+
+def test_ripple_needs_the_released_state(tmp_path):
+    write_wave(str(tmp_path), "ripple/wave", {"time": [0.0, 1e-6, 2e-6], "v(vddm)": [1.2, 1.2, 1.2],
+                                              "v(reset_n)": [0.1, 1.2, 1.2]})
+    with pytest.raises(measure.MeasureError, match="not released"):
+        measure.figures("ripple", str(tmp_path), 1.2)
 
 
 def test_command_line_reports_missing_supply(tmp_path):
@@ -237,11 +321,11 @@ def test_command_line_reports_missing_supply(tmp_path):
 
 
 def test_command_line_prints_figures(tmp_path):
-    write_wave(str(tmp_path), "wave", power_up_wave(1.2, 13e-3))
+    write_wave(str(tmp_path), "sweep", {"v-sweep": [0.3, 1.0], "tnode": [0.4, 1.2], "ileak": [1e-12, -3e-12]})
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
-    run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "power_up_short"],
+    run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "leakage"],
                          env=environment, capture_output=True, text=True)
     assert run.returncode == 0
     name, value = run.stdout.split("=")
-    assert name.strip() == "duration_ms"
-    assert float(value) == pytest.approx(13 - 0.1, rel=1e-3)
+    assert name.strip() == "node_pa"
+    assert float(value) == pytest.approx(3.0, rel=1e-3)
