@@ -1,36 +1,45 @@
-Aitset brown-out threshold, short range, 1 V/ms fall from the released state
+Aitset brown-out threshold, short range, 1 V/ms fall
 
-* Released at the start: TNODE empty and the latch set by initial conditions,
-* everything else from the operating point, which in DC is the settled state.
-* Held 1 ms, down to 0.5 V at 1 V/ms, held 0.2 ms, up again at 0.1 V/ms.
-VSRC vsrc 0 PWL(0 {vdd} 1m {vdd} {1m+(vdd-0.5)*1m} 0.5 {1.2m+(vdd-0.5)*1m} 0.5 {1.2m+(vdd-0.5)*11m} {vdd})
+* 10 us ramp from zero, held to 1 ms (the clear ends near 0.35 ms at tt and
+* 0.52 ms at slow), down to 0.5 V at 1 V/ms, 0.1 ms at the bottom, up again
+* at 1 V/ms. The ramp only brings the macro up; the power-up benches hold
+* the specified ramps.
+* The thresholds are the detector's decisions, TRIP through half the supply;
+* the dip benches hold RESET_N's response to them.
+.param tfall=1m
+.param tbottom={tfall + (vdd - 0.5)*1m}
+.param ttop={tbottom + 0.1m + (vdd - 0.5)*1m}
+VSRC vsrc 0 PWL(0 0 10u 0 20u {vdd} {tfall} {vdd} {tbottom} 0.5 {tbottom + 0.1m} 0.5 {ttop} {vdd})
+* forced points from 10u to 40u
 RSUP vsrc vddm 1
 * RANGE strapped to ground through 1 kOhm
 RRNG range 0 1k
 
 .include ip/aitset_por.spice
 XDUT vddm 0 range reset_n aitset_por
-.ic v(xdut.tnode)=0 v(xdut.xschmitt.lq)={vdd} v(xdut.xschmitt.lqn)=0
 
 * RESET_N load: one buffer input and the wire to it
 XLOAD load_out reset_n vsrc 0 sg13g2_buf_4
 CWIRE reset_n 0 200f
 
 * the run ends once TRIP has fallen on the way up
-.csparam good={0.1*vdd}
-.csparam bottom={1.2m+(vdd-0.5)*1m}
+.csparam low={0.1*vdd}
+.csparam bottom={tbottom}
+.csparam top={ttop + 0.5m}
 
 .control
 save vsrc vddm reset_n xdut.clr xdut.good xdut.xbod.trip xdut.xbod.vh xdut.xschmitt.sout xdut.xschmitt.lq
-stop when time > $&bottom when v(xdut.xbod.trip) < $&good
-tran 10u 10m 0 10u
+stop when time > $&bottom when v(xdut.xbod.trip) < $&low
+tran 10u $&top 0 10u
 let trip = v(xdut.xbod.trip)
 let vh = v(xdut.xbod.vh)
+let clr = v(xdut.clr)
+let good = v(xdut.good)
 let fired = v(xdut.xschmitt.sout)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata wave.txt v(vsrc) v(vddm) v(reset_n) trip vh
-wrdata switch.txt v(vddm) v(reset_n) v(xdut.clr) v(xdut.good) trip fired v(xdut.xschmitt.lq)
+wrdata wave.txt v(vsrc) v(vddm) trip vh clr good
+wrdata switch.txt v(vddm) v(reset_n) clr good trip fired v(xdut.xschmitt.lq)
 .endc
 .end

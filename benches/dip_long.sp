@@ -1,16 +1,18 @@
-Aitset supply dip to 0.6 V for 20 us, long range, from the released state
+Aitset supply dip to 0.6 V for 20 us, long range
 
-* Released at the start: TNODE empty and the latch set by initial conditions,
-* everything else from the operating point, which in DC is the settled state.
-* The dip starts at 1 ms, with 10 ns edges.
-VSRC vsrc 0 PWL(0 {vdd} 1m {vdd} {1m+10n} 0.6 {1m+20.01u} 0.6 {1m+20.02u} {vdd})
+* A short-range power-up (100 us ramp, released near 2.5 ms at slow), then
+* RANGE goes high at 3.5 ms and the dip starts at 4 ms, with 10 ns edges.
+* The detector, the filter, the clear and the trigger take nothing from RANGE,
+* so this is the long range's released state without 15 to 20 ms of timing.
+VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd} 4m {vdd} {4m+10n} 0.6 {4m+20.01u} 0.6 {4m+20.02u} {vdd})
+* forced points from 20u to 130u
 RSUP vsrc vddm 1
-* RANGE strapped to the supply through 1 kOhm
-RRNG vsrc range 1k
+* RANGE from ground to the supply at 3.5 ms, through 1 kOhm
+VRNG rng 0 PWL(0 0 3.5m 0 3.51m {vdd})
+RRNG rng range 1k
 
 .include ip/aitset_por.spice
 XDUT vddm 0 range reset_n aitset_por
-.ic v(xdut.tnode)=0 v(xdut.xschmitt.lq)={vdd} v(xdut.xschmitt.lqn)=0
 
 * RESET_N load: one buffer input and the wire to it
 XLOAD load_out reset_n vsrc 0 sg13g2_buf_4
@@ -21,8 +23,8 @@ CWIRE reset_n 0 200f
 
 .control
 save vsrc vddm reset_n xdut.tnode xdut.clr xdut.good xdut.xbod.trip xdut.xschmitt.sout xdut.xschmitt.lq
-stop when time > 1.1m when v(reset_n) > $&released
-tran 10u 43m 0 10u
+stop when time > 4.1m when v(reset_n) > $&released
+tran 10u 46m 0 10u
 let tnode = v(xdut.tnode)
 let clr = v(xdut.clr)
 let trip = v(xdut.xbod.trip)

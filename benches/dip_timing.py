@@ -1,10 +1,16 @@
 #!/usr/bin/env python3
-"""Supply dips during a long-range timing must never release RESET_N early.
+"""Supply dips during the timing must never release RESET_N early.
 
 We first time an undisturbed power-up, then repeat it with one dip placed at a
 share of that duration. A dip that trips the detector must be followed by the
 whole duration again. One that does not trip it must leave the release where it
 was. Runs one ngspice process at a time, each case in a folder of its own.
+
+The timing runs in the short range. A dip reaches the trigger through TNODE,
+which hangs from VDD on the timing capacitor and follows the dip whatever the
+range, and at 60% and 90% of the timing TNODE sits the same distance from the
+trigger's threshold in both ranges. The short range's timing is a tenth as
+long, so the rows hold it to a tenth of the long range's margins.
 """
 
 import os
@@ -25,10 +31,11 @@ CASES = {
 TRIPPING = ["dip20_60", "dip20_90"]
 EDGE = 10e-9
 
-DECK = """Aitset long-range power-up with one supply dip
+DECK = """Aitset short-range power-up with one supply dip
 VSRC vsrc 0 PWL({pwl})
+* forced points from 20u to 130u
 RSUP vsrc vddm 1
-RRNG vsrc range 1k
+RRNG range 0 1k
 .include ip/aitset_por.spice
 XDUT vddm 0 range reset_n aitset_por
 XLOAD load_out reset_n vsrc 0 sg13g2_buf_4
@@ -71,7 +78,7 @@ def run(folder, name, vdd, stop, dip=None):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    base = run(folder, "base", vdd, 45e-3)
+    base = run(folder, "base", vdd, 8e-3)
     time, source = base["time"], base["vsrc"]
     start = measure.reaches(time, source, measure.START_LEVEL)
     released = measure.release_time(base, vdd, 0.0)
@@ -82,7 +89,7 @@ def main():
     redo = []
     for name, (width, bottom, share) in CASES.items():
         dip_start = start + share * duration
-        wave = run(folder, name, vdd, dip_start + 45e-3, (dip_start, width, bottom))
+        wave = run(folder, name, vdd, dip_start + 8e-3, (dip_start, width, bottom))
         after = measure.release_time(wave, vdd, dip_start)
         # a release that was already under way before the dip counts as early
         before = measure.extreme(wave["time"], wave["reset_n"], 0.0, dip_start)

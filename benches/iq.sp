@@ -1,10 +1,14 @@
-Aitset quiescent current over the 10 ms after a long-range release
+Aitset quiescent current after the release, long range
 
-* supply and strap
+* A short-range power-up (100 us ramp, released near 2.5 ms at slow), then
+* RANGE goes high at 3.5 ms. The current is averaged over the last 2 ms of
+* the run, 1 ms after RANGE has switched the divider to the long range.
 VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd})
+* forced points from 20u to 130u
 RSUP vsrc vddm 1
-* RANGE strapped to the supply through 1 kOhm, so it ramps with VDD
-RRNG vsrc range 1k
+* RANGE from ground to the supply at 3.5 ms, through 1 kOhm
+VRNG rng 0 PWL(0 0 3.5m 0 3.51m {vdd})
+RRNG rng range 1k
 
 .include ip/aitset_por.spice
 XDUT vddm 0 range reset_n aitset_por
@@ -15,7 +19,7 @@ CWIRE reset_n 0 200f
 
 .control
 save vsrc vddm reset_n xdut.clr xdut.good xdut.xbod.trip xdut.xschmitt.sout xdut.xschmitt.lq
-tran 10u 40m 0 10u
+tran 10u 6.5m 0 10u
 let isup = (v(vsrc) - v(vddm)) / 1
 let fired = v(xdut.xschmitt.sout)
 set wr_singlescale

@@ -188,7 +188,8 @@ def power_up(waves, vdd, long_range=True):
 def rising_threshold(wave):
     """Supply where TRIP falls again after the supply was lowered to its bottom and raised slowly."""
     time, supply = signal(wave, "time"), signal(wave, "vddm")
-    bottom = min(range(len(time)), key=lambda index: supply[index])
+    top = supply.index(max(supply))
+    bottom = min(range(top, len(time)), key=lambda index: supply[index])
     released = crossing(time, ratio(signal(wave, "trip"), supply), 0.5, False, time[bottom], "TRIP over VDD")
     return value_at(time, supply, released)
 
@@ -218,20 +219,30 @@ def released_before(wave, instant):
         raise MeasureError(f"RESET_N is at {100 * share:.1f}% of VDD before the disturbance, not released")
 
 
+def settled_before(wave, instant):
+    """Fails unless the detector reads good and its clear has ended just before instant."""
+    time, supply = signal(wave, "time"), signal(wave, "vddm")
+    rail = value_at(time, supply, instant)
+    good = value_at(time, signal(wave, "good"), instant) / rail
+    clear = value_at(time, signal(wave, "clr"), instant) / rail
+    if good < 0.9 or clear > 0.1:
+        raise MeasureError(f"GOOD at {100 * good:.1f}% and CLR at {100 * clear:.1f}% of VDD "
+                           "before the fall: the detector has not settled")
+
+
 def brownout(waves, vdd):
-    """Falling threshold (RESET_N through half of VDD) on the 1 V/ms fall, and the rising one."""
+    """The detector's thresholds: TRIP through half of VDD on the 1 V/ms fall, and on the rise."""
     wave = waves["wave"]
     time, source, supply = signal(wave, "time"), signal(wave, "vsrc"), signal(wave, "vddm")
-    fall = falls_below(time, source, max(source) - 1e-3)
-    released_before(wave, fall)
-    asserted = crossing(time, ratio(signal(wave, "reset_n"), supply), 0.5, False, fall, "RESET_N over VDD")
+    top = reaches(time, source, max(source) - REACH_TOLERANCE)
+    fall = falls_below(time, source, max(source) - 1e-3, top)
+    settled_before(wave, fall)
     trip_rise = crossing(time, ratio(signal(wave, "trip"), supply), 0.5, True, fall, "TRIP over VDD")
     hold = signal(wave, "vh")
     falling_v = value_at(time, supply, trip_rise)
     rising_v = rising_threshold(wave)
     return {
-        "threshold_v": value_at(time, supply, asserted),
-        "trip_v": falling_v,
+        "threshold_v": falling_v,
         "rise_v": rising_v,
         "hysteresis_mv": 1e3 * (rising_v - falling_v),
         "hold_droop_mv": 1e3 * (value_at(time, hold, fall) - value_at(time, hold, trip_rise)),
@@ -251,16 +262,17 @@ def dip(waves, vdd):
     """RESET_N's fall after the dip's start, and the duration after the supply recovers."""
     wave = waves["wave"]
     time, source, supply = signal(wave, "time"), signal(wave, "vsrc"), signal(wave, "vddm")
-    begin = falls_below(time, source, max(source) - 1e-3)
+    top = reaches(time, source, max(source) - REACH_TOLERANCE)
+    begin = falls_below(time, source, max(source) - 1e-3, top)
     released_before(wave, begin)
-    bottom = min(source)
+    bottom = min(value for t, value in zip(time, source) if t >= begin)
     recovered = reaches(time, source, START_LEVEL, falls_below(time, source, bottom + 1e-3, begin))
     reset_share = ratio(signal(wave, "reset_n"), supply)
     asserted = crossing(time, reset_share, 0.1, False, begin, "RESET_N over VDD")
     trip = crossing(time, ratio(signal(wave, "trip"), supply), 0.5, True, begin, "TRIP over VDD")
     clear_end = crossing(time, ratio(signal(wave, "clr"), supply), 0.5, False, recovered, "CLR over VDD")
     gap = value_at(time, supply, clear_end) - value_at(time, signal(wave, "tnode"), clear_end)
-    again = release_time(wave, vdd, begin)
+    again = release_time(wave, vdd, asserted)
     return {
         "assert_us": (asserted - begin) * 1e6,
         "trip_us": (trip - begin) * 1e6,
@@ -270,12 +282,17 @@ def dip(waves, vdd):
     }
 
 
+IQ_SPAN = 2e-3
+
+
 def iq(waves, vdd):
+    """Supply current averaged over the run's last 2 ms, which must follow the release."""
     wave = waves["wave"]
     time = signal(wave, "time")
-    released = release_time(wave, vdd, 0.0)
+    begin = time[-1] - IQ_SPAN
+    released_before(wave, begin)
     current = signal(wave, "isup")
-    return {"iq_na": 1e9 * average(time, current, released, released + 10e-3)}
+    return {"iq_na": 1e9 * average(time, current, begin, time[-1])}
 
 
 def leakage(waves, vdd):
@@ -285,8 +302,12 @@ def leakage(waves, vdd):
 
 def ripple(waves, vdd):
     wave = waves["wave"]
-    time, supply = signal(wave, "time"), signal(wave, "vddm")
-    begin = time[0]
+    time, source, supply = signal(wave, "time"), signal(wave, "vsrc"), signal(wave, "vddm")
+    top = reaches(time, source, max(source) - REACH_TOLERANCE)
+    # the ripple begins where the macro's supply first leaves the source by 20 mV
+    begin = next((t for t, s, v in zip(time, source, supply) if t > top and abs(v - s) > 20e-3), None)
+    if begin is None:
+        raise MeasureError("the supply shows no ripple")
     released_before(wave, begin)
     share = ratio(signal(wave, "reset_n"), supply)
     return {"min_pct": 100 * extreme(time, share, begin, time[-1], highest=False)}
@@ -295,9 +316,9 @@ def ripple(waves, vdd):
 BENCHES = {
     "power_up_long": (power_up, {"wave": "power_up_long/wave"}, {"long_range": True}),
     "power_up_short": (power_up, {"wave": "power_up_short/wave"}, {"long_range": False}),
-    "ramp_slow_long": (ramp_slow, {"wave": "ramp_slow_long/wave", "rise": "rise_threshold/wave"},
+    "ramp_slow_long": (ramp_slow, {"wave": "ramp_slow_long/wave", "rise": "brownout/wave"},
                        {"long_range": True}),
-    "ramp_slow_short": (ramp_slow, {"wave": "ramp_slow_short/wave", "rise": "rise_threshold/wave"},
+    "ramp_slow_short": (ramp_slow, {"wave": "ramp_slow_short/wave", "rise": "brownout_short/wave"},
                         {"long_range": False}),
     "brownout": (brownout, {"wave": "brownout/wave"}, {}),
     "brownout_short": (brownout, {"wave": "brownout_short/wave"}, {}),

@@ -3,22 +3,25 @@
 
 The kit's MOS model has no Newton limiting, and ngspice restarts a rejected
 step from the diverged iterate, so a step that lands on a regenerative event
-can end the run with "timestep too small". A corner every 0.1 us in a window
+can end the run with "timestep too small". A corner every 0.25 us in a window
 around each such event keeps the steps short there. We don't know in advance
 where the events are at a given corner and seed, so we find them: a pass that
 stops or shows a switching outside the windows gets a window there, and the
-deck is run again from the start. A pass that stops inside a window gets a
-short window with a four times finer grid around the stop. The result is the
+deck is run again from the start. Around a stop the window also gets a short
+stretch with a four times finer grid, and a pass that stops inside a window
+gets one four times finer again. The result is the
 first pass that reaches its stop time with every switching of the watched
 nodes well inside a window.
 
 A deck names its watched nodes by writing switch.txt: the supply that they
 are read against in its first column, then the outputs of its regenerative
-stages.
+stages. A comment line "* forced points from BEGIN to END" gives a window that
+every pass of the deck gets, such as its supply ramp.
 """
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -27,9 +30,9 @@ import measure  # noqa: E402
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 
-POINT_STEP = 0.1e-6
-BEFORE = 30e-6
-AFTER = 100e-6
+POINT_STEP = 0.25e-6
+BEFORE = 20e-6
+AFTER = 80e-6
 MARGIN = 10e-6
 MAX_PASSES = 10
 
@@ -44,6 +47,8 @@ LOWEST_SUPPLY = 0.3
 STOP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 TRAN = re.compile(r"^(\s*tran\s+)(\S+)(\s+\S+\s+\S+\s+)(\S+)(.*)$", re.IGNORECASE)
 WRITTEN = re.compile(r"^\s*wrdata\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+# a deck may name a window that every pass needs, such as its supply ramp
+DECLARED = re.compile(r"^\*\s*forced points from (\S+) to (\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 INCLUDE_IP = re.compile(r"^(\.include\s+)(ip/\S+)", re.IGNORECASE)
 
 
@@ -108,7 +113,7 @@ def finest_step(instant, windows):
 
 def write_window(folder, windows):
     points = forced_points(windows)
-    pairs = ["0 0"] + [f"{t:.10g} {(index % 2) * 1e-3:g}" for index, t in enumerate(points, start=1)]
+    pairs = ["0 0"] + [f"{t:.12g} {(index % 2) * 1e-3:g}" for index, t in enumerate(points, start=1)]
     lines = ["* forced time points, written by benches/windowed.py", "VFORCE force 0 PWL("]
     for first in range(0, len(pairs), 12):
         lines.append("+ " + " ".join(pairs[first:first + 12]))
@@ -168,20 +173,24 @@ def simulate(folder, name, template, fixed=(), scale=1.0, report=sys.stderr):
     """Runs the deck until a pass reaches its end with every switching inside a window."""
     deck = compose(template, scale)
     step = POINT_STEP * scale
+    fixed = list(fixed) + [(measure_time(begin), measure_time(end)) for begin, end in DECLARED.findall(deck)]
     windows = merge([(begin, end, step) for begin, end in fixed])
     for number in range(1, MAX_PASSES + 1):
         for stale in ["switch.txt"] + WRITTEN.findall(deck):
             if os.path.isfile(os.path.join(folder, stale)):
                 os.remove(os.path.join(folder, stale))
         write_window(folder, windows)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         stopped = run_ngspice(folder, name, deck)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = f"{after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f} s of CPU"
         switch_path = os.path.join(folder, "switch.txt")
         if stopped is None and not os.path.isfile(switch_path):
             raise measure.MeasureError(f"{name}: the deck wrote no switch.txt")
         events = switchings(measure.read_wave(switch_path)) if os.path.isfile(switch_path) else []
         missed = [(t, node) for t, node in events if not covered(t, windows)]
         if stopped is None and not missed:
-            print(f"{name}: pass {number} ran through, {len(windows)} windows, "
+            print(f"{name}: pass {number} ran through ({cpu}), {len(windows)} windows, "
                   f"{len(events)} switchings inside them", file=report)
             return number
         added = [(t - BEFORE, t + AFTER, step) for t, _ in missed]
@@ -193,10 +202,12 @@ def simulate(folder, name, template, fixed=(), scale=1.0, report=sys.stderr):
                                   f"{finer * 4e9:.3g} ns forced points")
                 added.append((stopped - REFINE_BEFORE * scale, stopped + REFINE_AFTER * scale, finer))
             else:
+                # a stop outside the windows gets the finer grid at once as well
                 added.append((stopped - BEFORE, stopped + AFTER, step))
+                added.append((stopped - REFINE_BEFORE * scale, stopped + REFINE_AFTER * scale, step / 4))
         print(f"{name}: pass {number} " + (f"stopped at {stopped * 1e3:.6g} ms" if stopped is not None
                                           else "ran through") +
-              f", switchings outside the windows: {', '.join(f'{n} at {t * 1e3:.6g} ms' for t, n in missed)}",
+              f" ({cpu}), switchings outside the windows: {', '.join(f'{n} at {t * 1e3:.6g} ms' for t, n in missed)}",
               file=report)
         windows = merge(list(windows) + added)
     raise Stopped(f"{name}: no pass ran through with every switching inside a window in {MAX_PASSES} passes")
@@ -225,8 +236,8 @@ def printed_figures(folder, name):
 
 # Benches that run more than one deck, each in a folder of its own
 DECKS = {
-    "ramp_slow_long": ["ramp_slow_long", "rise_threshold"],
-    "ramp_slow_short": ["ramp_slow_short", "rise_threshold"],
+    "ramp_slow_long": ["ramp_slow_long", "brownout"],
+    "ramp_slow_short": ["ramp_slow_short", "brownout_short"],
 }
 
 

@@ -153,47 +153,52 @@ def test_leakage_picks_largest_magnitude(tmp_path, order):
     assert measure.figures("leakage", str(tmp_path), 1.2)["node_pa"] == pytest.approx(4.0)
 
 
-def brownout_wave(vdd, falling, rising, start_released=True):
-    """Released from the start, falls at 1 V/ms from 1 ms to 0.5 V, rises at 0.1 V/ms from 0.2 ms later."""
-    time, source, reset, trip, hold = [], [], [], [], []
+def brownout_wave(vdd, falling, rising, settled=True):
+    """100 us ramp, falls at 1 V/ms from 1 ms to 0.5 V, rises at 1 V/ms from 0.1 ms later.
+
+    Unless settled, the clear is still on when the fall begins.
+    """
+    time, source, trip, hold, clear, good = [], [], [], [], [], []
     steps = 20000
     bottom_at = 1e-3 + (vdd - 0.5) * 1e-3
     for index in range(steps + 1):
-        t = 10e-3 * index / steps
-        if t < 1e-3:
+        t = 3e-3 * index / steps
+        if t < 10e-6:
+            v = 0.0
+        elif t < 110e-6:
+            v = vdd * (t - 10e-6) / 100e-6
+        elif t < 1e-3:
             v = vdd
         elif t < bottom_at:
             v = vdd - (t - 1e-3) * 1e3
-        elif t < bottom_at + 0.2e-3:
+        elif t < bottom_at + 0.1e-3:
             v = 0.5
         else:
-            v = min(vdd, 0.5 + (t - bottom_at - 0.2e-3) * 100)
+            v = min(vdd, 0.5 + (t - bottom_at - 0.1e-3) * 1e3)
         tripped = v < falling if t < bottom_at else v < rising
+        clearing = t < (1.5e-3 if not settled else 0.4e-3) or tripped
         time.append(t)
         source.append(v)
-        low = tripped or t >= bottom_at or not start_released and t < 0.5e-3
-        reset.append(0.0 if low else v)
         trip.append(v if tripped else 0.0)
+        clear.append(v if clearing else 0.0)
+        good.append(0.0 if clearing else v)
         hold.append(0.40 - 0.01 * min(1.0, max(0.0, (t - 1e-3) * 1e3)))
-    return {"time": time, "v(vsrc)": source, "v(vddm)": source, "v(reset_n)": reset,
-            "trip": trip, "vh": hold}
+    return {"time": time, "v(vsrc)": source, "v(vddm)": source, "trip": trip, "vh": hold,
+            "clr": clear, "good": good}
 
 
 def test_brownout_thresholds(tmp_path):
     write_wave(str(tmp_path), "brownout/wave", brownout_wave(1.2, 0.88, 0.91))
     result = measure.figures("brownout", str(tmp_path), 1.2)
     assert result["threshold_v"] == pytest.approx(0.88, abs=2e-3)
-    assert result["trip_v"] == pytest.approx(0.88, abs=2e-3)
     assert result["rise_v"] == pytest.approx(0.91, abs=2e-3)
     assert result["hysteresis_mv"] == pytest.approx(30, abs=3)
     assert result["hold_droop_mv"] == pytest.approx(3.2, abs=0.2)
 
 
-def test_brownout_needs_the_released_state(tmp_path):
-    wave = brownout_wave(1.2, 0.88, 0.91)
-    wave["v(reset_n)"] = [0.0 if t < 1.01e-3 else r for t, r in zip(wave["time"], wave["v(reset_n)"])]
-    write_wave(str(tmp_path), "brownout_short/wave", wave)
-    with pytest.raises(measure.MeasureError, match="not released"):
+def test_brownout_needs_the_settled_detector(tmp_path):
+    write_wave(str(tmp_path), "brownout_short/wave", brownout_wave(1.2, 0.88, 0.91, settled=False))
+    with pytest.raises(measure.MeasureError, match="not settled"):
         measure.figures("brownout_short", str(tmp_path), 1.2)
 
 
@@ -247,16 +252,6 @@ def test_dip_needs_the_released_state(tmp_path):
         measure.figures("dip_long", str(tmp_path), 1.2)
 
 
-def rise_wave(threshold):
-    """Settled at 1.2 V, down to 0.7 V, up at 0.1 V/ms; TRIP falls at threshold on the way up."""
-    steps = 6000
-    time = [6e-3 * index / steps for index in range(steps + 1)]
-    supply = [1.2 if t < 0.5e-3 else max(0.7, 1.2 - (t - 0.5e-3) * 1e3) if t < 1.2e-3
-              else min(1.2, 0.7 + (t - 1.2e-3) * 100) for t in time]
-    trip = [s if 0.9e-3 < t and s < threshold else 0.0 for t, s in zip(time, supply)]
-    return {"time": time, "v(vsrc)": supply, "v(vddm)": supply, "trip": trip}
-
-
 def test_ramp_slow_window_ends_at_rising_threshold(tmp_path):
     steps = 12000
     time = [60e-3 * index / steps for index in range(steps + 1)]
@@ -265,7 +260,7 @@ def test_ramp_slow_window_ends_at_rising_threshold(tmp_path):
     reset = [0.2 if 0.95 <= s and t < 25e-3 else (s if t >= 25e-3 else 0.01) for t, s in zip(time, source)]
     write_wave(str(tmp_path), "ramp_slow_long/wave", {"time": time, "v(vsrc)": source, "v(vddm)": source,
                                                        "v(reset_n)": reset, "nb": [0.3 * s for s in source]})
-    write_wave(str(tmp_path), "rise_threshold/wave", rise_wave(0.9))
+    write_wave(str(tmp_path), "brownout/wave", brownout_wave(1.2, 0.88, 0.9))
     result = measure.figures("ramp_slow_long", str(tmp_path), 1.2)
     assert result["rise_v"] == pytest.approx(0.9, abs=2e-3)
     assert result["low_pct"] == pytest.approx(100 * 0.01 / 1.2, rel=1e-3)
@@ -298,17 +293,25 @@ def test_hold_needs_50_ms_after_release(tmp_path):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_ripple_takes_the_lowest_share(tmp_path, order):
-    supply = [1.2, 1.1, 0.7, 1.2, 0.72][::order]
-    reset = [1.2, 1.05, 0.6, 1.2, 0.70][::order]
-    write_wave(str(tmp_path), "ripple/wave", {"time": [0.0, 1e-6, 2e-6, 3e-6, 4e-6], "v(vddm)": supply,
+    supply = [1.2, 1.2] + [1.1, 0.7, 1.2, 0.72][::order]
+    reset = [1.2, 1.2] + [1.05, 0.6, 1.2, 0.70][::order]
+    time = [i * 1e-6 for i in range(6)]
+    write_wave(str(tmp_path), "ripple/wave", {"time": time, "v(vsrc)": [1.2] * 6, "v(vddm)": supply,
                                               "v(reset_n)": reset})
     assert measure.figures("ripple", str(tmp_path), 1.2)["min_pct"] == pytest.approx(100 * 0.6 / 0.7)
 
 
 def test_ripple_needs_the_released_state(tmp_path):
-    write_wave(str(tmp_path), "ripple/wave", {"time": [0.0, 1e-6, 2e-6], "v(vddm)": [1.2, 1.2, 1.2],
-                                              "v(reset_n)": [0.1, 1.2, 1.2]})
+    write_wave(str(tmp_path), "ripple/wave", {"time": [0.0, 1e-6, 2e-6], "v(vsrc)": [1.2] * 3,
+                                              "v(vddm)": [1.2, 1.2, 1.1], "v(reset_n)": [0.1, 0.1, 0.1]})
     with pytest.raises(measure.MeasureError, match="not released"):
+        measure.figures("ripple", str(tmp_path), 1.2)
+
+
+def test_ripple_needs_its_ripple(tmp_path):
+    write_wave(str(tmp_path), "ripple/wave", {"time": [0.0, 1e-6, 2e-6], "v(vsrc)": [1.2] * 3,
+                                              "v(vddm)": [1.2] * 3, "v(reset_n)": [1.2] * 3})
+    with pytest.raises(measure.MeasureError, match="no ripple"):
         measure.figures("ripple", str(tmp_path), 1.2)
 
 
@@ -329,3 +332,22 @@ def test_command_line_prints_figures(tmp_path):
     name, value = run.stdout.split("=")
     assert name.strip() == "node_pa"
     assert float(value) == pytest.approx(3.0, rel=1e-3)
+
+
+def iq_wave(release, stop=6.5e-3):
+    time = [i * 10e-6 for i in range(int(stop / 10e-6) + 1)]
+    current = [1e-6 if t < 1e-3 else 120e-9 for t in time]
+    reset = [1.2 if t > release else 0.0 for t in time]
+    return {"time": time, "v(vsrc)": [1.2] * len(time), "v(vddm)": [1.2] * len(time),
+            "v(reset_n)": reset, "isup": current}
+
+
+def test_iq_averages_the_last_2_ms(tmp_path):
+    write_wave(str(tmp_path), "iq/wave", iq_wave(2e-3))
+    assert measure.figures("iq", str(tmp_path), 1.2)["iq_na"] == pytest.approx(120, rel=1e-3)
+
+
+def test_iq_needs_the_release(tmp_path):
+    write_wave(str(tmp_path), "iq/wave", iq_wave(5e-3))
+    with pytest.raises(measure.MeasureError, match="not released"):
+        measure.figures("iq", str(tmp_path), 1.2)

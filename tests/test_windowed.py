@@ -18,14 +18,16 @@ event, second = 15e-3, 2e-3
 tokens = [t for line in open("window.spice") if line.startswith("+ ") for t in line[2:].split() if t != ")"]
 points = [float(t) for t in tokens[0::2]]
 near = any(abs(t - event) < 0.5e-6 for t in points)
-fine = any(abs(t - event - 25e-9) < 1e-12 for t in points)
+fine = any(abs(t - event - {fine}) < 1e-12 for t in points)
+finer = any(abs(t - event - {fine} / 4) < 2e-12 for t in points)
 with open("calls.txt", "a") as calls:
     calls.write("x\n")
 if mode == "error":
     print("Error: unknown subckt: x1")
     sys.exit(0)
 stop = 45e-3
-if mode == "always_stops" or not near or mode == "needs_fine" and not fine:
+if (mode == "always_stops" or not near or mode == "needs_fine" and not fine
+        or mode == "needs_finer" and not finer):
     stop = event
     print(f"doAnalyses: TRAN:  Timestep too small; time = {{event}}, timestep = 1e-17: trouble")
 if mode != "no_switch":
@@ -43,7 +45,7 @@ def fake_ngspice(tmp_path, monkeypatch):
     folder = tmp_path / "bin"
     folder.mkdir()
     script = folder / "ngspice"
-    script.write_text(FAKE.format(python=sys.executable))
+    script.write_text(FAKE.format(python=sys.executable, fine=windowed.POINT_STEP / 4))
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("SIGNOFF_HEADER", "/header.spice")
@@ -74,13 +76,34 @@ def test_simulate_refines_a_window_where_it_stops(fake_ngspice, monkeypatch):
     run, deck = fake_ngspice
     monkeypatch.setenv("FAKE_MODE", "needs_fine")
     passes = windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"))
-    # pass 2 stops inside the 0.1 us window, pass 3 has 25 ns points around 15 ms
-    assert passes == 3
+    # pass 1 stops at 15 ms, pass 2 has four times finer points around it
+    assert passes == 2
     lines = (run / "window.spice").read_text().splitlines()
     tokens = [t for line in lines if line.startswith("+ ") for t in line[2:].split() if t != ")"]
     points = [float(t) for t in tokens[0::2]]
-    assert any(abs(t - (15e-3 + 25e-9)) < 1e-12 for t in points)
-    assert not any(abs(t - (14.98e-3 + 25e-9)) < 1e-12 for t in points)
+    fine = windowed.POINT_STEP / 4
+    assert any(abs(t - (15e-3 + fine)) < 1e-12 for t in points)
+    assert not any(abs(t - (14.98e-3 + fine)) < 1e-12 for t in points)
+
+
+def test_simulate_refines_again_inside_a_window(fake_ngspice, monkeypatch):
+    run, deck = fake_ngspice
+    monkeypatch.setenv("FAKE_MODE", "needs_finer")
+    passes = windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"))
+    # pass 2 stops inside its fine stretch, pass 3 has points sixteen times finer
+    assert passes == 3
+
+
+def test_declared_window_is_in_every_pass(fake_ngspice):
+    run, deck = fake_ngspice
+    deck.write_text(deck.read_text().replace(".control", "* forced points from 20u to 130u\n.control"))
+    windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"))
+    lines = (run / "window.spice").read_text().splitlines()
+    tokens = [t for line in lines if line.startswith("+ ") for t in line[2:].split() if t != ")"]
+    points = [float(t) for t in tokens[0::2]]
+    assert any(abs(t - 20e-6) < 1e-12 for t in points)
+    assert any(abs(t - 130e-6) < 1e-12 for t in points)
+    assert not any(140e-6 < t < 1.9e-3 for t in points)
 
 
 def test_simulate_fails_when_windows_do_not_help(fake_ngspice, monkeypatch):
