@@ -29,7 +29,7 @@ XBIAS vdd 0 nb aitset_bias
 XDIV vdd 0 nb range tnode pb ng3h aitset_divider
 XTIMER vdd 0 tnode clrn aitset_timer
 VIQ vdd vdut 0
-XDUT vdut 0 nb pb ng3h good clr clrn aitset_bod
+XDUT vdut 0 nb ng3h good clr clrn aitset_bod
 CGOOD good 0 5f
 CCLR clr 0 20f
 

@@ -1,16 +1,17 @@
 Aitset brown-out threshold, long range, 1 V/ms fall
 
-* 10 us ramp from zero, held to 1 ms (the clear ends near 0.35 ms at tt and
-* 0.52 ms at slow), down to 0.5 V at 1 V/ms, 0.1 ms at the bottom, up again
-* at 1 V/ms. The ramp only brings the macro up; the power-up benches hold
-* the specified ramps.
-* The thresholds are the detector's decisions, TRIP through half the supply;
-* the dip benches hold RESET_N's response to them.
-.param tfall=1m
-.param tbottom={tfall + (vdd - 0.5)*1m}
-.param ttop={tbottom + 0.1m + (vdd - 0.5)*1m}
-VSRC vsrc 0 PWL(0 0 10u 0 20u {vdd} {tfall} {vdd} {tbottom} 0.5 {tbottom + 0.1m} 0.5 {ttop} {vdd})
-* forced points from 10u to 40u
+* 10 us ramp from zero, held to tfall (at least 0.98 ms, where the clear has
+* ended: near 0.35 ms at tt, 0.52 ms at slow), down to 0.5 V at 1 V/ms, so
+* that the bottom falls at 1.8 ms at every corner, where the run ends. The
+* ramp only brings the macro up; the power-up benches hold the specified
+* ramps. The threshold is the detector's decision, TRIP through half the
+* supply; the dip benches hold RESET_N's response to it. The rising
+* threshold comes from brownout_short: the detector takes nothing from RANGE,
+* and the 90 mismatch runs of this bench cannot afford a second event.
+.param tbottom=1.8m
+.param tfall={tbottom - (vdd - 0.5)*1m}
+VSRC vsrc 0 PWL(0 0 10u 0 20u {vdd} {tfall} {vdd} {tbottom} 0.5)
+* forced points from 0 to 50u
 RSUP vsrc vddm 1
 * RANGE strapped to the supply through 1 kOhm
 RRNG vsrc range 1k
@@ -22,24 +23,17 @@ XDUT vddm 0 range reset_n aitset_por
 XLOAD load_out reset_n vsrc 0 sg13g2_buf_4
 CWIRE reset_n 0 200f
 
-* the run ends once TRIP has fallen on the way up
-.csparam low={0.1*vdd}
-.csparam bottom={tbottom}
-.csparam top={ttop + 0.5m}
-
 .control
-save vsrc vddm reset_n xdut.clr xdut.good xdut.xbod.trip xdut.xbod.vh xdut.xschmitt.sout xdut.xschmitt.lq
-stop when time > $&bottom when v(xdut.xbod.trip) < $&low
-tran 10u $&top 0 10u
+save vsrc vddm xdut.clr xdut.good xdut.xbod.trip xdut.xbod.vh
+tran 10u 1.8m 0 10u
 let trip = v(xdut.xbod.trip)
 let vh = v(xdut.xbod.vh)
 let clr = v(xdut.clr)
 let good = v(xdut.good)
-let fired = v(xdut.xschmitt.sout)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata wave.txt v(vsrc) v(vddm) trip vh clr good
-wrdata switch.txt v(vddm) v(reset_n) clr good trip fired v(xdut.xschmitt.lq)
+wrdata switch.txt v(vddm) trip
 .endc
 .end

@@ -1,16 +1,18 @@
 Aitset brown-out threshold, short range, 1 V/ms fall
 
-* 10 us ramp from zero, held to 1 ms (the clear ends near 0.35 ms at tt and
-* 0.52 ms at slow), down to 0.5 V at 1 V/ms, 0.1 ms at the bottom, up again
-* at 1 V/ms. The ramp only brings the macro up; the power-up benches hold
-* the specified ramps.
-* The thresholds are the detector's decisions, TRIP through half the supply;
-* the dip benches hold RESET_N's response to them.
-.param tfall=1m
-.param tbottom={tfall + (vdd - 0.5)*1m}
-.param ttop={tbottom + 0.1m + (vdd - 0.5)*1m}
+* 10 us ramp from zero, held to tfall (at least 0.98 ms, where the clear has
+* ended: near 0.35 ms at tt, 0.52 ms at slow), down to 0.5 V at 1 V/ms so
+* that the bottom falls at 1.8 ms at every corner, 0.1 ms at the bottom, then
+* up at 5 V/ms through the forced points of 1.94 to 2.02 ms (0.7 to 1.1 V).
+* The ramp only brings the macro up; the power-up benches hold the specified
+* ramps. The thresholds are the detector's decisions, TRIP through half the
+* supply; the dip benches hold RESET_N's response to them.
+.param tbottom=1.8m
+.param tfall={tbottom - (vdd - 0.5)*1m}
+.param ttop={tbottom + 0.1m + (vdd - 0.5)*0.2m}
 VSRC vsrc 0 PWL(0 0 10u 0 20u {vdd} {tfall} {vdd} {tbottom} 0.5 {tbottom + 0.1m} 0.5 {ttop} {vdd})
-* forced points from 10u to 40u
+* forced points from 0 to 50u
+* forced points from 1.94m to 2.02m
 RSUP vsrc vddm 1
 * RANGE strapped to ground through 1 kOhm
 RRNG range 0 1k
@@ -40,6 +42,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata wave.txt v(vsrc) v(vddm) trip vh clr good
-wrdata switch.txt v(vddm) v(reset_n) clr good trip fired v(xdut.xschmitt.lq)
+wrdata switch.txt v(vddm) trip
 .endc
 .end

@@ -50,7 +50,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata wave.txt v(vsrc) v(vddm) v(reset_n)
-wrdata switch.txt v(vddm) v(reset_n) v(xdut.clr) v(xdut.good) v(xdut.xbod.trip) v(xdut.xschmitt.sout) v(xdut.xschmitt.lq)
+wrdata switch.txt v(vddm) v(reset_n) v(xdut.xbod.trip) v(xdut.xschmitt.sout) v(xdut.xschmitt.lq)
 .endc
 .end
 """

@@ -26,6 +26,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata wave.txt v(vsrc) v(vddm) v(reset_n) isup
-wrdata switch.txt v(vddm) v(reset_n) v(xdut.clr) v(xdut.good) v(xdut.xbod.trip) fired v(xdut.xschmitt.lq)
+wrdata switch.txt v(vddm) v(reset_n) fired v(xdut.xschmitt.lq)
 .endc
 .end

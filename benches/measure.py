@@ -230,7 +230,7 @@ def settled_before(wave, instant):
                            "before the fall: the detector has not settled")
 
 
-def brownout(waves, vdd):
+def brownout(waves, vdd, rising=True):
     """The detector's thresholds: TRIP through half of VDD on the 1 V/ms fall, and on the rise."""
     wave = waves["wave"]
     time, source, supply = signal(wave, "time"), signal(wave, "vsrc"), signal(wave, "vddm")
@@ -240,13 +240,14 @@ def brownout(waves, vdd):
     trip_rise = crossing(time, ratio(signal(wave, "trip"), supply), 0.5, True, fall, "TRIP over VDD")
     hold = signal(wave, "vh")
     falling_v = value_at(time, supply, trip_rise)
-    rising_v = rising_threshold(wave)
-    return {
+    figures = {
         "threshold_v": falling_v,
-        "rise_v": rising_v,
-        "hysteresis_mv": 1e3 * (rising_v - falling_v),
         "hold_droop_mv": 1e3 * (value_at(time, hold, fall) - value_at(time, hold, trip_rise)),
     }
+    if rising:
+        figures["rise_v"] = rising_threshold(wave)
+        figures["hysteresis_mv"] = 1e3 * (figures["rise_v"] - falling_v)
+    return figures
 
 
 def hold(waves, vdd):
@@ -316,11 +317,11 @@ def ripple(waves, vdd):
 BENCHES = {
     "power_up_long": (power_up, {"wave": "power_up_long/wave"}, {"long_range": True}),
     "power_up_short": (power_up, {"wave": "power_up_short/wave"}, {"long_range": False}),
-    "ramp_slow_long": (ramp_slow, {"wave": "ramp_slow_long/wave", "rise": "brownout/wave"},
+    "ramp_slow_long": (ramp_slow, {"wave": "ramp_slow_long/wave", "rise": "brownout_short/wave"},
                        {"long_range": True}),
     "ramp_slow_short": (ramp_slow, {"wave": "ramp_slow_short/wave", "rise": "brownout_short/wave"},
                         {"long_range": False}),
-    "brownout": (brownout, {"wave": "brownout/wave"}, {}),
+    "brownout": (brownout, {"wave": "brownout/wave"}, {"rising": False}),
     "brownout_short": (brownout, {"wave": "brownout_short/wave"}, {}),
     "hold": (hold, {"wave": "hold/wave"}, {}),
     "dip_long": (dip, {"wave": "dip_long/wave"}, {}),

@@ -12,6 +12,12 @@ LSUP sup vddm 2n
 * RANGE strapped to ground through 1 kOhm
 RRNG range 0 1k
 
+* The 20 us of 100 MHz take about 50 steps a period at the project's reltol of
+* 1e-4, some 20 minutes of CPU. RESET_N's share of the supply needs far less,
+* so this bench relaxes reltol alone; abstol stays at 1e-15, as the 100 pA
+* timing current needs.
+.option reltol=1e-3
+
 .include ip/aitset_por.spice
 XDUT vddm 0 range reset_n aitset_por
 
@@ -27,6 +33,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata wave.txt v(vsrc) v(vddm) v(reset_n)
-wrdata switch.txt v(vddm) v(reset_n) v(xdut.clr) v(xdut.good) v(xdut.xbod.trip) fired v(xdut.xschmitt.lq)
+wrdata switch.txt v(vddm) v(reset_n) fired v(xdut.xschmitt.lq)
 .endc
 .end

@@ -34,11 +34,14 @@ POINT_STEP = 0.25e-6
 BEFORE = 20e-6
 AFTER = 80e-6
 MARGIN = 10e-6
+# a stop marks its event exactly, so its window is shorter
+BEFORE_STOP = 10e-6
+AFTER_STOP = 30e-6
 MAX_PASSES = 10
 
 # a stop inside a window gets a finer grid from this long before it to this long after
 REFINE_BEFORE = 5e-6
-REFINE_AFTER = 10e-6
+REFINE_AFTER = 15e-6
 FINEST_STEP = 1e-9
 
 # below this supply no node has a meaningful logic level
@@ -203,7 +206,7 @@ def simulate(folder, name, template, fixed=(), scale=1.0, report=sys.stderr):
                 added.append((stopped - REFINE_BEFORE * scale, stopped + REFINE_AFTER * scale, finer))
             else:
                 # a stop outside the windows gets the finer grid at once as well
-                added.append((stopped - BEFORE, stopped + AFTER, step))
+                added.append((stopped - BEFORE_STOP, stopped + AFTER_STOP, step))
                 added.append((stopped - REFINE_BEFORE * scale, stopped + REFINE_AFTER * scale, step / 4))
         print(f"{name}: pass {number} " + (f"stopped at {stopped * 1e3:.6g} ms" if stopped is not None
                                           else "ran through") +
@@ -236,7 +239,7 @@ def printed_figures(folder, name):
 
 # Benches that run more than one deck, each in a folder of its own
 DECKS = {
-    "ramp_slow_long": ["ramp_slow_long", "brownout"],
+    "ramp_slow_long": ["ramp_slow_long", "brownout_short"],
     "ramp_slow_short": ["ramp_slow_short", "brownout_short"],
 }
 

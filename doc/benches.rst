@@ -10,16 +10,17 @@ Common to the macro benches: the supply comes from an ideal source through
 1 Ohm (the ripple bench adds 2 nH), RANGE is strapped through 1 kOhm (to the
 source in the long range, to ground in the short range), and RESET_N drives
 one sg13g2_buf_4 input and 200 fF. Times that start at 1.08 V are taken from
-the ideal source's waveform. Each macro bench has one largest step, the same
-at every corner and seed, and ends shortly after its last event: the power-up
-benches stop once RESET_N is up, the threshold benches once TRIP has fallen
-again on the way up.
+the ideal source's waveform. Each macro bench has one largest step (10 us),
+the same at every corner and seed, and ends shortly after its last event: the
+power-up benches stop once RESET_N is up, the threshold benches once TRIP has
+fallen again on the way up.
 
-Released states come either from a real power-up or from initial conditions
-on TNODE and the release latch, with every other node taken from the
-operating point. In DC that operating point is the settled state, because the
-one-way copy fills the hold node up to the reference and the clear hold
-charges up.
+Every macro bench starts from a power-up, because the macro's operating point
+does not converge (see the design failures). Benches that need the released
+state power up in the short range, released near 2.5 ms at slow; the
+long-range ones then take RANGE to the supply at 3.5 ms, which changes only
+the divider's stage-3 diode. ``ripple`` relaxes reltol to 1e-3 for its 20 us
+of 100 MHz; every other bench runs at the configuration's options.
 
 Forced time points
 ------------------
@@ -28,19 +29,25 @@ The kit's MOS model has no Newton limiting, and ngspice starts a retried step
 from the last Newton iterate, so a step that lands on a regenerative event can
 diverge and end the run with "timestep too small" (see the design failures).
 Small steps at the event prevent that. A corner of a dummy PWL source every
-0.1 us forces them, but only in windows around the events, because a global
+0.25 us forces them, but only in windows around the events, because a global
 step that small would make the long benches far too slow.
 
 The events move with corner and seed, so ``benches/windowed.py`` finds them.
-Each deck writes ``switch.txt``: its supply, then the outputs of the
-regenerative stages (RESET_N, CLR, GOOD, TRIP, the trigger output and the
-latch). A pass that stops gets a window from 30 us before to 100 us after the
-stop, and a pass that shows a switching outside the windows gets one around
-the switching. A stop inside a window gets a four times finer grid over
-15 us around it. The deck is then run again from the start. The result is
-the first pass that reaches its end with every switching at least 10 us
-inside a window, and a bench fails after ten passes. The macro benches and
-the detector's and trigger's block benches run this way.
+Each deck writes ``switch.txt``: its supply, then the watched nodes, the
+regenerative outputs that its figures are read from (RESET_N, the trigger's
+output and the latch in the power-up benches; TRIP in the threshold benches;
+TRIP, CLR and GOOD as well in the dip benches). A pass that shows a switching
+of a watched node outside the windows gets a window from 20 us before to
+80 us after it. A pass that stops, wherever it stops, gets one from 10 us
+before to 30 us after the stop, with a grid four times finer over 5 us before
+to 15 us after it, and a stop inside such a grid gets one four times finer
+again (1 ns at the finest). A deck may name a window that every pass needs,
+such as its supply ramp. The deck is run again from the start after each
+pass. The result is the first pass that reaches its end with every switching
+of a watched node at least 10 us inside a window, and a bench fails after ten
+passes or at the finest grid. A regenerative event that no figure is read
+from, such as the end of the clear in a power-up, gets forced points only
+where it stops a pass.
 
 ``step_check`` repeats the long-range power-up at tt with the largest step
 and the grid halved. Its own row holds the two durations within 2% of each
@@ -63,37 +70,43 @@ Macro benches
    * - ``power_up_short``
      - The same in the short range (6 ms at most).
    * - ``ramp_slow_long``, ``ramp_slow_short``
-     - 10 ms ramp until the release, and in a second deck
-       (``rise_threshold``) the rising detector threshold from a settled
-       state: up in 100 us, 2 ms settled, down to 0.7 V at 1 V/ms, up at
-       0.1 V/ms until TRIP falls. The highest RESET_N is taken until the
-       source passes that threshold.
+     - 10 ms ramp until the release, and in a second deck (``brownout`` or
+       ``brownout_short``) the rising detector threshold after a fall. The
+       highest RESET_N is taken until the source passes that threshold.
    * - ``brownout``, ``brownout_short``
-     - Released by initial conditions, 1 ms held, down to 0.5 V at 1 V/ms,
-       up at 0.1 V/ms until TRIP falls. The threshold is the supply where
-       RESET_N falls through half of it; the bench also prints both TRIP
-       thresholds, the hysteresis and the hold node's droop over the fall.
+     - 10 us ramp, held to at least 0.98 ms (the clear has ended by then),
+       down to 0.5 V at 1 V/ms, 0.1 ms at the bottom, up at 5 V/ms until TRIP
+       falls. The thresholds are the detector's decisions, TRIP through half
+       the supply; the bench checks that GOOD is high and CLR low before the
+       fall, and prints the hysteresis and the hold node's droop over the
+       fall.
    * - ``hold``
      - Short-range power-up, then 50 ms released; the drift of the held gate
        from 5 to 50 ms after the release.
    * - ``dip_long``, ``dip_short``
-     - Released by initial conditions, a dip to 0.6 V for 20 us with 10 ns
-       edges at 1 ms, until the release that follows. Time to RESET_N below
-       10% of VDD, the detector's trip time, the clear's length after the
-       supply recovers, TNODE's distance from VDD when the clear ends, and
-       the duration from the recovery.
+     - Short-range power-up, RANGE high at 3.5 ms for the long range, a dip
+       to 0.6 V for 20 us with 10 ns edges at 4 ms, until the release that
+       follows. Time to RESET_N below 10% of VDD, the detector's trip time,
+       the clear's length after the supply recovers, TNODE's distance from
+       VDD when the clear ends, and the duration from the recovery.
    * - ``iq``
-     - Long-range power-up, the supply current averaged over the 10 ms after
-       the release.
+     - Short-range power-up, RANGE high at 3.5 ms, the supply current
+       averaged over the last 2 ms of the 6.5 ms run.
    * - ``ripple``
-     - Released by initial conditions, 1 Ohm and 2 nH, 120 mV peak-to-peak at
-       100 MHz and dips to 0.7 V for 100 ns once a microsecond for 20 us, at
-       a largest step of 1 ns.
+     - Short-range power-up, then from 3.5 ms, through 1 Ohm and 2 nH,
+       120 mV peak-to-peak at 100 MHz and dips to 0.7 V for 100 ns once a
+       microsecond for 20 us.
    * - ``leakage``
      - DC sweep of TNODE from 0.3 to 1 times VDD with the clear switch off, in
        the long range, fast corner only.
    * - ``dip_timing``
-     - Undisturbed long-range power-up, then five runs with one dip each, at
-       60% and 90% of the undisturbed duration.
+     - Undisturbed short-range power-up, then five runs with one dip each, at
+       60% and 90% of the undisturbed duration. The script says why the
+       short range stands for both.
    * - ``step_check``
      - ``power_up_long`` at tt at its largest step and at half of it.
+
+The detector's and the trigger's block benches (``bod_block.sp``,
+``schmitt_block.sp``) each ran past signoff's 30 minutes at tt with their
+25 ms and 45 ms timelines, so the configuration does not run them; they stay
+in the open items until they are cut to short runs.

@@ -39,16 +39,18 @@ layout yet, because there is no layout.
      - critical
      - Both threshold devices near their zero-temperature-coefficient density,
        centred at 0.88 V, process added linearly.
-     - ``bod_block`` swept 0 to 70 C at ss, tt and ff; ``brownout`` with 30
-       seeds at every corner; ``power_up_long`` at slow (schematic).
+     - ``brownout`` at every corner and with 30 seeds at each;
+       ``power_up_long`` at slow (schematic). The detector's sweep of 0 to
+       70 C at ss, tt and ff is not written yet (open items).
    * - R4
      - A one-way copy keeps charging the hold node, so the threshold creeps up
        by 130 mV in 2 ms.
      - critical
      - A defined sink of about 100 pA on the hold node.
-     - ``brownout`` holds the released state for 50 ms before the fall and
-       prints ``hold_droop_mv``. The 1 s hold at slow and fast belongs to
-       ``make sweeps`` and has not been run.
+     - ``hold`` at every corner: the held gate's drift from 5 to 50 ms after
+       the release (own row ``hold_drift``); ``brownout`` prints
+       ``hold_droop_mv`` over the fall. The 1 s hold at slow and fast belongs
+       to ``make sweeps`` and has not been run.
    * - R5
      - A dip during the timing flips the Schmitt before the detector fires, so
        the reset ends 2.2 ms early.
@@ -56,7 +58,8 @@ layout yet, because there is no layout.
      - A set-reset latch after the Schmitt, set only while GOOD reads the
        supply good.
      - ``dip_timing`` at every corner (schematic): dips of 0.4, 3 and 20 us at
-       60% and 90% of the long timing.
+       60% and 90% of the short timing, which stands for both ranges (the
+       script says why).
    * - R6
      - The detector's sink follows the generator, which is starved in a dip, so
        the filter took 19 to 45 us at slow.
@@ -107,8 +110,8 @@ layout yet, because there is no layout.
        slow-ramp row takes its window end from the same fault and passes.
      - major
      - The slow-ramp benches measure the rising threshold on a second macro
-       from a settled state (lowered to 0.7 V, raised at 0.1 V/ms) and end the
-       ``low_pct`` window there.
+       after a fall (``brownout`` or ``brownout_short``: lowered to 0.5 V at
+       1 V/ms, raised at 5 V/ms) and end the ``low_pct`` window there.
      - ``ramp_slow_long`` and ``ramp_slow_short`` at every corner
        (schematic), figure ``rise_v``.
 
@@ -118,8 +121,9 @@ layout yet, because there is no layout.
        which event stopped a run moved with the step.
      - critical
      - One regenerative stage for each decision with plain CMOS after it,
-       and forced time points every 0.1 us in windows around every
-       switching, found pass by pass (``benches/windowed.py``).
+       and forced time points every 0.25 us in windows around every stop and
+       every switching that a figure is read from, found pass by pass
+       (``benches/windowed.py``; the benches page).
      - Every macro bench at tt, slow and fast and every mismatch seed;
        ``step_check`` compares the release at the largest step and at half
        of it (own row ``step_agreement``, at most 2%).
@@ -150,10 +154,14 @@ layout yet, because there is no layout.
        into the supply, so the clear hold ran down and a clear fired after
        a few dips.
      - critical
-     - The hold's end is read so that a dip cannot move it past its trip
-       point, and its charger cannot conduct backwards.
-     - ``ripple`` at every corner; ``bod_block`` prints the share of VDD
-       that CLR reaches under ripple and dips.
+     - As built, a PMOS whose gate and well sit on the hold node (XHB)
+       blocks the charger from conducting backwards, so a dip cannot drain
+       the hold; the hold's end is still read against VDD, which keeps the
+       hold at about 0.5 ms at slow. The filter charges at once and TRIP
+       reads it low only well below mid-supply.
+     - ``ripple`` at every corner. The detector's block bench, which printed
+       CLR's share of VDD under ripple, ran past 30 minutes and is not run
+       (open items).
    * - N6
      - The detector's hold sink and the trigger's follower sink sat on NG3,
        which RANGE switches, so the hold drooped ten times faster in the
@@ -172,13 +180,13 @@ layout yet, because there is no layout.
    * - N8
      - At the steps that ran through, the long benches would not fit CI.
      - major
-     - Benches end after their last event, released states for the
-       threshold and dip benches come from initial conditions, and the
-       50 ms hold is a bench of its own at the three corners.
+     - Benches end after their last event, the threshold benches power up
+       in 10 us, the released states come from a short-range power-up, and
+       the 50 ms hold is a bench of its own at the three corners.
      - ``doc/benches.rst`` lists the CPU time of each bench.
    * - N9
      - The clear hold lasted about 2 ms at slow against 150 to 500 us.
      - minor
      - The hold is sized for its budget at slow and fast.
-     - ``dip_long`` and ``dip_short`` print ``clear_us``; ``bod_block``
-       prints ``clear_hold_us`` and ``clear_hold_dip_us``.
+     - ``dip_long`` and ``dip_short`` print ``clear_us`` at every corner; in
+       ``power_up_short`` at slow CLR fell 0.52 ms into the run.

@@ -69,49 +69,82 @@ With 20 fF from VDD on G the same run reached its 1 ms stop time. The
 capacitor is a cap_cmim in the schematic, tied to VDD so that a supply step
 leaves MC off.
 
-Whole-macro transient stops (open)
-----------------------------------
+Whole-macro transient stops
+---------------------------
 
-Every macro bench stops with "timestep too small" before its figure, at one
+Every macro bench stopped with "timestep too small" before its figure, at one
 of three events: the detector's sense node switching on the ramp (50 to 90 us
 on the 100 us ramp), the end of CLR (about 400 us), or the trigger switching
-at the end of the timing (about 15 ms at tt). Which event stops a run moves
+at the end of the timing (about 15 ms at tt). Which event stopped a run moved
 with the largest time step, the solver options and even the order of the
-netlist, so a fix at one event has shown the next. The Schmitt's block bench
-stops the same way (at 407 us at tt); the detector's power-up on its own
-(bias, divider and detector) reached 1 ms at tt after the copy-loop fix.
+netlist, so a fix at one event showed the next.
 
-What was tried, each on the 100 us long-range power-up at tt:
+Cause: the stop is a NaN. The kit's PSP103 has no Newton limiting, and after a
+rejected step ngspice restarts the compiled models from the diverged iterate,
+so a smaller step cannot rescue that time point. Solver options, capacitance
+on the loop nodes and ideal passives (all tried on the 100 us long-range
+power-up at tt; listed in the first assembled macro's notes) only moved the
+stop.
 
-- solver options: abstol from 1e-12 to 1e-15, reltol 1e-3 and 1e-4, vntol,
-  chgtol, trtol, gmin from 1e-15 to 1e-9, rshunt from 1e12 to 1e15, pivtol,
-  pivrel, KLU, trap against gear, maxord 2, itl4 up to 1000, and largest
-  steps from 10 us down to 0.1 us. itl4 of 200 and more, with the items
-  below, let one run at a 10 us step reach 45 ms; none of the options works
-  on every bench.
-- 10 fF on the Schmitt's feed node, which swings rail to rail on 8 nA with
-  only junctions on it. Without it every run stopped on the ramp.
-- 1 to 2 fF on each node of the trigger, latch and detector feedback loops.
-- the two detector fixes above.
-- in place of the kit's rhigh, ideal resistors of the same value (only to
-  find the cause): a DC sweep of the detector with the kit's rhigh reported a
-  singular matrix at the resistor's inner nodes near 0.73 V, and with ideal
-  resistors a run got past the ramp and stopped at the end of CLR instead.
+Fix: ``benches/windowed.py`` gives each macro deck forced time points, a
+corner of a dummy PWL source, in windows around its events, and finds the
+windows pass by pass: a pass that stops, or in which a watched node switches
+outside the windows, gets a window there and the deck runs again from the
+start. Around a stop the window also gets a four times finer grid, and a stop
+inside a window a grid four times finer again. Three attempts, all on
+``power_up_long``:
 
-The one run that reached its stop time (tt, before the two detector fixes)
-is not taken as a result: it released 6.2 ms after VDD passed 1.08 V, but
-TNODE fell at 120 mV/ms, where 100 pA into 1.7 pF gives 59 mV/ms, and it
-jumped 90 mV at 0.4 ms with nothing else moving. The same macro started from
-an operating point, with TNODE set to 1.0 V and VDD steady, falls at 60 mV/ms.
-In that run CLR also ended at about 70 us, far sooner than the 150 to 500 us
-clear hold, because H reached 0.66 V on the ramp. Neither cause is known yet.
+1. Corners every 0.1 us, windows from 30 us before to 100 us after each
+   switching: tt ran through in three passes (14.93 ms) and slow reached
+   19.24 ms, but slow spent 391 s of CPU in its first four passes, 210 s in
+   the fourth alone, and the mismatch rows would have needed hours.
+2. Corners every 0.25 us, windows from 20 us before to 40 us after: slow ran
+   through in five passes and 311 s of CPU, with the same duration to
+   0.005%. On the short-range benches the release then moved 44 to 48 us
+   later once the trigger had its window, outside the 40 us after it, which
+   cost a pass each time.
+3. As 2, with 80 us after each switching, 10 us before and 30 us after each
+   stop (which marks its event exactly), the finer grid at once around a
+   stop, and the supply ramp's window named in the deck. These are the
+   settings of the runs named in the benches page.
 
-The trigger's switching was then run on its own at tt (bias, divider, timer
-and Schmitt from an operating point with TNODE set to 0.42 V, VDD steady):
-after 0.47 ms the run took steps of about a nanosecond and had reached only
-0.52 ms after 15 minutes of CPU, when it was stopped. So the trigger alone,
-with its 2 nA head and 8 nA feed, already troubles the simulator at its
-switching; why has not been found yet.
+A pass that happens to run through proves little: the final pass of
+``brownout_short`` at tt, rerun with only its stop time changed (0.9 ms in
+place of 2.4 ms), stopped at 22 us. The passes above are what make the runs
+repeatable, and ``step_check`` compares the release at the benches' step with
+that at half of it.
 
-Until the macro's transient runs through, every macro row stands in the open
-items with this reason.
+Operating point of the whole macro
+----------------------------------
+
+The benches that begin in the released state first set TNODE and the latch by
+initial conditions and took the rest from the operating point. The operating
+point of the macro does not converge: gmin stepping, source stepping and 200
+steps of each fail, also for the bias, divider and detector alone and with
+node sets on the detector's outputs, and ngspice's fallback (a transient
+operating point) leaves the clear active, with CLR at 1.2 V and RESET_N low.
+So ``brownout`` reported RESET_N at 0% of VDD before the fall. Fix: every
+macro bench starts from a power-up. Benches in the released state power up
+in the short range (released near 2.5 ms at slow), and the long-range ones
+then take RANGE high, which changes nothing in the detector, the clear or the
+trigger.
+
+Ripple bench cost
+-----------------
+
+With the project's reltol of 1e-4, the 20 us of 100 MHz ripple took about 50
+steps a period: 0.5 us of ripple in 30 s of CPU, some 20 minutes for the
+bench at tt, past signoff's limit once a second pass was needed. RESET_N's
+share of the supply needs far less accuracy than the 100 pA timing current,
+so ``ripple`` sets reltol to 1e-3 and keeps abstol at 1e-15.
+
+Rising threshold below the falling one after a fall
+---------------------------------------------------
+
+In ``brownout_short`` at tt (0.1 ms at 0.5 V between a 1 V/ms fall and a
+1 V/ms rise) TRIP rose at 0.876 V on the fall and fell again at 0.797 V on the
+rise: the hysteresis came out at -79 mV. The held gate VH drooped 20 mV during
+the fall, through its 100 pA sink into 1.4 pF, and more while the supply sat
+low, and a lower VH lowers both thresholds. Not fixed yet: the planned 20 to
+30 mV of hysteresis and the hold's droop in a brown-out belong to the
+detector's work at every corner.

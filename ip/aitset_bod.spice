@@ -1,11 +1,11 @@
 * aitset_bod: brown-out detector, held reference and sense PMOS
 
-.subckt aitset_bod VDD VSS NB PB NG3H GOOD CLR CLRN
+.subckt aitset_bod VDD VSS NB NG3H GOOD CLR CLRN
 
 * local PMOS bias
-* PB rides up with VDD on a fast ramp, so every current of this block that
-* flows from VDD comes from PL instead, a small diode of its own that one n1
-* unit pulls down within microseconds. PB is not used.
+* The divider's PB rides up with VDD on a fast ramp, so the currents of this
+* block that flow from VDD come from PL, a small diode of its own that one n1
+* unit pulls down within microseconds.
 XPLN PL NB VSS VSS aitset_n1
 XPL PL PL VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

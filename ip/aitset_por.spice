@@ -4,6 +4,6 @@
 XBIAS VDD VSS NB aitset_bias
 XDIV VDD VSS NB RANGE TNODE PB NG3H aitset_divider
 XTIMER VDD VSS TNODE CLRN aitset_timer
-XBOD VDD VSS NB PB NG3H GOOD CLR CLRN aitset_bod
+XBOD VDD VSS NB NG3H GOOD CLR CLRN aitset_bod
 XSCHMITT VDD VSS TNODE GOOD CLR NB PB NG3H RESET_N aitset_schmitt
 .ends aitset_por

@@ -29,10 +29,9 @@ XN1 nstack SHIFT VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.9
 XN3 feed SOUT nstack VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * hysteresis feed
-* A 0.15/10 um PMOS with its gate at VSS limits XN3 to a few hundred nA. A feed
-* of 2 to 8 nA from PB gave 0.11 V of hysteresis at fast, because XN1 sank it
-* with nstack near 75 mV. The feed conducts only while SOUT is high and XN1 is
-* still on, which ends as SHIFT falls further after the switching.
+* A 0.15/10 um PMOS with its gate at VSS limits XN3 to a few hundred nA. It
+* conducts only while SOUT is high and XN1 is still on, which ends as SHIFT
+* falls further after the switching.
 XK feed VSS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * trigger clear

@@ -188,12 +188,19 @@ def brownout_wave(vdd, falling, rising, settled=True):
 
 
 def test_brownout_thresholds(tmp_path):
-    write_wave(str(tmp_path), "brownout/wave", brownout_wave(1.2, 0.88, 0.91))
-    result = measure.figures("brownout", str(tmp_path), 1.2)
+    write_wave(str(tmp_path), "brownout_short/wave", brownout_wave(1.2, 0.88, 0.91))
+    result = measure.figures("brownout_short", str(tmp_path), 1.2)
     assert result["threshold_v"] == pytest.approx(0.88, abs=2e-3)
     assert result["rise_v"] == pytest.approx(0.91, abs=2e-3)
     assert result["hysteresis_mv"] == pytest.approx(30, abs=3)
     assert result["hold_droop_mv"] == pytest.approx(3.2, abs=0.2)
+
+
+def test_brownout_long_range_has_the_falling_threshold_alone(tmp_path):
+    write_wave(str(tmp_path), "brownout/wave", brownout_wave(1.2, 0.88, 0.91))
+    result = measure.figures("brownout", str(tmp_path), 1.2)
+    assert result["threshold_v"] == pytest.approx(0.88, abs=2e-3)
+    assert "rise_v" not in result
 
 
 def test_brownout_needs_the_settled_detector(tmp_path):
@@ -260,7 +267,7 @@ def test_ramp_slow_window_ends_at_rising_threshold(tmp_path):
     reset = [0.2 if 0.95 <= s and t < 25e-3 else (s if t >= 25e-3 else 0.01) for t, s in zip(time, source)]
     write_wave(str(tmp_path), "ramp_slow_long/wave", {"time": time, "v(vsrc)": source, "v(vddm)": source,
                                                        "v(reset_n)": reset, "nb": [0.3 * s for s in source]})
-    write_wave(str(tmp_path), "brownout/wave", brownout_wave(1.2, 0.88, 0.9))
+    write_wave(str(tmp_path), "brownout_short/wave", brownout_wave(1.2, 0.88, 0.9))
     result = measure.figures("ramp_slow_long", str(tmp_path), 1.2)
     assert result["rise_v"] == pytest.approx(0.9, abs=2e-3)
     assert result["low_pct"] == pytest.approx(100 * 0.01 / 1.2, rel=1e-3)

@@ -21,7 +21,7 @@ early.
    R + NMOS diode    ÷10 ÷10 ÷10        aitset_timer   6T Schmitt,
    100 nA            100 pA or 1 nA     PMOS switch    qualifier, latch,
                      (RANGE)            across cmim    driver
-                          │ PB, NG3           ▲ CLRN      ▲ CLR, GOOD
+                          │ NG3H              ▲ CLRN      ▲ CLR, GOOD
                           ▼                   │           │
                       aitset_bod ─────────────┴───────────┘
                       held reference, sense PMOS, filter, clear hold
@@ -71,7 +71,7 @@ a DC sweep, has a figure yet.
 
 | Command | What it does |
 |---|---|
-| `make sim` | the typical long-range power-up; prints the duration and writes `doc/power_up_long_tt.png` (it fails for now: the transient stops at 15 ms, see `doc/failures.rst`) |
+| `make sim` | the typical long-range power-up; prints its figures and writes `doc/power_up_long_tt.png` (VDD, TNODE and RESET_N) |
 | `make test` | the unit tests, then `signoff run` on every configuration in `signoff/`, then the open items |
 | `make sweeps` | the runs too long for CI; not written yet, it prints what it will hold (see `signoff/pending`) |
 
@@ -87,7 +87,7 @@ means that everything that failed is on the list in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a file: the three mirror units, the five blocks and the top `aitset_por` |
-| `benches/` | ngspice decks, `measure.py` (the figures of the macro benches) and `dip_timing.py` |
+| `benches/` | ngspice decks, `windowed.py` (forced time points for the macro decks), `measure.py` (the figures of the macro benches), `dip_timing.py` and `step_check.py` |
 | `signoff/` | the configuration, the locked limits and the open items |
-| `tests/` | pytest for the measurement code, with its inputs in `tests/cases/` |
+| `tests/` | pytest for the measurement code and the forced-point runner, with inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `doc/` | design review, design failures, benches and their CPU time |
