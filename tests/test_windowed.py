@@ -58,15 +58,20 @@ def fake_ngspice(tmp_path, monkeypatch):
     return run, deck
 
 
+def forced_points(run):
+    """The corner times that the last pass's window.spice forced."""
+    lines = (run / "window.spice").read_text().splitlines()
+    tokens = [t for line in lines if line.startswith("+ ") for t in line[2:].split() if t != ")"]
+    return [float(t) for t in tokens[0::2]]
+
+
 def test_simulate_places_windows_until_it_runs_through(fake_ngspice):
     run, deck = fake_ngspice
     report = open(os.devnull, "w")
     passes = windowed.simulate(str(run), "deck", str(deck), report=report)
     # pass 1 stops at 15 ms and shows the switching at 2 ms; pass 2 has both windows
     assert passes == 2
-    lines = (run / "window.spice").read_text().splitlines()
-    tokens = [t for line in lines if line.startswith("+ ") for t in line[2:].split() if t != ")"]
-    points = [float(t) for t in tokens[0::2]]
+    points = forced_points(run)
     assert any(abs(t - 15e-3) < 1e-9 for t in points)
     assert any(abs(t - 2e-3) < 1e-9 for t in points)
     assert not any(5e-3 < t < 14e-3 for t in points)
@@ -78,9 +83,7 @@ def test_simulate_refines_a_window_where_it_stops(fake_ngspice, monkeypatch):
     passes = windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"))
     # pass 1 stops at 15 ms, pass 2 has four times finer points around it
     assert passes == 2
-    lines = (run / "window.spice").read_text().splitlines()
-    tokens = [t for line in lines if line.startswith("+ ") for t in line[2:].split() if t != ")"]
-    points = [float(t) for t in tokens[0::2]]
+    points = forced_points(run)
     fine = windowed.POINT_STEP / 4
     assert any(abs(t - (15e-3 + fine)) < 1e-12 for t in points)
     assert not any(abs(t - (14.98e-3 + fine)) < 1e-12 for t in points)
@@ -98,9 +101,7 @@ def test_declared_window_is_in_every_pass(fake_ngspice):
     run, deck = fake_ngspice
     deck.write_text(deck.read_text().replace(".control", "* forced points from 20u to 130u\n.control"))
     windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"))
-    lines = (run / "window.spice").read_text().splitlines()
-    tokens = [t for line in lines if line.startswith("+ ") for t in line[2:].split() if t != ")"]
-    points = [float(t) for t in tokens[0::2]]
+    points = forced_points(run)
     assert any(abs(t - 20e-6) < 1e-12 for t in points)
     assert any(abs(t - 130e-6) < 1e-12 for t in points)
     assert not any(140e-6 < t < 1.9e-3 for t in points)
