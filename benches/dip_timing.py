@@ -4,7 +4,8 @@
 We first time an undisturbed power-up, then repeat it with one dip placed at a
 share of that duration. A dip that trips the detector must be followed by the
 whole duration again. One that does not trip it must leave the release where it
-was. Runs one ngspice process at a time, each case in a folder of its own.
+was. The undisturbed run comes first, then the five cases side by side, each
+in a folder of its own.
 
 The timing runs in the short range. A dip reaches the trigger through TNODE,
 which hangs from VDD on the timing capacitor and follows the dip whatever the
@@ -15,6 +16,7 @@ long, so the rows hold it to a tenth of the long range's margins.
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(__file__))
 import measure  # noqa: E402
@@ -85,11 +87,16 @@ def main():
     duration = released - start
     print(f"base_ms = {duration * 1e3:.6g}")
 
+    # the five cases side by side, each one ngspice process on one thread
+    starts = {name: start + share * duration for name, (_, _, share) in CASES.items()}
+    with ThreadPoolExecutor(len(CASES)) as pool:
+        futures = {name: pool.submit(run, folder, name, vdd, starts[name] + 8e-3, (starts[name], width, bottom))
+                   for name, (width, bottom, _) in CASES.items()}
     early = []
     redo = []
     for name, (width, bottom, share) in CASES.items():
-        dip_start = start + share * duration
-        wave = run(folder, name, vdd, dip_start + 8e-3, (dip_start, width, bottom))
+        dip_start = starts[name]
+        wave = futures[name].result()
         after = measure.release_time(wave, vdd, dip_start)
         # a release that was already under way before the dip counts as early
         before = measure.extreme(wave["time"], wave["reset_n"], 0.0, dip_start)

@@ -12,8 +12,8 @@
 * with nine extra output units on TNODE leaked 9.9 pA there at fast and 70 C,
 * see the design failures).
 *
-* PB biases the detector and the trigger. Their 100 pA sinks hang on NG3H,
-* a stage-3 diode of their own that RANGE never switches.
+* PB biases the trigger. The trigger's and the detector's 100 pA sinks hang
+* on NG3H, a stage-3 diode of their own that RANGE never switches.
 
 .subckt aitset_divider VDD VSS NB RANGE ICH PB NG3H
 
