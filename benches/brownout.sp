@@ -1,17 +1,16 @@
 Aitset brown-out threshold, long range, 1 V/ms fall
 
-* 10 us ramp from zero, held to tfall (at least 0.98 ms, where the clear has
+* 100 us ramp from zero, held to tfall (at least 0.98 ms, where the clear has
 * ended: near 0.35 ms at tt, 0.52 ms at slow), down to 0.5 V at 1 V/ms, so
 * that the bottom falls at 1.8 ms at every corner, where the run ends. The
-* ramp only brings the macro up; the power-up benches hold the specified
-* ramps. The threshold is the detector's decision, TRIP through half the
+* threshold is the detector's decision, TRIP through half the
 * supply; the dip benches hold RESET_N's response to it. The rising
 * threshold comes from brownout_short: the detector takes nothing from RANGE,
 * and the 90 mismatch runs of this bench cannot afford a second event.
 .param tbottom=1.8m
 .param tfall={tbottom - (vdd - 0.5)*1m}
-VSRC vsrc 0 PWL(0 0 10u 0 20u {vdd} {tfall} {vdd} {tbottom} 0.5)
-* forced points from 0 to 50u
+VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd} {tfall} {vdd} {tbottom} 0.5)
+* forced points from 20u to 130u
 RSUP vsrc vddm 1
 * RANGE strapped to the supply through 1 kOhm
 RRNG vsrc range 1k

@@ -70,16 +70,22 @@ Macro benches
    * - ``power_up_short``
      - The same in the short range (6 ms at most).
    * - ``ramp_slow_long``, ``ramp_slow_short``
-     - 10 ms ramp until the release, and in a second deck (``brownout`` or
-       ``brownout_short``) the rising detector threshold after a fall. The
+     - 10 ms ramp until the release, and in a second deck
+       (``brownout_short``) the rising detector threshold after a fall. The
        highest RESET_N is taken until the source passes that threshold.
-   * - ``brownout``, ``brownout_short``
-     - 10 us ramp, held to at least 0.98 ms (the clear has ended by then),
-       down to 0.5 V at 1 V/ms, 0.1 ms at the bottom, up at 5 V/ms until TRIP
-       falls. The thresholds are the detector's decisions, TRIP through half
-       the supply; the bench checks that GOOD is high and CLR low before the
-       fall, and prints the hysteresis and the hold node's droop over the
-       fall.
+   * - ``brownout``
+     - Long range. 100 us ramp, held to at least 0.98 ms (the clear has ended
+       by then), down to 0.5 V at 1 V/ms; the run ends at the bottom. The
+       threshold is the detector's decision, TRIP through half the supply;
+       the bench checks that GOOD is high and CLR low before the fall, and
+       prints the hold node's droop over the fall. It has no rising edge,
+       because its 93 runs (three corners and 30 seeds at each) must stay
+       short.
+   * - ``brownout_short``
+     - The same in the short range, then 0.1 ms at the bottom and up at
+       5 V/ms until TRIP falls, which gives the rising threshold and the
+       hysteresis. The detector takes nothing from RANGE, so the rising
+       threshold holds for both ranges.
    * - ``hold``
      - Short-range power-up, then 50 ms released; the drift of the held gate
        from 5 to 50 ms after the release.

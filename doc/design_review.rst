@@ -96,7 +96,8 @@ layout yet, because there is no layout.
      - The inverter pair after VS gives only 1 to 4 mV of hysteresis at VDD.
      - minor
      - TRIP switches in a second sink unit.
-     - ``brownout`` prints ``rise_v`` and ``hysteresis_mv``.
+     - ``brownout_short`` prints ``rise_v`` and ``hysteresis_mv`` (the
+       hysteresis after a fall is negative, see the open items).
    * - S1
      - In a dip shorter than the filter, TNODE follows VDD below V_SPL, SOUT
        becomes active while GOOD still reads good, and the latch sets in
@@ -110,8 +111,8 @@ layout yet, because there is no layout.
        slow-ramp row takes its window end from the same fault and passes.
      - major
      - The slow-ramp benches measure the rising threshold on a second macro
-       after a fall (``brownout`` or ``brownout_short``: lowered to 0.5 V at
-       1 V/ms, raised at 5 V/ms) and end the ``low_pct`` window there.
+       after a fall (``brownout_short``: lowered to 0.5 V at 1 V/ms, raised
+       at 5 V/ms) and end the ``low_pct`` window there.
      - ``ramp_slow_long`` and ``ramp_slow_short`` at every corner
        (schematic), figure ``rise_v``.
 
@@ -180,13 +181,24 @@ layout yet, because there is no layout.
    * - N8
      - At the steps that ran through, the long benches would not fit CI.
      - major
-     - Benches end after their last event, the threshold benches power up
-       in 10 us, the released states come from a short-range power-up, and
+     - Benches end after their last event, the released states come from
+       a short-range power-up, and
        the 50 ms hold is a bench of its own at the three corners.
      - ``doc/benches.rst`` lists the CPU time of each bench.
    * - N9
      - The clear hold lasted about 2 ms at slow against 150 to 500 us.
      - minor
      - The hold is sized for its budget at slow and fast.
-     - ``dip_long`` and ``dip_short`` print ``clear_us`` at every corner; in
-       ``power_up_short`` at slow CLR fell 0.52 ms into the run.
+     - ``dip_long`` and ``dip_short`` print ``clear_us`` at every corner.
+
+Runs
+----
+
+Every bench named above was run on the schematic by the signoff run that the
+README's results name, at the corners of its rows: tt, slow and fast, with 30
+mismatch seeds for ``long_duration_mismatch`` (tt) and
+``bod_threshold_mismatch`` (each corner). Not run yet: the detector's sweep
+of 0 to 70 C (R3), the 1 s hold at slow and fast (R4), the slow and cold
+crossing of the filter (R6), and the detector's and trigger's block benches,
+which ran past signoff's 30 minutes and are out of the configuration. Each
+stands in ``signoff/pending``.

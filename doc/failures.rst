@@ -151,3 +151,16 @@ bench now uses, the rising threshold lay 66 mV below the falling one at tt
 at slow and 105 mV at fast (``brownout_short``), where VH drooped 4.6 mV and
 55 mV over the fall. Not fixed yet: the planned 20 to 30 mV of hysteresis and
 the hold's droop in a brown-out belong to the detector's work at every corner.
+
+Brown-out bench's fast ramp
+---------------------------
+
+To save the 100 us ramp's forced points, ``brownout`` and ``brownout_short``
+bring the macro up in 10 us. In the CI run named in the README, the
+settling just after that ramp stopped passes of several ``brownout`` seeds
+near 23 us, and the stop needed grids down to 4 ns before a pass ran through:
+seed 21 at tt spent 241 s of CPU in the pass that reached 0.36 ms, and 859 s
+in all against 79 s for the run without mismatch. The power-up benches, whose
+100 us ramp has forced points every 0.25 us throughout, seldom stop on the
+ramp. Not changed yet: the next step is the 100 us ramp for the brown-out
+benches too.
