@@ -116,3 +116,783 @@ The detector's and the trigger's block benches (``bod_block.sp``,
 ``schmitt_block.sp``) each ran past signoff's 30 minutes at tt with their
 25 ms and 45 ms timelines, so the configuration does not run them; they stay
 in the open items until they are cut to short runs.
+
+CPU time
+--------
+
+The CPU time of each macro bench at each corner in the CI run named in the
+README, summed over its passes and runs (the mismatch seeds) by
+``scripts/cpu_table.py`` from the command logs that ``benches/windowed.py``
+writes. The deck benches (``device_sweep``, ``divider_block``,
+``timer_block``, ``leakage``) print no CPU time and take seconds. The fault
+run of ``power_up_short`` at the three corners comes on top.
+
+The table below holds the runs that the CI run had finished after 85 minutes,
+when this page was written; it was still going.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Runs
+     - Passes
+     - CPU (s)
+   * - ``brownout``
+     - fast
+     - 1
+     - 3
+     - 177
+   * - ``brownout``
+     - fast_sample_1
+     - 1
+     - 2
+     - 87
+   * - ``brownout``
+     - fast_sample_10
+     - 1
+     - 2
+     - 85
+   * - ``brownout``
+     - fast_sample_11
+     - 1
+     - 3
+     - 152
+   * - ``brownout``
+     - fast_sample_12
+     - 1
+     - 3
+     - 156
+   * - ``brownout``
+     - fast_sample_13
+     - 1
+     - 3
+     - 156
+   * - ``brownout``
+     - fast_sample_14
+     - 1
+     - 3
+     - 151
+   * - ``brownout``
+     - fast_sample_15
+     - 1
+     - 3
+     - 123
+   * - ``brownout``
+     - fast_sample_16
+     - 1
+     - 3
+     - 155
+   * - ``brownout``
+     - fast_sample_17
+     - 1
+     - 2
+     - 87
+   * - ``brownout``
+     - fast_sample_18
+     - 1
+     - 2
+     - 88
+   * - ``brownout``
+     - fast_sample_19
+     - 1
+     - 3
+     - 154
+   * - ``brownout``
+     - fast_sample_2
+     - 1
+     - 3
+     - 152
+   * - ``brownout``
+     - fast_sample_20
+     - 1
+     - 3
+     - 155
+   * - ``brownout``
+     - fast_sample_21
+     - 1
+     - 3
+     - 156
+   * - ``brownout``
+     - fast_sample_22
+     - 1
+     - 3
+     - 153
+   * - ``brownout``
+     - fast_sample_23
+     - 1
+     - 2
+     - 92
+   * - ``brownout``
+     - fast_sample_24
+     - 1
+     - 3
+     - 152
+   * - ``brownout``
+     - fast_sample_25
+     - 1
+     - 3
+     - 155
+   * - ``brownout``
+     - fast_sample_26
+     - 1
+     - 4
+     - 198
+   * - ``brownout``
+     - fast_sample_27
+     - 1
+     - 2
+     - 87
+   * - ``brownout``
+     - fast_sample_28
+     - 1
+     - 3
+     - 155
+   * - ``brownout``
+     - fast_sample_29
+     - 1
+     - 3
+     - 151
+   * - ``brownout``
+     - fast_sample_3
+     - 1
+     - 2
+     - 88
+   * - ``brownout``
+     - fast_sample_30
+     - 1
+     - 3
+     - 156
+   * - ``brownout``
+     - fast_sample_4
+     - 1
+     - 3
+     - 154
+   * - ``brownout``
+     - fast_sample_5
+     - 1
+     - 2
+     - 87
+   * - ``brownout``
+     - fast_sample_6
+     - 1
+     - 3
+     - 152
+   * - ``brownout``
+     - fast_sample_7
+     - 1
+     - 3
+     - 153
+   * - ``brownout``
+     - fast_sample_8
+     - 1
+     - 2
+     - 87
+   * - ``brownout``
+     - fast_sample_9
+     - 1
+     - 4
+     - 197
+   * - ``brownout``
+     - slow
+     - 1
+     - 3
+     - 189
+   * - ``brownout``
+     - slow_sample_1
+     - 1
+     - 5
+     - 364
+   * - ``brownout``
+     - slow_sample_10
+     - 1
+     - 4
+     - 226
+   * - ``brownout``
+     - slow_sample_11
+     - 1
+     - 4
+     - 246
+   * - ``brownout``
+     - slow_sample_12
+     - 1
+     - 4
+     - 245
+   * - ``brownout``
+     - slow_sample_13
+     - 1
+     - 4
+     - 230
+   * - ``brownout``
+     - slow_sample_14
+     - 1
+     - 5
+     - 371
+   * - ``brownout``
+     - slow_sample_15
+     - 1
+     - 5
+     - 422
+   * - ``brownout``
+     - slow_sample_16
+     - 1
+     - 4
+     - 227
+   * - ``brownout``
+     - slow_sample_17
+     - 1
+     - 5
+     - 313
+   * - ``brownout``
+     - slow_sample_18
+     - 1
+     - 4
+     - 234
+   * - ``brownout``
+     - slow_sample_19
+     - 1
+     - 4
+     - 279
+   * - ``brownout``
+     - slow_sample_2
+     - 1
+     - 3
+     - 171
+   * - ``brownout``
+     - slow_sample_20
+     - 1
+     - 3
+     - 176
+   * - ``brownout``
+     - slow_sample_21
+     - 1
+     - 5
+     - 299
+   * - ``brownout``
+     - slow_sample_22
+     - 1
+     - 5
+     - 393
+   * - ``brownout``
+     - slow_sample_23
+     - 1
+     - 3
+     - 191
+   * - ``brownout``
+     - slow_sample_24
+     - 1
+     - 3
+     - 164
+   * - ``brownout``
+     - slow_sample_25
+     - 1
+     - 4
+     - 244
+   * - ``brownout``
+     - slow_sample_26
+     - 1
+     - 5
+     - 344
+   * - ``brownout``
+     - slow_sample_27
+     - 1
+     - 4
+     - 216
+   * - ``brownout``
+     - slow_sample_28
+     - 1
+     - 5
+     - 299
+   * - ``brownout``
+     - slow_sample_29
+     - 1
+     - 4
+     - 223
+   * - ``brownout``
+     - slow_sample_3
+     - 1
+     - 4
+     - 291
+   * - ``brownout``
+     - slow_sample_30
+     - 1
+     - 4
+     - 233
+   * - ``brownout``
+     - slow_sample_4
+     - 1
+     - 7
+     - 673
+   * - ``brownout``
+     - slow_sample_5
+     - 1
+     - 3
+     - 171
+   * - ``brownout``
+     - slow_sample_6
+     - 1
+     - 4
+     - 220
+   * - ``brownout``
+     - slow_sample_7
+     - 1
+     - 5
+     - 399
+   * - ``brownout``
+     - slow_sample_8
+     - 1
+     - 6
+     - 466
+   * - ``brownout``
+     - slow_sample_9
+     - 1
+     - 5
+     - 357
+   * - ``brownout``
+     - tt
+     - 1
+     - 2
+     - 90
+   * - ``brownout``
+     - tt_sample_1
+     - 1
+     - 4
+     - 219
+   * - ``brownout``
+     - tt_sample_10
+     - 1
+     - 4
+     - 208
+   * - ``brownout``
+     - tt_sample_11
+     - 1
+     - 4
+     - 225
+   * - ``brownout``
+     - tt_sample_12
+     - 1
+     - 4
+     - 210
+   * - ``brownout``
+     - tt_sample_13
+     - 1
+     - 3
+     - 161
+   * - ``brownout``
+     - tt_sample_14
+     - 1
+     - 4
+     - 210
+   * - ``brownout``
+     - tt_sample_15
+     - 1
+     - 3
+     - 156
+   * - ``brownout``
+     - tt_sample_16
+     - 1
+     - 4
+     - 210
+   * - ``brownout``
+     - tt_sample_17
+     - 1
+     - 4
+     - 208
+   * - ``brownout``
+     - tt_sample_18
+     - 1
+     - 3
+     - 161
+   * - ``brownout``
+     - tt_sample_19
+     - 1
+     - 3
+     - 158
+   * - ``brownout``
+     - tt_sample_2
+     - 1
+     - 4
+     - 218
+   * - ``brownout``
+     - tt_sample_20
+     - 1
+     - 3
+     - 161
+   * - ``brownout``
+     - tt_sample_21
+     - 1
+     - 4
+     - 210
+   * - ``brownout``
+     - tt_sample_22
+     - 1
+     - 4
+     - 204
+   * - ``brownout``
+     - tt_sample_23
+     - 1
+     - 3
+     - 157
+   * - ``brownout``
+     - tt_sample_24
+     - 1
+     - 3
+     - 150
+   * - ``brownout``
+     - tt_sample_25
+     - 1
+     - 3
+     - 160
+   * - ``brownout``
+     - tt_sample_26
+     - 1
+     - 4
+     - 204
+   * - ``brownout``
+     - tt_sample_27
+     - 1
+     - 3
+     - 158
+   * - ``brownout``
+     - tt_sample_28
+     - 1
+     - 5
+     - 276
+   * - ``brownout``
+     - tt_sample_29
+     - 1
+     - 4
+     - 264
+   * - ``brownout``
+     - tt_sample_3
+     - 1
+     - 4
+     - 203
+   * - ``brownout``
+     - tt_sample_30
+     - 1
+     - 3
+     - 154
+   * - ``brownout``
+     - tt_sample_4
+     - 1
+     - 4
+     - 303
+   * - ``brownout``
+     - tt_sample_5
+     - 1
+     - 3
+     - 161
+   * - ``brownout``
+     - tt_sample_6
+     - 1
+     - 4
+     - 202
+   * - ``brownout``
+     - tt_sample_7
+     - 1
+     - 3
+     - 170
+   * - ``brownout``
+     - tt_sample_8
+     - 1
+     - 4
+     - 275
+   * - ``brownout``
+     - tt_sample_9
+     - 1
+     - 3
+     - 160
+   * - ``dip_long``
+     - fast
+     - 1
+     - 3
+     - 326
+   * - ``dip_long``
+     - slow
+     - 1
+     - 7
+     - 915
+   * - ``dip_long``
+     - tt
+     - 1
+     - 5
+     - 494
+   * - ``dip_short``
+     - fast
+     - 1
+     - 4
+     - 393
+   * - ``dip_short``
+     - slow
+     - 1
+     - 7
+     - 710
+   * - ``dip_short``
+     - tt
+     - 1
+     - 6
+     - 573
+   * - ``dip_timing``
+     - fast
+     - 1
+     - 14
+     - 2096
+   * - ``dip_timing``
+     - slow
+     - 1
+     - 5
+     - 402
+   * - ``dip_timing``
+     - tt
+     - 1
+     - 18
+     - 3918
+   * - ``iq``
+     - fast
+     - 1
+     - 2
+     - 98
+   * - ``iq``
+     - tt
+     - 1
+     - 3
+     - 175
+   * - ``power_up_long``
+     - fast
+     - 1
+     - 3
+     - 165
+   * - ``power_up_long``
+     - slow
+     - 1
+     - 4
+     - 346
+   * - ``power_up_long``
+     - tt
+     - 1
+     - 2
+     - 117
+   * - ``power_up_long``
+     - tt_sample_1
+     - 1
+     - 4
+     - 239
+   * - ``power_up_long``
+     - tt_sample_10
+     - 1
+     - 4
+     - 219
+   * - ``power_up_long``
+     - tt_sample_11
+     - 1
+     - 6
+     - 473
+   * - ``power_up_long``
+     - tt_sample_12
+     - 1
+     - 4
+     - 221
+   * - ``power_up_long``
+     - tt_sample_13
+     - 1
+     - 3
+     - 177
+   * - ``power_up_long``
+     - tt_sample_14
+     - 1
+     - 4
+     - 216
+   * - ``power_up_long``
+     - tt_sample_15
+     - 1
+     - 4
+     - 247
+   * - ``power_up_long``
+     - tt_sample_16
+     - 1
+     - 5
+     - 324
+   * - ``power_up_long``
+     - tt_sample_17
+     - 1
+     - 4
+     - 208
+   * - ``power_up_long``
+     - tt_sample_18
+     - 1
+     - 3
+     - 175
+   * - ``power_up_long``
+     - tt_sample_19
+     - 1
+     - 4
+     - 257
+   * - ``power_up_long``
+     - tt_sample_2
+     - 1
+     - 4
+     - 242
+   * - ``power_up_long``
+     - tt_sample_20
+     - 1
+     - 3
+     - 171
+   * - ``power_up_long``
+     - tt_sample_21
+     - 1
+     - 5
+     - 313
+   * - ``power_up_long``
+     - tt_sample_22
+     - 1
+     - 4
+     - 219
+   * - ``power_up_long``
+     - tt_sample_23
+     - 1
+     - 3
+     - 166
+   * - ``power_up_long``
+     - tt_sample_24
+     - 1
+     - 3
+     - 168
+   * - ``power_up_long``
+     - tt_sample_25
+     - 1
+     - 3
+     - 161
+   * - ``power_up_long``
+     - tt_sample_26
+     - 1
+     - 4
+     - 219
+   * - ``power_up_long``
+     - tt_sample_27
+     - 1
+     - 4
+     - 255
+   * - ``power_up_long``
+     - tt_sample_28
+     - 1
+     - 4
+     - 233
+   * - ``power_up_long``
+     - tt_sample_29
+     - 1
+     - 4
+     - 267
+   * - ``power_up_long``
+     - tt_sample_3
+     - 1
+     - 5
+     - 361
+   * - ``power_up_long``
+     - tt_sample_30
+     - 1
+     - 4
+     - 258
+   * - ``power_up_long``
+     - tt_sample_4
+     - 1
+     - 3
+     - 230
+   * - ``power_up_long``
+     - tt_sample_5
+     - 1
+     - 4
+     - 293
+   * - ``power_up_long``
+     - tt_sample_6
+     - 1
+     - 5
+     - 347
+   * - ``power_up_long``
+     - tt_sample_7
+     - 1
+     - 3
+     - 192
+   * - ``power_up_long``
+     - tt_sample_8
+     - 1
+     - 4
+     - 259
+   * - ``power_up_long``
+     - tt_sample_9
+     - 1
+     - 4
+     - 263
+   * - ``power_up_short``
+     - fast
+     - 1
+     - 2
+     - 73
+   * - ``power_up_short``
+     - slow
+     - 1
+     - 5
+     - 347
+   * - ``power_up_short``
+     - tt
+     - 1
+     - 3
+     - 172
+   * - ``ramp_slow_long``
+     - fast
+     - 1
+     - 8
+     - 422
+   * - ``ramp_slow_long``
+     - slow
+     - 1
+     - 10
+     - 646
+   * - ``ramp_slow_long``
+     - tt
+     - 1
+     - 8
+     - 473
+   * - ``ramp_slow_short``
+     - fast
+     - 1
+     - 6
+     - 341
+   * - ``ramp_slow_short``
+     - slow
+     - 1
+     - 10
+     - 660
+   * - ``ramp_slow_short``
+     - tt
+     - 1
+     - 8
+     - 526
+   * - ``ripple``
+     - fast
+     - 1
+     - 1
+     - 670
+   * - ``ripple``
+     - slow
+     - 1
+     - 5
+     - 841
+   * - ``ripple``
+     - tt
+     - 1
+     - 3
+     - 647
+   * - ``step_check``
+     - tt
+     - 1
+     - 4
+     - 285
+
+Total: 43337 s of CPU over 150 runs.
+
+A time point of the 563-transistor macro costs 12 to 15 ms of CPU (4,144
+points in 63 s in one ``brownout`` pass at tt), each pass repeats the
+power-up from zero, and the brown-out threshold's 93 runs and the long
+power-up's 33 runs take most of the total. The 30-minute aim for CI is not
+met.

@@ -156,11 +156,21 @@ Brown-out bench's fast ramp
 ---------------------------
 
 To save the 100 us ramp's forced points, ``brownout`` and ``brownout_short``
-bring the macro up in 10 us. In the CI run named in the README, the
+first brought the macro up in 10 us. In a CI run that was then stopped, the
 settling just after that ramp stopped passes of several ``brownout`` seeds
 near 23 us, and the stop needed grids down to 4 ns before a pass ran through:
 seed 21 at tt spent 241 s of CPU in the pass that reached 0.36 ms, and 859 s
-in all against 79 s for the run without mismatch. The power-up benches, whose
-100 us ramp has forced points every 0.25 us throughout, seldom stop on the
-ramp. Not changed yet: the next step is the 100 us ramp for the brown-out
-benches too.
+in all against 79 s for the run without mismatch.
+
+The fast ramp also moved the threshold at slow. After the 10 us ramp
+``brownout`` at slow read 0.9525 V; after the 100 us ramp it reads 0.9152 V,
+and 0.9152 V again when the fall starts 3 ms later (a copy of the bench with
+the bottom at 4.8 ms). At tt and fast the two ramps gave the same thresholds
+to 0.1 mV. The held gate VH shows why: after the 10 us ramp it stood at
+0.675 V at 0.2 ms and drained through its 100 pA sink at about 36 mV/ms, to
+0.641 V when the fall began at 1.2 ms, while after the 100 us ramp it sat at
+0.605 V from 0.5 ms on. The one-way copy cannot pull the held gate down, so
+a gate that a fast ramp has lifted above the reference stays high until the
+sink has drained it. Fix: both brown-out benches power up on the 100 us
+ramp, as the power-up benches do. Whether a supply that rises in 10 us lifts
+the threshold at slow for long enough to matter has not been run.

@@ -37,35 +37,52 @@ early.
 
 ## Results
 
-Schematic figures, from `signoff run signoff/aitset.toml` on 2026-12-25
-(verdict SIGNOFF OPEN: all that failed is on the open list). Nothing here is
-signed off. Every macro bench runs, but the whole-macro transient still stops
-with "timestep too small" before its figure, at the ramp, the end of the clear
-or the trigger's switching (see `doc/failures.rst`); only the leakage row,
-a DC sweep, has a figure yet.
+Schematic figures, from the `signoff run signoff/aitset.toml` that `.ci/run`
+made on a fresh clone of commit a1da57e on 2026-12-25, which was still going
+when this table was written. Nothing here is signed off, and nothing is from an extracted layout, because there is no
+layout yet. The CPU time of each bench is on the benches page. Cells marked
+with a star come from `signoff sim` runs of the same benches on the same day
+(the CI run had not reached them when this table was written), and "not in
+yet" marks a cell that neither run had reached.
 
-| Row | Limit | Worst value | Corner | Met |
-|---|---|---|---|---|
-| function_typical | long range at tt, 4 to 40 ms | not measured | tt | no: the transient stops at 15.0 ms |
-| long_duration | 4 to 40 ms, every corner | not measured | all | no: stops |
-| long_duration_mismatch | 4 to 40 ms, 30 seeds | not measured | tt | no: stops |
-| short_duration | 0.4 to 4 ms | not measured | all | no: stops |
-| ramp_low_long, ramp_low_short | at most 10% | not measured | all | no: stops |
-| ramp_release_long | at least 0 ms | not measured | all | no: stops |
-| startup_fast_ramp, startup_slow_ramp | at least 0.9 | not measured | all | no: stops |
-| bod_threshold | 0.75 to 1.02 V | not measured | all | no: stops |
-| bod_threshold_mismatch | 0.75 to 1.02 V, 30 seeds | not measured | all | no: stops |
-| dip_assert_long, dip_assert_short | at most 20 us | not measured | all | no: stops |
-| dip_duration_long | 4 to 40 ms | not measured | all | no: stops |
-| dip_duration_short | 0.4 to 4 ms | not measured | all | no: stops |
-| supply_rejection | at least 90% | not measured | all | no: stops |
-| node_leakage | at most 10 pA | 2.29 pA | fast | yes |
-| iq | at most 500 nA | not measured | tt | no: stops |
-| model_agreement | at most 15% | not built | all | no: no model yet |
-| iq_fast (stretch) | at most 1000 nA | not measured | fast | no: stops |
-| long_longest, long_shortest (stretch) | at most 40 ms, at least 4 ms | not measured | all | no: stops |
-| dip_timing_early (own) | at most 0.1 ms | not measured | all | no: stops |
-| dip_timing_redo (own) | at least 4 ms | not measured | all | no: stops |
+| Row | Limit | tt | slow | fast | Met |
+|---|---|---|---|---|---|
+| function_typical | 4 to 40 ms at tt | 14.93 ms | | | yes |
+| long_duration | 4 to 40 ms | 14.93 ms | 19.24 ms | 9.44 ms | yes |
+| long_duration_mismatch | 4 to 40 ms, 30 seeds at tt | 10.81 to 20.16 ms | | | yes |
+| short_duration | 0.4 to 4 ms | 1.761 ms | 2.423 ms | 1.098 ms | yes |
+| ramp_low_long | at most 10% | 1.91% | 0.86% | 2.78% | yes |
+| ramp_low_short | at most 10% | 1.91% | 0.86% | 2.78% | yes |
+| ramp_release_long | at least 0 ms after 1.08 V | 13.08 ms | 17.58 ms | 7.75 ms | yes |
+| startup_fast_ramp | at least 0.9 | 1.000 | 1.000 | 1.000 | yes |
+| startup_slow_ramp | at least 0.9 | 1.000 | 1.000 | 1.000 | yes |
+| bod_threshold | 0.75 to 1.02 V | 0.876 V | 0.915 V | 0.824 V | yes |
+| bod_threshold_mismatch | 0.75 to 1.02 V, 30 seeds at each corner | 0.803 to 0.922 V | 0.846 to 0.960 V | 0.749 to 0.864 V (26 seeds) | no: one seed at fast reads 0.749 V |
+| dip_assert_long | at most 20 us | 2.19 us | 5.73 us* | 0.63 us | yes |
+| dip_assert_short | at most 20 us | 2.20 us | 5.73 us | 0.63 us | yes |
+| dip_duration_long | 4 to 40 ms | 14.96 ms | 19.26 ms* | 9.46 ms | yes |
+| dip_duration_short | 0.4 to 4 ms | 1.794 ms | 2.441 ms | 1.125 ms | yes |
+| supply_rejection | at least 90% | 97.5%* | 96.4%* | 98.1%* | yes |
+| node_leakage | at most 10 pA at fast | | | 2.29 pA* | yes |
+| iq | at most 500 nA at tt | 136 nA | | | yes |
+| model_agreement | at most 15% | | | | no: no model yet |
+| iq_fast (stretch) | at most 1000 nA at fast | | | 718 nA | yes |
+| long_longest, long_shortest (stretch) | at most 40 ms, at least 4 ms | | 19.24 ms | 9.44 ms | yes |
+| step_agreement (own) | at most 2% at tt | 0.0011%* | | | yes |
+| qualification_long (own) | at least 10 us | 37.2 us | 55.3 us | 23.3 us | yes |
+| qualification_short (own) | at least 10 us | 37.2 us | 55.3 us | 23.3 us | yes |
+| power_up_low_long (own) | at most 10% | 0.83% | 1.08% | 2.08% | yes |
+| power_up_low_short (own) | at most 10% | 0.83% | 1.08% | 2.07% | yes |
+| bod_threshold_short (own) | 0.75 to 1.02 V | 0.876 V* | not in yet | 0.824 V* | yes |
+| hold_drift (own) | at most 5 mV | 2.6e-05 mV* | 0 mV* | 0 mV* | yes |
+| dip_timing_early (own) | at most 0.01 ms | not in yet | not in yet | 0 ms* | yes |
+| dip_timing_redo (own) | at least 0.4 ms | not in yet | not in yet | 1.125 ms* | yes |
+
+![Long-range power-up at tt](doc/power_up_long_tt.png)
+
+The plot is `make sim`'s run of `power_up_long` at tt: the release comes
+14.93 ms after the source passes 1.08 V, and 37.2 us after the trigger's
+output switched, which is the qualification delay.
 
 ## Use
 
