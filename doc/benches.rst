@@ -127,8 +127,9 @@ writes. The deck benches (``device_sweep``, ``divider_block``,
 ``timer_block``, ``leakage``) print no CPU time and take seconds. The fault
 run of ``power_up_short`` at the three corners comes on top.
 
-The table below holds the runs that the CI run had finished after 85 minutes,
-when this page was written; it was still going.
+In that run (commit a1da57e) the spec check took 6,173 s of wall time, 103
+minutes, on 8 cores; ``ripple`` at slow was stopped at its 30-minute limit,
+and its unfinished last pass is not in the table.
 
 .. list-table::
    :header-rows: 1
@@ -603,6 +604,21 @@ when this page was written; it was still going.
      - 1
      - 3
      - 160
+   * - ``brownout_short``
+     - fast
+     - 1
+     - 3
+     - 173
+   * - ``brownout_short``
+     - slow
+     - 1
+     - 5
+     - 331
+   * - ``brownout_short``
+     - tt
+     - 1
+     - 4
+     - 264
    * - ``dip_long``
      - fast
      - 1
@@ -611,8 +627,8 @@ when this page was written; it was still going.
    * - ``dip_long``
      - slow
      - 1
-     - 7
-     - 915
+     - 8
+     - 1144
    * - ``dip_long``
      - tt
      - 1
@@ -636,18 +652,33 @@ when this page was written; it was still going.
    * - ``dip_timing``
      - fast
      - 1
-     - 14
-     - 2096
+     - 15
+     - 2192
    * - ``dip_timing``
      - slow
      - 1
-     - 5
-     - 402
+     - 38
+     - 13901
    * - ``dip_timing``
      - tt
      - 1
-     - 18
-     - 3918
+     - 23
+     - 5776
+   * - ``hold``
+     - fast
+     - 1
+     - 3
+     - 286
+   * - ``hold``
+     - slow
+     - 1
+     - 5
+     - 429
+   * - ``hold``
+     - tt
+     - 1
+     - 3
+     - 248
    * - ``iq``
      - fast
      - 1
@@ -871,8 +902,8 @@ when this page was written; it was still going.
    * - ``ripple``
      - fast
      - 1
-     - 1
-     - 670
+     - 2
+     - 1390
    * - ``ripple``
      - slow
      - 1
@@ -881,15 +912,15 @@ when this page was written; it was still going.
    * - ``ripple``
      - tt
      - 1
-     - 3
-     - 647
+     - 4
+     - 1265
    * - ``step_check``
      - tt
      - 1
-     - 4
-     - 285
+     - 6
+     - 551
 
-Total: 43337 s of CPU over 150 runs.
+Total: 62354 s of CPU over 156 runs.
 
 A time point of the 563-transistor macro costs 12 to 15 ms of CPU (4,144
 points in 63 s in one ``brownout`` pass at tt), each pass repeats the

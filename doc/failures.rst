@@ -146,10 +146,9 @@ In ``brownout_short`` at tt (0.1 ms at 0.5 V between a 1 V/ms fall and a
 rise: the hysteresis came out at -79 mV. The held gate VH drooped 20 mV during
 the fall, through its 100 pA sink into 1.4 pF, and more while the supply sat
 low, and a lower VH lowers both thresholds. With the 5 V/ms rise that the
-bench now uses, the rising threshold lay 66 mV below the falling one at tt
-(``brownout`` in the long range, before that bench ended at the fall), 55 mV
-at slow and 105 mV at fast (``brownout_short``), where VH drooped 4.6 mV and
-55 mV over the fall. Not fixed yet: the planned 20 to 30 mV of hysteresis and
+bench now uses, the rising threshold lay 66 mV below the falling one at tt,
+18 mV at slow and 105 mV at fast, where VH drooped 20 mV, 5 mV and 55 mV over
+the fall (``brownout_short`` in the CI run named in the README). Not fixed yet: the planned 20 to 30 mV of hysteresis and
 the hold's droop in a brown-out belong to the detector's work at every corner.
 
 Brown-out bench's fast ramp

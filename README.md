@@ -38,12 +38,16 @@ early.
 ## Results
 
 Schematic figures, from the `signoff run signoff/aitset.toml` that `.ci/run`
-made on a fresh clone of commit a1da57e on 2026-12-25, which was still going
-when this table was written. Nothing here is signed off, and nothing is from an extracted layout, because there is no
-layout yet. The CPU time of each bench is on the benches page. Cells marked
-with a star come from `signoff sim` runs of the same benches on the same day
-(the CI run had not reached them when this table was written), and "not in
-yet" marks a cell that neither run had reached.
+made on a fresh clone of commit a1da57e on 2026-12-25. Its verdict was
+SIGNOFF FAIL, on two items that were not open: `ripple` at slow ran past its
+30-minute limit, and `dip_timing`'s `early_ms` at slow (1.2e-05 ms, a release
+12 ns early, which is step noise) was taken for a misprinted unit. The
+configuration after that run gives `ripple` 60 minutes and prints `early_ms`
+as it is; CI has not been run again on it. Everything else that failed is on
+the open list, `signoff/pending`. Nothing here is signed off, and nothing is
+from an extracted layout, because there is no layout yet. The one cell marked
+with a star comes from a `signoff sim` run of the same bench on the same day.
+The CPU time of each bench is on the benches page.
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
@@ -57,26 +61,26 @@ yet" marks a cell that neither run had reached.
 | startup_fast_ramp | at least 0.9 | 1.000 | 1.000 | 1.000 | yes |
 | startup_slow_ramp | at least 0.9 | 1.000 | 1.000 | 1.000 | yes |
 | bod_threshold | 0.75 to 1.02 V | 0.876 V | 0.915 V | 0.824 V | yes |
-| bod_threshold_mismatch | 0.75 to 1.02 V, 30 seeds at each corner | 0.803 to 0.922 V | 0.846 to 0.960 V | 0.749 to 0.864 V (26 seeds) | no: one seed at fast reads 0.749 V |
-| dip_assert_long | at most 20 us | 2.19 us | 5.73 us* | 0.63 us | yes |
+| bod_threshold_mismatch | 0.75 to 1.02 V, 30 seeds at each corner | 0.803 to 0.922 V | 0.846 to 0.960 V | 0.749 to 0.864 V | no: one seed at fast reads 0.749 V |
+| dip_assert_long | at most 20 us | 2.19 us | 5.73 us | 0.63 us | yes |
 | dip_assert_short | at most 20 us | 2.20 us | 5.73 us | 0.63 us | yes |
-| dip_duration_long | 4 to 40 ms | 14.96 ms | 19.26 ms* | 9.46 ms | yes |
+| dip_duration_long | 4 to 40 ms | 14.96 ms | 19.26 ms | 9.46 ms | yes |
 | dip_duration_short | 0.4 to 4 ms | 1.794 ms | 2.441 ms | 1.125 ms | yes |
-| supply_rejection | at least 90% | 97.5%* | 96.4%* | 98.1%* | yes |
-| node_leakage | at most 10 pA at fast | | | 2.29 pA* | yes |
+| supply_rejection | at least 90% | 97.5% | 96.4%* | 98.1% | yes at tt and fast; slow timed out in the CI run |
+| node_leakage | at most 10 pA at fast | | | 2.29 pA | yes |
 | iq | at most 500 nA at tt | 136 nA | | | yes |
 | model_agreement | at most 15% | | | | no: no model yet |
 | iq_fast (stretch) | at most 1000 nA at fast | | | 718 nA | yes |
 | long_longest, long_shortest (stretch) | at most 40 ms, at least 4 ms | | 19.24 ms | 9.44 ms | yes |
-| step_agreement (own) | at most 2% at tt | 0.0011%* | | | yes |
+| step_agreement (own) | at most 2% at tt | 0.0021% | | | yes |
 | qualification_long (own) | at least 10 us | 37.2 us | 55.3 us | 23.3 us | yes |
 | qualification_short (own) | at least 10 us | 37.2 us | 55.3 us | 23.3 us | yes |
 | power_up_low_long (own) | at most 10% | 0.83% | 1.08% | 2.08% | yes |
 | power_up_low_short (own) | at most 10% | 0.83% | 1.08% | 2.07% | yes |
-| bod_threshold_short (own) | 0.75 to 1.02 V | 0.876 V* | not in yet | 0.824 V* | yes |
-| hold_drift (own) | at most 5 mV | 2.6e-05 mV* | 0 mV* | 0 mV* | yes |
-| dip_timing_early (own) | at most 0.01 ms | not in yet | not in yet | 0 ms* | yes |
-| dip_timing_redo (own) | at least 0.4 ms | not in yet | not in yet | 1.125 ms* | yes |
+| bod_threshold_short (own) | 0.75 to 1.02 V | 0.876 V | 0.915 V | 0.824 V | yes |
+| hold_drift (own) | at most 5 mV | 2.6e-05 mV | 0 mV | 0 mV | yes |
+| dip_timing_early (own) | at most 0.01 ms | 0 ms | 1.24e-05 ms | 0 ms | yes by its figures; the CI run took slow's for a misprinted unit |
+| dip_timing_redo (own) | at least 0.4 ms | 1.794 ms | 2.442 ms | 1.125 ms | yes |
 
 ![Long-range power-up at tt](doc/power_up_long_tt.png)
 
