@@ -114,8 +114,8 @@ Macro benches
 
 The detector's and the trigger's block benches (``bod_block.sp``,
 ``schmitt_block.sp``) each ran past signoff's 30 minutes at tt with their
-25 ms and 45 ms timelines, so the configuration does not run them; they stay
-in the open items until they are cut to short runs.
+25 ms and 45 ms timelines. No row uses them, so CI does not run them; they
+stay in the open items until they are cut to short runs.
 
 CPU time
 --------

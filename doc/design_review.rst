@@ -160,9 +160,9 @@ layout yet, because there is no layout.
        the hold; the hold's end is still read against VDD, which keeps the
        hold at about 0.5 ms at slow. The filter charges at once and TRIP
        reads it low only well below mid-supply.
-     - ``ripple`` at every corner. The detector's block bench, which printed
-       CLR's share of VDD under ripple, ran past 30 minutes and is not run
-       (open items).
+     - ``ripple`` at every corner. The detector's block bench, which prints
+       CLR's share of VDD under ripple, ran past 30 minutes and no row runs
+       it (open items).
    * - N6
      - The detector's hold sink and the trigger's follower sink sat on NG3,
        which RANGE switches, so the hold drooped ten times faster in the
@@ -202,5 +202,5 @@ ran past its 30-minute limit there (96.4% in a ``signoff sim`` run of the
 same day). Not run yet: the detector's sweep
 of 0 to 70 C (R3), the 1 s hold at slow and fast (R4), the slow and cold
 crossing of the filter (R6), and the detector's and trigger's block benches,
-which ran past signoff's 30 minutes and are out of the configuration. Each
+which ran past signoff's 30 minutes and which no row runs. Each
 stands in ``signoff/pending``.
