@@ -128,7 +128,8 @@ writes. The deck benches (``device_sweep``, ``divider_block``,
 run of ``power_up_short`` at the three corners comes on top.
 
 In that run (commit a1da57e) the spec check took 6,173 s of wall time, 103
-minutes, on 8 cores; ``ripple`` at slow was stopped at its 30-minute limit,
+minutes, on 8 cores, the planted fault 233 s more, and the whole of
+``.ci/run`` 107 minutes; ``ripple`` at slow was stopped at its 30-minute limit,
 and its unfinished last pass is not in the table.
 
 .. list-table::

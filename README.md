@@ -39,7 +39,8 @@ early.
 
 Schematic figures, from the `signoff run signoff/aitset.toml` that `.ci/run`
 made on a fresh clone of commit a1da57e on 2026-12-25. Its verdict was
-SIGNOFF FAIL, on two items that were not open: `ripple` at slow ran past its
+SIGNOFF FAIL after 107 minutes (the planted fault was caught), on two items
+that were not open: `ripple` at slow ran past its
 30-minute limit, and `dip_timing`'s `early_ms` at slow (1.2e-05 ms, a release
 12 ns early, which is step noise) was taken for a misprinted unit. The
 configuration after that run gives `ripple` 60 minutes and prints `early_ms`
