@@ -172,11 +172,11 @@ def covered(instant, windows, margin=MARGIN):
     return any(begin + margin <= instant <= end - margin for begin, end, _ in windows)
 
 
-def simulate(folder, name, template, fixed=(), scale=1.0, report=sys.stderr):
+def simulate(folder, name, template, scale=1.0, report=sys.stderr):
     """Runs the deck until a pass reaches its end with every switching inside a window."""
     deck = compose(template, scale)
     step = POINT_STEP * scale
-    fixed = list(fixed) + [(measure_time(begin), measure_time(end)) for begin, end in DECLARED.findall(deck)]
+    fixed = [(measure_time(begin), measure_time(end)) for begin, end in DECLARED.findall(deck)]
     windows = merge([(begin, end, step) for begin, end in fixed])
     for number in range(1, MAX_PASSES + 1):
         for stale in ["switch.txt"] + WRITTEN.findall(deck):
