@@ -2,7 +2,8 @@ Aitset brown-out threshold, long range, 1 V/ms fall
 
 * 100 us ramp from zero, held to tfall (at least 0.98 ms, where the clear has
 * ended: near 0.35 ms at tt, 0.52 ms at slow), down to 0.5 V at 1 V/ms, so
-* that the bottom falls at 1.8 ms at every corner, where the run ends. The
+* that the bottom falls at 1.8 ms at every corner. The run ends once TRIP has
+* risen past 0.6 V, above half of any supply where it may trip. The
 * threshold is the detector's decision, TRIP through half the
 * supply; the dip benches hold RESET_N's response to it. The rising
 * threshold comes from brownout_short: the detector takes nothing from RANGE,
@@ -17,6 +18,7 @@ RRNG vsrc range 1k
 
 .include ip/aitset_por.spice
 XDUT vddm 0 range reset_n aitset_por
+.csparam tfall={tfall}
 
 * RESET_N load: one buffer input and the wire to it
 XLOAD load_out reset_n vsrc 0 sg13g2_buf_4
@@ -24,6 +26,7 @@ CWIRE reset_n 0 200f
 
 .control
 save vsrc vddm xdut.clr xdut.good xdut.xbod.trip xdut.xbod.vh
+stop when time > $&tfall when v(xdut.xbod.trip) > 0.6
 tran 10u 1.8m 0 10u
 let trip = v(xdut.xbod.trip)
 let vh = v(xdut.xbod.vh)

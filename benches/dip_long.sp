@@ -6,6 +6,8 @@ Aitset supply dip to 0.6 V for 20 us, long range
 * so this is the long range's released state without 15 to 20 ms of timing.
 VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd} 4m {vdd} {4m+10n} 0.6 {4m+20.01u} 0.6 {4m+20.02u} {vdd})
 * forced points from 20u to 130u
+* the power-up's and RANGE's events are found before the dip and its redo
+* settled by 3.9m
 RSUP vsrc vddm 1
 * RANGE from ground to the supply at 3.5 ms, through 1 kOhm
 VRNG rng 0 PWL(0 0 3.5m 0 3.51m {vdd})
@@ -24,7 +26,7 @@ CWIRE reset_n 0 200f
 .control
 save vsrc vddm reset_n xdut.tnode xdut.clr xdut.good xdut.xbod.trip xdut.xschmitt.sout xdut.xschmitt.lq
 stop when time > 4.1m when v(reset_n) > $&released
-tran 10u 46m 0 10u
+tran 50u 46m 0 50u
 let tnode = v(xdut.tnode)
 let clr = v(xdut.clr)
 let trip = v(xdut.xbod.trip)

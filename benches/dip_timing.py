@@ -5,7 +5,8 @@ We first time an undisturbed power-up, then repeat it with one dip placed at a
 share of that duration. A dip that trips the detector must be followed by the
 whole duration again. One that does not trip it must leave the release where it
 was. The undisturbed run comes first, then the five cases side by side, each
-in a folder of its own.
+in a folder of its own. Each case starts from the undisturbed run's node
+voltages at its last time point at least LEAD before the dip.
 
 The timing runs in the short range. A dip reaches the trigger through TNODE,
 which hangs from VDD on the timing capacitor and follows the dip whatever the
@@ -32,6 +33,10 @@ CASES = {
 }
 TRIPPING = ["dip20_60", "dip20_90"]
 EDGE = 10e-9
+# the end of every run: the redo after a dip at 90% of the slow timing ends near 5.5 ms
+STOP = 10e-3
+# a case starts from the undisturbed run's state at least this long before its dip
+LEAD = 20e-6
 
 DECK = """Aitset short-range power-up with one supply dip
 VSRC vsrc 0 PWL({pwl})
@@ -58,7 +63,7 @@ wrdata switch.txt v(vddm) v(reset_n) v(xdut.xbod.trip) v(xdut.xschmitt.sout) v(x
 """
 
 
-def run(folder, name, vdd, stop, dip=None):
+def run(folder, name, vdd, dip=None, saved=None):
     points = [(0, 0), (10e-6, 0), (110e-6, vdd)]
     after = 0.0
     if dip:
@@ -71,32 +76,37 @@ def run(folder, name, vdd, stop, dip=None):
     os.makedirs(place, exist_ok=True)
     template = os.path.join(place, "template.sp")
     with open(template, "w") as handle:
-        handle.write(DECK.format(pwl=pwl, stop=f"{stop:.6g}", after=f"{after:.9g}"))
+        handle.write(DECK.format(pwl=pwl, stop=f"{STOP:.6g}", after=f"{after:.9g}"))
     windowed.write_spiceinit(place)
-    windowed.simulate(place, name, template)
-    return measure.read_wave(os.path.join(place, "wave.txt"))
+    segments = windowed.simulate(place, name, template, start=saved, keep=dip is None)
+    return measure.read_wave(os.path.join(place, "wave.txt")), segments
 
 
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    base = run(folder, "base", vdd, 8e-3)
+    base, segments = run(folder, "base", vdd)
     time, source = base["time"], base["vsrc"]
     start = measure.reaches(time, source, measure.START_LEVEL)
     released = measure.release_time(base, vdd, 0.0)
     duration = released - start
     print(f"base_ms = {duration * 1e3:.6g}")
 
-    # the five cases side by side, each one ngspice process on one thread
+    # the five cases side by side, each one ngspice process on one thread, each
+    # from the undisturbed run's last time point at least LEAD before its dip
     starts = {name: start + share * duration for name, (_, _, share) in CASES.items()}
+    base_folder = os.path.join(folder, "base")
     with ThreadPoolExecutor(len(CASES)) as pool:
-        futures = {name: pool.submit(run, folder, name, vdd, starts[name] + 8e-3, (starts[name], width, bottom))
+        futures = {name: pool.submit(run, folder, name, vdd, (starts[name], width, bottom),
+                                     (starts[name] - LEAD, segments, base_folder))
                    for name, (width, bottom, _) in CASES.items()}
+        results = {name: future.result() for name, future in futures.items()}
+    windowed.remove(raw for _, _, raw, _ in segments)
     early = []
     redo = []
     for name, (width, bottom, share) in CASES.items():
         dip_start = starts[name]
-        wave = futures[name].result()
+        wave, _ = results[name]
         after = measure.release_time(wave, vdd, dip_start)
         # a release that was already under way before the dip counts as early
         before = measure.extreme(wave["time"], wave["reset_n"], 0.0, dip_start)

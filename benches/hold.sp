@@ -16,7 +16,7 @@ CWIRE reset_n 0 200f
 
 .control
 save vsrc vddm reset_n xdut.clr xdut.good xdut.xbod.trip xdut.xbod.vh xdut.xschmitt.sout xdut.xschmitt.lq
-tran 10u 60m 0 10u
+tran 50u 60m 0 50u
 let vh = v(xdut.xbod.vh)
 let fired = v(xdut.xschmitt.sout)
 set wr_singlescale

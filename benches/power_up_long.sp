@@ -20,7 +20,7 @@ CWIRE reset_n 0 200f
 .control
 save vsrc vddm reset_n xdut.nb xdut.tnode xdut.clr xdut.good xdut.xbod.trip xdut.xschmitt.sout xdut.xschmitt.lq
 stop when v(reset_n) > $&released
-tran 10u 42m 0 10u
+tran 50u 42m 0 50u
 let nb = v(xdut.nb)
 let tnode = v(xdut.tnode)
 let fired = v(xdut.xschmitt.sout)

@@ -7,6 +7,7 @@ the difference of the two durations says whether the step is fine enough.
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
@@ -18,12 +19,17 @@ BENCH = "power_up_long"
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    durations = {}
-    for label, scale in (("full", 1.0), ("half", 0.5)):
-        place = os.path.join(folder, label)
-        os.makedirs(place, exist_ok=True)
-        windowed.run_bench(BENCH, place, scale)
-        durations[label] = measure.figures(BENCH, place, vdd)["duration_ms"]
+    scales = {"full": 1.0, "half": 0.5}
+    for label in scales:
+        os.makedirs(os.path.join(folder, label), exist_ok=True)
+    # the two runs side by side, one ngspice process each
+    with ThreadPoolExecutor(len(scales)) as pool:
+        runs = [pool.submit(windowed.run_bench, BENCH, os.path.join(folder, label), scale)
+                for label, scale in scales.items()]
+        for run in runs:
+            run.result()
+    durations = {label: measure.figures(BENCH, os.path.join(folder, label), vdd)["duration_ms"]
+                 for label in scales}
     print(f"duration_ms = {durations['full']:.6g}")
     print(f"half_step_duration_ms = {durations['half']:.6g}")
     print(f"step_diff_pct = {100 * abs(durations['full'] - durations['half']) / durations['half']:.6g}")

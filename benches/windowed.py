@@ -7,21 +7,35 @@ can end the run with "timestep too small". A corner every 0.25 us in a window
 around each such event keeps the steps short there. We don't know in advance
 where the events are at a given corner and seed, so we find them: a pass that
 stops or shows a switching outside the windows gets a window there, and the
-deck is run again from the start. Around a stop the window also gets a short
-stretch with a four times finer grid, and a pass that stops inside a window
-gets one four times finer again. The result is the
+deck is run again. A pass that stops inside a window gets a short stretch
+with a four times finer grid there. The result is the
 first pass that reaches its stop time with every switching of the watched
 nodes well inside a window.
 
 A deck names its watched nodes by writing switch.txt: the supply that they
 are read against in its first column, then the outputs of its regenerative
 stages. A comment line "* forced points from BEGIN to END" gives a window that
-every pass of the deck gets, such as its supply ramp.
+every pass of the deck gets, such as its supply ramp. A comment line
+"* settled by TIME" has the passes end at TIME until one runs through with
+every switching inside a window; the rest of the run then starts from there,
+so that an event found late in the power-up does not repeat a costly stretch
+after it.
+
+A pass does not start again from zero. Every run saves the voltage of every
+circuit node at every time point and writes them to a raw file. The next pass
+starts from the last time point before its first new window: the deck moved
+that much earlier in time, its operating point held at those voltages (.ic,
+written at full precision). Its waveforms are joined to the earlier pass's at
+that instant. Nothing before that instant changes, so the result is the one a
+pass from zero with the same windows gives, less the repeated power-up.
+(ngspice's snsave and snload set the devices up at 27 C whatever the corner's
+temperature, and wrnodev writes six digits, which upsets the restarted run.)
 """
 
+import array
 import os
 import re
-import resource
+import shutil
 import subprocess
 import sys
 
@@ -37,7 +51,7 @@ MARGIN = 10e-6
 # a stop marks its event exactly, so its window is shorter
 BEFORE_STOP = 10e-6
 AFTER_STOP = 30e-6
-MAX_PASSES = 10
+MAX_PASSES = 12
 
 # a stop inside a window gets a finer grid from this long before it to this long after
 REFINE_BEFORE = 5e-6
@@ -49,9 +63,18 @@ LOWEST_SUPPLY = 0.3
 
 STOP = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 TRAN = re.compile(r"^(\s*tran\s+)(\S+)(\s+\S+\s+\S+\s+)(\S+)(.*)$", re.IGNORECASE)
+TRAN_LINE = re.compile(r"^\s*tran\s", re.IGNORECASE | re.MULTILINE)
 WRITTEN = re.compile(r"^\s*wrdata\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 # a deck may name a window that every pass needs, such as its supply ramp
 DECLARED = re.compile(r"^\*\s*forced points from (\S+) to (\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+SETTLED = re.compile(r"^\*\s*settled by (\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+CONTROL = re.compile(r"^\.control\s*$(.*?)^\.endc\s*$", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+INCLUDE_WINDOW = re.compile(r"^\.include window\.spice$", re.MULTILINE)
+PWL_SOURCE = re.compile(r"^(\s*[VvIi]\S*\s+\S+\s+\S+\s+PWL\s*\([^)]*\))(.*)$", re.MULTILINE)
+SIN_SOURCE = re.compile(r"(^\s*[VvIi]\S*\s+\S+\s+\S+\s+SIN\s*\()([^)]*)\)", re.MULTILINE | re.IGNORECASE)
+PULSE_SOURCE = re.compile(r"(^\s*[VvIi]\S*\s+\S+\s+\S+\s+PULSE\s*\()([^)]*)\)", re.MULTILINE | re.IGNORECASE)
+TIMED_PARAM = re.compile(r"time\s*>\s*\$&(\w+)", re.IGNORECASE)
+TIMED_LITERAL = re.compile(r"(time\s*>\s*)([0-9.]+(?:[eE][-+]?[0-9]+)?[a-zA-Z]*)", re.IGNORECASE)
 INCLUDE_IP = re.compile(r"^(\.include\s+)(ip/\S+)", re.IGNORECASE)
 
 
@@ -114,8 +137,9 @@ def finest_step(instant, windows):
     return min(step for begin, end, step in windows if begin <= instant <= end)
 
 
-def write_window(folder, windows):
-    points = forced_points(windows)
+def write_window(folder, windows, offset=0.0):
+    """The forced points as a dummy PWL source, moved offset earlier for a resumed run."""
+    points = [t - offset for t in forced_points(windows) if t > offset * (1 + 1e-12)]
     pairs = ["0 0"] + [f"{t:.12g} {(index % 2) * 1e-3:g}" for index, t in enumerate(points, start=1)]
     lines = ["* forced time points, written by benches/windowed.py", "VFORCE force 0 PWL("]
     for first in range(0, len(pairs), 12):
@@ -126,25 +150,197 @@ def write_window(folder, windows):
         handle.write("\n".join(lines) + "\n")
 
 
-def run_ngspice(folder, name, deck):
-    """Runs one deck; returns the time where it stopped, or None when it ran through."""
+def split_deck(deck):
+    """The deck's circuit, and its control lines before the tran line, the tran line, and after it."""
+    match = CONTROL.search(deck)
+    if not match:
+        raise measure.MeasureError("the deck has no .control section")
+    lines = [line for line in match.group(1).splitlines() if line.strip()]
+    runs = [index for index, line in enumerate(lines) if TRAN.match(line)]
+    if len(runs) != 1:
+        raise measure.MeasureError("the deck's .control section needs exactly one tran line")
+    circuit = deck[:match.start()] + deck[match.end():]
+    return circuit, lines[:runs[0]], lines[runs[0]], lines[runs[0] + 1:]
+
+
+def read_raw(path):
+    """Names and rows of an ngspice binary raw file of one real plot."""
+    with open(path, "rb") as handle:
+        data = handle.read()
+    marker = b"Binary:\n"
+    if marker not in data:
+        raise measure.MeasureError(f"{path} is not a binary raw file")
+    start = data.index(marker) + len(marker)
+    head = data[:start].decode(errors="replace").splitlines()
+    count = int(next(line for line in head if line.startswith("No. Variables:")).split(":")[1])
+    points = int(next(line for line in head if line.startswith("No. Points:")).split(":")[1])
+    first = head.index("Variables:") + 1
+    names = [head[first + index].split("\t")[2] for index in range(count)]
+    values = array.array("d")
+    values.frombytes(data[start:start + 8 * count * points])
+    if len(values) != count * points:
+        raise measure.MeasureError(f"{path} is cut short")
+    rows = [values[index * count:(index + 1) * count] for index in range(points)]
+    return names, rows
+
+
+def circuit_nodes(folder, circuit):
+    """The names of the deck's circuit nodes (not the devices' inner ones), from a 2 ps run."""
+    with open(os.path.join(folder, "nodes.sp"), "w") as handle:
+        handle.write(circuit.replace("\n.end", "\n.control\nsave all\ntran 1p 2p\nwrite nodes.raw\n"
+                                     ".endc\n.end", 1))
+    with open(os.path.join(folder, "nodes.log"), "w") as log:
+        subprocess.run(["ngspice", "-b", "nodes.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if not os.path.isfile(os.path.join(folder, "nodes.raw")):
+        raise measure.MeasureError("the run that lists the circuit's nodes failed (see nodes.log)")
+    names, _ = read_raw(os.path.join(folder, "nodes.raw"))
+    nodes = [name[2:-1] for name in names if name.startswith("v(") and "#" not in name]
+    if not nodes:
+        raise measure.MeasureError("the deck has no circuit nodes")
+    return nodes
+
+
+def write_state(raw, offset, instant, path):
+    """Writes the node voltages of the last time point at or before instant as .ic lines.
+
+    Returns that time point."""
+    names, rows = read_raw(raw)
+    usable = [row for row in rows if row[0] + offset <= instant]
+    if not usable:
+        raise measure.MeasureError(f"{raw} has no time point before {instant:.9g} s")
+    row = usable[-1]
+    with open(path, "w") as handle:
+        handle.write(f"* node voltages at {row[0] + offset!r} s, written by benches/windowed.py\n")
+        for name, value in zip(names[1:], row[1:]):
+            if name.startswith("v(") and "#" not in name:
+                handle.write(f".ic {name} = {value!r}\n")
+    return row[0] + offset
+
+
+def run_ngspice(folder, name, deck, label="p1", resume=None, nodes=()):
+    """Runs one deck, from zero or from a saved state (its time and .ic file).
+
+    A deck of one run saves every node in nodes and writes them to label.raw.
+    Returns the time where the run stopped (None when it ran through), the raw
+    file (None for a deck of several runs), and its CPU time in seconds.
+    """
+    log_path = os.path.join(folder, name + ".log")
+    offset = 0.0
+    raw = None
+    if len(TRAN_LINE.findall(deck)) == 1:
+        if resume is not None:
+            offset = resume[0]
+            deck = shifted(deck, offset, resume[1])
+        circuit, setup, tran, post = split_deck(deck)
+        saves = [f"save {' '.join(nodes[first:first + 40])}" for first in range(0, len(nodes), 40)]
+        raw = os.path.join(folder, label + ".raw")
+        lines = setup + saves + [tran, f"write {label}.raw"] + post
+        deck = circuit.replace("\n.end", "\n.control\n" + "\n".join(lines) + "\n.endc\n.end", 1)
+    # a deck of several runs, such as a block bench, runs whole and saves no state
     with open(os.path.join(folder, name + ".sp"), "w") as handle:
         handle.write(deck)
-    log_path = os.path.join(folder, name + ".log")
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+        child = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=log,
+                                 stderr=subprocess.STDOUT)
+        # this child's own CPU time: other threads of this process may run ngspice too
+        _, status, usage = os.wait4(child.pid, 0)
     with open(log_path) as log:
         text = log.read()
     stop = STOP.search(text)
-    if stop:
-        return float(stop.group(1))
+    # after a stop ngspice also reports that no simulation ran; anything else is an error
     for line in text.splitlines():
-        if line.startswith("Error") or "aborted" in line:
+        if not stop and (line.startswith("Error") or "aborted" in line):
             raise measure.MeasureError(f"{name}: {line.strip()} (see {name}.log)")
-    if result.returncode != 0:
-        raise measure.MeasureError(f"ngspice exited with {result.returncode} on {name} (see {name}.log)")
-    return None
+    code = os.waitstatus_to_exitcode(status)
+    if not stop and code != 0:
+        raise measure.MeasureError(f"ngspice exited with {code} on {name} (see {name}.log)")
+    if raw is not None and not os.path.isfile(raw):
+        raise measure.MeasureError(f"{name}: the run wrote no {label}.raw (see {name}.log)")
+    if offset:
+        for wanted in WRITTEN.findall(deck):
+            move_time(os.path.join(folder, wanted), offset)
+    return (float(stop.group(1)) + offset if stop else None), raw, usage.ru_utime + usage.ru_stime
+
+
+def shifted(deck, offset, state):
+    """The deck moved offset earlier in time, starting from the node voltages in state.
+
+    Its sources, the times in its stop conditions and its end all move; the
+    initial operating point holds every node at the saved voltage.
+    """
+    text = INCLUDE_WINDOW.sub(lambda match: match.group(0) + f"\n.include {state}", deck, count=1)
+    text = PWL_SOURCE.sub(lambda match: f"{match.group(1)} td={-offset:.12g}{match.group(2)}", text)
+    text = SIN_SOURCE.sub(lambda match: match.group(1) + move_arguments(match.group(2), 3, offset) + ")", text)
+    text = PULSE_SOURCE.sub(lambda match: match.group(1) + move_arguments(match.group(2), 2, offset) + ")", text)
+    match = CONTROL.search(text)
+    lines = match.group(1).split("\n")
+    times = set()
+    for index, line in enumerate(lines):
+        times.update(TIMED_PARAM.findall(line))
+        lines[index] = TIMED_LITERAL.sub(lambda hit: f"{hit.group(1)}{measure_time(hit.group(2)) - offset:.12g}",
+                                         line)
+        run = TRAN.match(line)
+        if run:
+            stop, begin = run.group(3).split()
+            if stop.startswith("$&"):
+                times.add(stop[2:])
+            else:
+                stop = f"{measure_time(stop) - offset:.12g}"
+            lines[index] = f"{run.group(1)}{run.group(2)} {stop} {begin} {run.group(4)}{run.group(5)}"
+    text = text[:match.start(1)] + "\n".join(lines) + text[match.end(1):]
+    for name in times:
+        text, count = re.subn(rf"^(\.csparam\s+{name}\s*=\s*)\{{(.*)\}}\s*$",
+                              lambda hit: f"{hit.group(1)}{{({hit.group(2)}) - {offset:.12g}}}", text,
+                              flags=re.MULTILINE | re.IGNORECASE)
+        if count != 1:
+            raise measure.MeasureError(f"cannot move the time {name} to a resumed run")
+    return text
+
+
+def move_arguments(arguments, position, offset):
+    """A source's arguments with the delay at position moved offset earlier."""
+    words = arguments.split()
+    while len(words) <= position:
+        words.append("0")
+    delay = words[position]
+    if delay.startswith("{"):
+        words[position] = f"{{({delay[1:-1]}) - {offset:.12g}}}"
+    else:
+        words[position] = f"{measure_time(delay) - offset:.12g}"
+    return " ".join(words)
+
+
+def move_time(path, offset):
+    """Adds offset to the time column of a file that wrdata wrote."""
+    if not os.path.isfile(path):
+        return
+    with open(path) as handle:
+        lines = [line for line in handle.read().splitlines() if line.strip()]
+    moved = lines[:1]
+    for line in lines[1:]:
+        first, rest = line.split(None, 1) if " " in line.strip() else (line.strip(), "")
+        moved.append(f" {float(first) + offset:.15e}  {rest}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(moved) + "\n")
+
+
+def join_waves(folder, names, instant):
+    """Puts the earlier pass's rows before instant in front of each file that the resumed run wrote."""
+    for wanted in names:
+        path = os.path.join(folder, wanted)
+        earlier = path + ".earlier"
+        if not os.path.isfile(path) or not os.path.isfile(earlier):
+            continue
+        with open(earlier) as handle:
+            head = [line for line in handle.read().splitlines() if line.strip()]
+        with open(path) as handle:
+            tail = [line for line in handle.read().splitlines() if line.strip()]
+        if len(tail) < 2 or head[0].split() != tail[0].split():
+            raise measure.MeasureError(f"{wanted}: the resumed run wrote no rows or other columns")
+        first = float(tail[1].split()[0])
+        kept = [line for line in head[1:] if float(line.split()[0]) < first * (1 - 1e-12)]
+        with open(path, "w") as handle:
+            handle.write("\n".join([tail[0]] + kept + tail[1:]) + "\n")
 
 
 def switchings(wave):
@@ -172,29 +368,118 @@ def covered(instant, windows, margin=MARGIN):
     return any(begin + margin <= instant <= end - margin for begin, end, _ in windows)
 
 
-def simulate(folder, name, template, scale=1.0, report=sys.stderr):
-    """Runs the deck until a pass reaches its end with every switching inside a window."""
+def write_windows(folder, windows):
+    with open(os.path.join(folder, "windows.txt"), "w") as handle:
+        handle.writelines(f"{begin:.12g} {end:.12g} {step:.6g}\n" for begin, end, step in windows)
+
+
+def read_windows(folder):
+    with open(os.path.join(folder, "windows.txt")) as handle:
+        return [tuple(float(word) for word in line.split()) for line in handle if line.strip()]
+
+
+def remove(paths):
+    for path in paths:
+        if os.path.isfile(path):
+            os.remove(path)
+
+
+def settled_part(deck, settle):
+    """The deck with its run ending at the settling time."""
+    lines = deck.split("\n")
+    for index, line in enumerate(lines):
+        run = TRAN.match(line)
+        if run:
+            _, begin = run.group(3).split()
+            lines[index] = f"{run.group(1)}{run.group(2)} {settle:.12g} {begin} {run.group(4)}{run.group(5)}"
+    return "\n".join(lines)
+
+
+def resume_point(segments, instant, path):
+    """Writes the state at the last saved time point at or before instant; returns (time, path).
+
+    segments are (begin, end, raw file, offset) of the trajectory so far; None
+    when instant comes before any saved time point after zero.
+    """
+    usable = [segment for segment in segments if segment[0] < instant]
+    if not usable:
+        return None
+    begin, end, raw, offset = max(usable)
+    moment = write_state(raw, offset, min(instant, end), path)
+    return None if moment <= 0.0 else (moment, path)
+
+
+def simulate(folder, name, template, scale=1.0, report=sys.stderr, start=None, keep=False):
+    """Runs the deck until a pass reaches its end with every switching inside a window.
+
+    start is (instant, segments, folder) of an earlier run of the same circuit
+    whose sources agree with this deck's up to instant: the first pass starts
+    from that run's last time point before instant, after its waveforms and
+    with its windows. Returns the final trajectory's segments (begin, end, raw
+    file, offset) with their raw files when keep is set, and otherwise the
+    number of passes, with the raw files removed.
+    """
     deck = compose(template, scale)
     step = POINT_STEP * scale
-    fixed = [(measure_time(begin), measure_time(end)) for begin, end in DECLARED.findall(deck)]
-    windows = merge([(begin, end, step) for begin, end in fixed])
+    windows = merge([(measure_time(begin), measure_time(end), step) for begin, end in DECLARED.findall(deck)])
+    written = sorted(set(["switch.txt"] + WRITTEN.findall(deck)))
+    single = len(TRAN_LINE.findall(deck)) == 1
+    write_window(folder, windows)
+    nodes = circuit_nodes(folder, split_deck(deck)[0]) if single else ()
+    # a deck may run its quiet start to a settling time first, so that a late
+    # find there does not repeat the costly part that follows
+    found = SETTLED.search(deck)
+    settle = measure_time(found.group(1)) if found else None
+    current = settled_part(deck, settle) if settle else deck
+    segments = []
+    resume = None
+    if start is not None:
+        instant, earlier_segments, earlier = start
+        # the earlier run's waveforms before instant came with its windows
+        windows = merge(windows + [window for window in read_windows(earlier) if window[0] < instant])
+        resume = resume_point(earlier_segments, instant, os.path.join(folder, "start.ic"))
+        if resume is None:
+            raise measure.MeasureError(f"{name}: nothing saved before {instant * 1e3:.6g} ms to start from")
+        for wanted in written:
+            shutil.copyfile(os.path.join(earlier, wanted), os.path.join(folder, wanted + ".earlier"))
     for number in range(1, MAX_PASSES + 1):
-        for stale in ["switch.txt"] + WRITTEN.findall(deck):
-            if os.path.isfile(os.path.join(folder, stale)):
-                os.remove(os.path.join(folder, stale))
-        write_window(folder, windows)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        stopped = run_ngspice(folder, name, deck)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = f"{after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f} s of CPU"
+        for wanted in written:
+            path = os.path.join(folder, wanted)
+            if resume is not None and number > 1 and os.path.isfile(path):
+                os.replace(path, path + ".earlier")
+            elif os.path.isfile(path):
+                os.remove(path)
+        write_window(folder, windows, resume[0] if resume else 0.0)
+        stopped, raw, seconds = run_ngspice(folder, name, current, f"p{number}", resume, nodes)
+        cpu = f"{seconds:.0f} s of CPU"
+        begin = resume[0] if resume else 0.0
+        if raw is not None:
+            segments.append((begin, float("inf"), raw, begin))
+        if resume is not None:
+            join_waves(folder, written, begin)
+            remove(os.path.join(folder, wanted + ".earlier") for wanted in written)
         switch_path = os.path.join(folder, "switch.txt")
         if stopped is None and not os.path.isfile(switch_path):
             raise measure.MeasureError(f"{name}: the deck wrote no switch.txt")
         events = switchings(measure.read_wave(switch_path)) if os.path.isfile(switch_path) else []
         missed = [(t, node) for t, node in events if not covered(t, windows)]
+        begun = f"from {begin * 1e3:.6g} ms" if resume else "from zero"
+        if stopped is None and not missed and current is not deck:
+            # the part before the settling time is done: the rest of the deck
+            # starts from its last time point
+            print(f"{name}: pass {number} {begun} ran through to {settle * 1e3:.6g} ms ({cpu}), "
+                  f"{len(windows)} windows, {len(events)} switchings inside them", file=report)
+            current = deck
+            segments = [(begin, min(end, settle), raw, offset) for begin, end, raw, offset in segments]
+            resume = resume_point(segments, settle, os.path.join(folder, f"p{number}.ic"))
+            continue
         if stopped is None and not missed:
-            print(f"{name}: pass {number} ran through ({cpu}), {len(windows)} windows, "
+            print(f"{name}: pass {number} {begun} ran through ({cpu}), {len(windows)} windows, "
                   f"{len(events)} switchings inside them", file=report)
+            write_windows(folder, windows)
+            if keep:
+                return segments
+            remove(raw for _, _, raw, _ in segments)
             return number
         added = [(t - BEFORE, t + AFTER, step) for t, _ in missed]
         if stopped is not None:
@@ -205,14 +490,24 @@ def simulate(folder, name, template, scale=1.0, report=sys.stderr):
                                   f"{finer * 4e9:.3g} ns forced points")
                 added.append((stopped - REFINE_BEFORE * scale, stopped + REFINE_AFTER * scale, finer))
             else:
-                # a stop outside the windows gets the finer grid at once as well
                 added.append((stopped - BEFORE_STOP, stopped + AFTER_STOP, step))
-                added.append((stopped - REFINE_BEFORE * scale, stopped + REFINE_AFTER * scale, step / 4))
-        print(f"{name}: pass {number} " + (f"stopped at {stopped * 1e3:.6g} ms" if stopped is not None
-                                          else "ran through") +
+        print(f"{name}: pass {number} {begun} " + (f"stopped at {stopped * 1e3:.6g} ms" if stopped is not None
+                                                    else "ran through") +
               f" ({cpu}), switchings outside the windows: {', '.join(f'{n} at {t * 1e3:.6g} ms' for t, n in missed)}",
               file=report)
         windows = merge(list(windows) + added)
+        # the next pass starts from the last time point before its first new window
+        first = min(begin for begin, _, _ in added)
+        kept = [(begin, min(end, first), raw, offset) for begin, end, raw, offset in segments if begin < first]
+        remove(raw for begin, _, raw, _ in segments if begin >= first)
+        segments = kept
+        resume = resume_point(segments, first, os.path.join(folder, f"p{number}.ic"))
+        if resume is None and start is not None:
+            resume = resume_point(start[1], min(first, start[0]), os.path.join(folder, f"p{number}.ic"))
+        if resume is None:
+            # from zero again: the earlier waveforms go entirely
+            remove(raw for _, _, raw, _ in segments)
+            segments = []
     raise Stopped(f"{name}: no pass ran through with every switching inside a window in {MAX_PASSES} passes")
 
 

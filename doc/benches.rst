@@ -10,10 +10,12 @@ Common to the macro benches: the supply comes from an ideal source through
 1 Ohm (the ripple bench adds 2 nH), RANGE is strapped through 1 kOhm (to the
 source in the long range, to ground in the short range), and RESET_N drives
 one sg13g2_buf_4 input and 200 fF. Times that start at 1.08 V are taken from
-the ideal source's waveform. Each macro bench has one largest step (10 us),
-the same at every corner and seed, and ends shortly after its last event: the
-power-up benches stop once RESET_N is up, the threshold benches once TRIP has
-fallen again on the way up.
+the ideal source's waveform. Each macro bench has one largest step, the same
+at every corner and seed (50 us in the benches with long quiet stretches:
+``power_up_long``, ``ramp_slow_long``, ``dip_long`` and ``hold``; 2 us in
+``power_up_short``; 10 us in the others), and ends shortly after its last event: the
+power-up benches stop once RESET_N is up, ``brownout`` once TRIP has risen on
+the fall, and ``brownout_short`` once TRIP has fallen again on the way up.
 
 Every macro bench starts from a power-up, because the macro's operating point
 does not converge (see the design failures). Benches that need the released
@@ -30,7 +32,9 @@ from the last Newton iterate, so a step that lands on a regenerative event can
 diverge and end the run with "timestep too small" (see the design failures).
 Small steps at the event prevent that. A corner of a dummy PWL source every
 0.25 us forces them, but only in windows around the events, because a global
-step that small would make the long benches far too slow.
+step that small would make the long benches far too slow. ngspice restarts
+its step at each corner, so such a window costs about four time points per
+corner.
 
 The events move with corner and seed, so ``benches/windowed.py`` finds them.
 Each deck writes ``switch.txt``: its supply, then the watched nodes, the
@@ -38,16 +42,37 @@ regenerative outputs that its figures are read from (RESET_N, the trigger's
 output and the latch in the power-up benches; TRIP in the threshold benches;
 TRIP, CLR and GOOD as well in the dip benches). A pass that shows a switching
 of a watched node outside the windows gets a window from 20 us before to
-80 us after it. A pass that stops, wherever it stops, gets one from 10 us
-before to 30 us after the stop, with a grid four times finer over 5 us before
-to 15 us after it, and a stop inside such a grid gets one four times finer
-again (1 ns at the finest). A deck may name a window that every pass needs,
-such as its supply ramp. The deck is run again from the start after each
-pass. The result is the first pass that reaches its end with every switching
-of a watched node at least 10 us inside a window, and a bench fails after ten
+80 us after it. A pass that stops outside the windows gets one from 10 us
+before to 30 us after the stop, and a pass that stops inside a window gets a
+grid four times finer from 5 us before to 15 us after the stop (1 ns at the
+finest). A deck names the windows that every pass needs, such as its 100 us
+supply ramp (from 20 us to 130 us). ``ripple``, ``dip_long`` and
+``dip_short`` also name a settling time before their costly stretch (the
+ripple, the dip and the timing after it): their passes end there until one
+has every switching inside a window, and only then does the run go on, so
+that a release found late does not repeat the ripple or the dip.
+The result is the first pass that reaches its end with every switching of a
+watched node at least 10 us inside a window, and a bench fails after ten
 passes or at the finest grid. A regenerative event that no figure is read
 from, such as the end of the clear in a power-up, gets forced points only
 where it stops a pass.
+
+A pass does not start again from zero. Each run saves the voltage of every
+circuit node at every time point and writes them to a raw file. The next pass
+starts from the last time point before its first new window: the deck moved
+that much earlier in time (its sources, the times in its stop conditions and
+its end), with its operating point held at the saved voltages through ``.ic``
+lines written at full precision, and its waveforms are joined to the earlier
+pass's at that instant. Nothing before that instant changes, so the result is
+the one that a pass from zero with the same windows would give.
+``dip_timing`` starts each of its five cases in the same way from the
+undisturbed run's last time point at least 20 us before the case's dip, with
+that run's windows and waveforms before it.
+
+Two other ways were tried and dropped (see the design failures): ngspice's
+``snsave`` and ``snload`` set the devices up at 27 C whatever the corner's
+temperature, and ``wrnodev`` writes six digits, after which the restarted run
+stopped or flipped the latch within 20 to 120 us.
 
 ``step_check`` repeats the long-range power-up at tt with the largest step
 and the grid halved. Its own row holds the two durations within 2% of each
@@ -75,8 +100,9 @@ Macro benches
        highest RESET_N is taken until the source passes that threshold.
    * - ``brownout``
      - Long range. 100 us ramp, held to at least 0.98 ms (the clear has ended
-       by then), down to 0.5 V at 1 V/ms; the run ends at the bottom. The
-       threshold is the detector's decision, TRIP through half the supply;
+       by then), down to 0.5 V at 1 V/ms; the run ends once TRIP has risen
+       past 0.6 V. The threshold is the detector's decision, TRIP through
+       half the supply;
        the bench checks that GOOD is high and CLR low before the fall, and
        prints the hold node's droop over the fall. It has no rising edge,
        because its 93 runs (three corners and 30 seeds at each) must stay

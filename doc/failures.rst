@@ -173,3 +173,55 @@ a gate that a fast ramp has lifted above the reference stays high until the
 sink has drained it. Fix: both brown-out benches power up on the 100 us
 ramp, as the power-up benches do. Whether a supply that rises in 10 us lifts
 the threshold at slow for long enough to matter has not been run.
+
+CI time of the macro benches
+----------------------------
+
+The CI run of commit a1da57e took 107 minutes, 62,354 s of CPU in 156 macro
+runs (the ``dip_timing`` share of that sum was too high: each pass counted
+the ngspice runs that the other cases finished meanwhile, because it read the
+CPU time of all of the script's children). Most of it was passes that ran
+the power-up again from zero to reach an event further on: a pass costs 12
+to 15 ms of CPU per time point, and a run of ``brownout`` or of the long
+power-up needed two or three. Three attempts at starting a pass where the
+earlier one left off, all on runs that ``signoff sim`` made one bench and one
+corner at a time:
+
+1. ngspice's ``snsave`` every 100 us (20 us over the first millisecond) and
+   ``snload`` of the last snapshot before the first new window. At tt it
+   matched: ``brownout`` resumed from 1.0 ms gave the same 1,960 time points
+   and a threshold 2 uV from the run that went on. At slow the long
+   power-up then released after 18.60 ms instead of 19.24 ms, and at fast
+   ``brownout`` read 0.846 V instead of 0.824 V: ``snload`` sets the devices
+   up at the default 27 C before it puts the state back, and nothing
+   repeats that set-up at the corner's temperature (at 70 C, NB jumped from
+   0.241 V to 0.277 V on resumption).
+2. ``wrnodev`` node voltages as ``.ic`` lines, with the deck moved earlier in
+   time. The temperature was right, but ``wrnodev`` writes six significant
+   digits, and the restarted runs stopped 20 to 120 us after each restart
+   (the long power-up at slow needed eight passes to reach 0.75 ms) and the
+   latch flipped at 0.53 and 0.63 ms, where nothing switches.
+3. Every circuit node saved at every time point and written to a raw file;
+   the restart's ``.ic`` lines come from that file at full precision. A
+   restarted run from 80 us at slow went on to the end of the clear, where
+   the run from zero stops too. At slow the long power-up gave 19.232 ms
+   (19.240 ms in the CI run of a1da57e), ``brownout`` 0.9152 V at slow and
+   0.8239 V at fast (0.915 V and 0.824 V there), in 113, 70 and 63 s of CPU
+   against 346, 189 and 177 s there.
+
+With restarts the forced points were also tried at 1 us instead of 0.25 us:
+``dip_timing`` at tt then had one case release at the trigger, 35 us before
+the undisturbed run (the latch flipped without its qualification delay), so
+the grid stays at 0.25 us.
+
+Other changes to the cost, measured on single runs at tt: a stop costs about
+1,200 Newton iterations at its last time point (twelve step cuts of 100
+iterations each, as ngspice iterates at least 100 times whatever ``itl4``
+below that; ``itl4=200`` doubled it), so the configuration sets
+``itl4=100``. A stop outside the windows no longer gets the four times finer
+grid at once, only when a pass stops inside a window. The benches with long
+quiet stretches take 50 us as their largest step. The supply ramp's window
+stays at 0.25 us from 20 us to 130 us: from 40 us, ``brownout`` at slow
+showed TRIP switching at 40 and 45 us, at the window's edge, and with corners
+every 0.5 us it stopped at 82 and 97 us, so that two more passes cost 43 s
+against about 14 s for the finer grid.

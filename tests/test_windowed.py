@@ -10,34 +10,66 @@ import windowed  # noqa: E402
 
 # A stand-in for ngspice: it stops at EVENT unless window.spice forces a point
 # within 0.5 us of it, and writes switch.txt with a switching at EVENT and at
-# SECOND. MODE changes what it does.
-FAKE = r'''#!{python}
-import os, sys
+# SECOND. A deck of one run writes a raw file with a row every millisecond,
+# and a resumed run (an .ic file after the window's include) starts from the
+# time that the .ic file names. MODE changes what it does.
+FAKE = r"""#!{python}
+import os, re, struct, sys
 mode = os.environ.get("FAKE_MODE", "normal")
-event, second = 15e-3, 2e-3
+event, second = float(os.environ.get("FAKE_EVENT", "15e-3")), 2e-3
+
+
+def write_raw(path, times):
+    names = ["time", "v(a)", "v(x.m#gp)"]
+    head = ["Title: fake", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {{len(names)}}",
+            f"No. Points: {{len(times)}}", "Variables:"]
+    head += [f"\t{{index}}\t{{name}}\tvoltage" for index, name in enumerate(names)] + ["Binary:", ""]
+    with open(path, "wb") as out:
+        out.write("\n".join(head).encode())
+        for t in times:
+            out.write(struct.pack("3d", t, 1.0 + t, 0.5))
+
+
+text = open(sys.argv[-1]).read()
+written = re.search(r"^write (\S+)$", text, re.M)
+if "tran 1p 2p" in text:
+    write_raw(written.group(1), [0.0, 1e-12])
+    sys.exit(0)
+state = re.search(r"^\.include window\.spice\n\.include (\S+\.ic)$", text, re.M)
+begin = float(re.search(r"at (\S+) s", open(state.group(1)).readline()).group(1)) if state else 0.0
+# the run ends where its tran line says, in its own time
+length = re.findall(r"^tran \S+ (\S+)", text, re.M)[-1]
+end = begin + float(length[:-1]) * 1e-3 if length.endswith("m") else begin + float(length)
 tokens = [t for line in open("window.spice") if line.startswith("+ ") for t in line[2:].split() if t != ")"]
-points = [float(t) for t in tokens[0::2]]
+points = [float(t) + begin for t in tokens[0::2]]
 near = any(abs(t - event) < 0.5e-6 for t in points)
 fine = any(abs(t - event - {fine}) < 1e-12 for t in points)
 finer = any(abs(t - event - {fine} / 4) < 2e-12 for t in points)
 with open("calls.txt", "a") as calls:
-    calls.write("x\n")
+    calls.write(f"{{begin:.9g}}\n")
 if mode == "error":
     print("Error: unknown subckt: x1")
     sys.exit(0)
-stop = 45e-3
-if (mode == "always_stops" or not near or mode == "needs_fine" and not fine
-        or mode == "needs_finer" and not finer):
+stop = end
+if begin < event < end and (mode == "always_stops" or not near or mode == "needs_fine" and not fine
+                      or mode == "needs_finer" and not finer):
     stop = event
-    print(f"doAnalyses: TRAN:  Timestep too small; time = {{event}}, timestep = 1e-17: trouble")
+# what this run writes is in its own time, which starts at zero
+if stop < end:
+    print(f"doAnalyses: TRAN:  Timestep too small; time = {{stop - begin}}, timestep = 1e-17: trouble")
+    print("tran simulation(s) aborted")
+    print("Error: incomplete or empty netlist")
+if written and mode != "no_raw":
+    count = int(round((stop - begin) / 1e-3))
+    write_raw(written.group(1), [n * 1e-3 for n in range(count + 1)] + [stop - begin])
 if mode != "no_switch":
     with open("switch.txt", "w") as out:
         out.write("time v(vddm) v(sout)\n")
         for t in [0.0, 1e-3, second - 1e-6, second + 1e-6, event - 1e-6, event + 1e-6, stop]:
-            if t <= stop:
+            if begin <= t <= stop:
                 high = second < t < event
-                out.write(f"{{t:.9e}} 1.2 {{1.2 if high else 0.0:.3f}}\n")
-'''
+                out.write(f"{{t - begin:.9e}} 1.2 {{1.2 if high else 0.0:.3f}}\n")
+"""
 
 
 @pytest.fixture
@@ -51,7 +83,7 @@ def fake_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/cells.spice")
     deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.include ip/aitset_por.spice\n.control\ntran 10u 45m 0 10u\n"
+    deck.write_text("title\n.include ip/aitset_por.spice\n.control\nsave vddm sout\ntran 10u 45m 0 10u\n"
                     "wrdata switch.txt v(vddm) v(sout)\n.endc\n.end\n")
     run = tmp_path / "run"
     run.mkdir()
@@ -59,10 +91,19 @@ def fake_ngspice(tmp_path, monkeypatch):
 
 
 def forced_points(run):
-    """The corner times that the last pass's window.spice forced."""
+    """The corner times that the last pass's window.spice forced, in the time of the whole run."""
     lines = (run / "window.spice").read_text().splitlines()
     tokens = [t for line in lines if line.startswith("+ ") for t in line[2:].split() if t != ")"]
-    return [float(t) for t in tokens[0::2]]
+    return [float(t) + starts(run)[-1] for t in tokens[0::2]]
+
+
+def starts(run):
+    """Where each ngspice run began."""
+    return [float(line) for line in (run / "calls.txt").read_text().split()]
+
+
+def switch_times(run):
+    return [float(line.split()[0]) for line in (run / "switch.txt").read_text().splitlines()[1:]]
 
 
 def test_simulate_places_windows_until_it_runs_through(fake_ngspice):
@@ -77,34 +118,101 @@ def test_simulate_places_windows_until_it_runs_through(fake_ngspice):
     assert not any(5e-3 < t < 14e-3 for t in points)
 
 
-def test_simulate_refines_a_window_where_it_stops(fake_ngspice, monkeypatch):
+def test_a_pass_resumes_from_the_last_state_before_its_first_new_window(fake_ngspice):
+    run, deck = fake_ngspice
+    windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"))
+    # the new windows begin 20 us before the switching at 2 ms
+    assert starts(run) == pytest.approx([0.0, 1e-3])
+    # the joined switch.txt has the first pass's rows before 1 ms and the second's after
+    assert switch_times(run) == pytest.approx([0.0, 1e-3, 2e-3 - 1e-6, 2e-3 + 1e-6, 15e-3 - 1e-6,
+                                               15e-3 + 1e-6, 45e-3])
+    # no saved state is left behind
+    assert not list(run.glob("p*_*"))
+
+
+def test_a_pass_keeps_its_raw_files_when_asked(fake_ngspice):
+    run, deck = fake_ngspice
+    segments = windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"), keep=True)
+    # the first pass from zero up to the resumption at 1 ms, the second from there
+    assert [value for begin, end, _, _ in segments for value in (begin, end)] == pytest.approx(
+        [0.0, 2.001e-3 - windowed.BEFORE, 1e-3, float("inf")])
+    assert all(os.path.isfile(raw) for _, _, raw, _ in segments)
+
+
+def test_a_run_can_start_from_another_runs_state(fake_ngspice, tmp_path):
+    run, deck = fake_ngspice
+    segments = windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"), keep=True)
+    other = tmp_path / "other"
+    other.mkdir()
+    windowed.simulate(str(other), "deck", str(deck), report=open(os.devnull, "w"),
+                      start=(20.5e-3, segments, str(run)))
+    # with the first run's windows, its switchings before 20 ms need no pass of their own
+    assert starts(other) == pytest.approx([20e-3])
+    # the rows before 20 ms come from the first run
+    assert switch_times(other)[:4] == pytest.approx([0.0, 1e-3, 2e-3 - 1e-6, 2e-3 + 1e-6])
+    # the second pass of the first run started at 1 ms, and its own time is in its raw file
+    assert (other / "start.ic").read_text().splitlines()[1:] == [".ic v(a) = 1.019"]
+
+
+def test_a_later_pass_may_start_from_the_other_runs_state(fake_ngspice, tmp_path, monkeypatch):
+    run, deck = fake_ngspice
+    monkeypatch.setenv("FAKE_EVENT", "40e-3")
+    segments = windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"), keep=True)
+    other = tmp_path / "other"
+    other.mkdir()
+    # this run stops 5 us after the state that it starts from: its new window begins before it
+    monkeypatch.setenv("FAKE_EVENT", "12.005e-3")
+    windowed.simulate(str(other), "deck", str(deck), report=open(os.devnull, "w"),
+                      start=(12e-3, segments, str(run)))
+    assert starts(other) == pytest.approx([12e-3, 11e-3])
+
+
+def test_a_deck_of_several_runs_starts_every_pass_from_zero(fake_ngspice):
+    run, deck = fake_ngspice
+    deck.write_text(deck.read_text().replace("tran 10u 45m 0 10u", "tran 10u 1m 0 10u\ntran 10u 45m 0 10u"))
+    assert windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w")) == 2
+    assert starts(run) == [0.0, 0.0]
+
+
+def test_simulate_refines_a_window_where_it_stops_again(fake_ngspice, monkeypatch):
     run, deck = fake_ngspice
     monkeypatch.setenv("FAKE_MODE", "needs_fine")
     passes = windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"))
-    # pass 1 stops at 15 ms, pass 2 has four times finer points around it
-    assert passes == 2
+    # pass 1 stops at 15 ms, pass 2 inside its window there, pass 3 has four times finer points
+    assert passes == 3
     points = forced_points(run)
     fine = windowed.POINT_STEP / 4
     assert any(abs(t - (15e-3 + fine)) < 1e-12 for t in points)
     assert not any(abs(t - (14.98e-3 + fine)) < 1e-12 for t in points)
+    # and starts from the last time point before that stretch
+    assert starts(run)[2] == pytest.approx(14e-3)
 
 
-def test_simulate_refines_again_inside_a_window(fake_ngspice, monkeypatch):
+def test_simulate_refines_again_inside_a_finer_window(fake_ngspice, monkeypatch):
     run, deck = fake_ngspice
     monkeypatch.setenv("FAKE_MODE", "needs_finer")
     passes = windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"))
-    # pass 2 stops inside its fine stretch, pass 3 has points sixteen times finer
-    assert passes == 3
+    # pass 3 stops inside its fine stretch, pass 4 has points sixteen times finer
+    assert passes == 4
+
+
+def test_a_settling_time_ends_the_passes_until_they_are_clean(fake_ngspice):
+    run, deck = fake_ngspice
+    deck.write_text(deck.read_text().replace(".control", "* settled by 10m\n.control"))
+    windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"))
+    # to 10 ms twice (the second with the window at 2 ms), then on from 10 ms,
+    # and from 14 ms once the stop at 15 ms has its window
+    assert starts(run) == pytest.approx([0.0, 1e-3, 10e-3, 14e-3])
+    assert switch_times(run)[-1] == pytest.approx(45e-3)
 
 
 def test_declared_window_is_in_every_pass(fake_ngspice):
     run, deck = fake_ngspice
     deck.write_text(deck.read_text().replace(".control", "* forced points from 20u to 130u\n.control"))
     windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"))
-    points = forced_points(run)
-    assert any(abs(t - 20e-6) < 1e-12 for t in points)
-    assert any(abs(t - 130e-6) < 1e-12 for t in points)
-    assert not any(140e-6 < t < 1.9e-3 for t in points)
+    windows = windowed.read_windows(str(run))
+    assert windows[0] == pytest.approx((20e-6, 130e-6, windowed.POINT_STEP))
+    assert not any(140e-6 < begin < 1.9e-3 for begin, _, _ in windows)
 
 
 def test_simulate_fails_when_windows_do_not_help(fake_ngspice, monkeypatch):
@@ -126,6 +234,37 @@ def test_simulate_fails_without_switch_file(fake_ngspice, monkeypatch):
     monkeypatch.setenv("FAKE_MODE", "no_switch")
     with pytest.raises(measure.MeasureError, match="switch.txt"):
         windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"))
+
+
+def test_simulate_fails_when_a_run_writes_no_raw_file(fake_ngspice, monkeypatch):
+    run, deck = fake_ngspice
+    monkeypatch.setenv("FAKE_MODE", "no_raw")
+    with pytest.raises(measure.MeasureError, match="raw"):
+        windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"))
+
+
+def test_write_state_takes_the_last_point_before_the_instant(fake_ngspice, tmp_path):
+    run, deck = fake_ngspice
+    segments = windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"), keep=True)
+    _, _, raw, offset = segments[-1]
+    names, rows = windowed.read_raw(raw)
+    assert names == ["time", "v(a)", "v(x.m#gp)"]
+    moment = windowed.write_state(raw, offset, 3.5e-3, str(tmp_path / "s.ic"))
+    assert moment == pytest.approx(3e-3)
+    # the devices' inner nodes stay out
+    assert (tmp_path / "s.ic").read_text().splitlines()[1:] == [".ic v(a) = 1.002"]
+
+
+def test_read_raw_fails_on_a_cut_file(tmp_path):
+    path = tmp_path / "cut.raw"
+    path.write_bytes(b"No. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\tt\n\t1\tv(a)\tv\nBinary:\n" + bytes(8))
+    with pytest.raises(measure.MeasureError, match="cut short"):
+        windowed.read_raw(str(path))
+
+
+def test_split_deck_needs_one_tran_line():
+    with pytest.raises(measure.MeasureError, match="tran"):
+        windowed.split_deck("t\n.control\nop\n.endc\n.end\n")
 
 
 def test_forced_points_on_the_grid():
@@ -188,3 +327,38 @@ def test_printed_figures_need_at_least_one(tmp_path):
     (tmp_path / "c.log").write_text("Circuit: x\n")
     with pytest.raises(measure.MeasureError):
         windowed.printed_figures(str(tmp_path), "c")
+
+
+def test_shifted_moves_sources_stops_and_the_end(monkeypatch):
+    deck = ("title\n.include window.spice\n"
+            "VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd})\n"
+            "VRIP vsrc rip SIN(0 60m 100meg 3.5m 0 0)\n"
+            "VDIP rip dip PULSE(0 {vdd-0.7} 3.5m 10n 10n 100n 1u)\n"
+            ".csparam bottom={tbottom}\n.csparam top={ttop + 0.5m}\n.csparam low={0.1*vdd}\n"
+            ".control\nsave vsrc\nstop when time > $&bottom when v(trip) < $&low\n"
+            "stop when time > 4.1m when v(reset_n) > 1\ntran 10u $&top 0 10u\n"
+            "wrdata wave.txt v(vsrc)\n.endc\n.end\n")
+    text = windowed.shifted(deck, 1e-3, "/run/p1_3")
+    assert ".include window.spice\n.include /run/p1_3\n" in text
+    assert "VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd}) td=-0.001" in text
+    assert "SIN(0 60m 100meg 0.0025 0 0)" in text
+    assert "PULSE(0 {vdd-0.7} 0.0025 10n 10n 100n 1u)" in text
+    assert ".csparam bottom={(tbottom) - 0.001}" in text
+    assert ".csparam top={(ttop + 0.5m) - 0.001}" in text
+    assert ".csparam low={0.1*vdd}" in text
+    assert "stop when time > 0.0031 when v(reset_n) > 1" in text
+    assert "tran 10u $&top 0 10u" in text
+
+
+def test_shifted_moves_a_literal_end():
+    deck = "t\n.include window.spice\n.control\ntran 10u 42m 0 10u\n.endc\n.end\n"
+    assert "tran 10u 0.04 0 10u" in windowed.shifted(deck, 2e-3, "/s")
+
+
+def test_move_time_adds_the_offset(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time v(a)\n 1.0e-3 0.5\n 2.0e-3 0.6\n")
+    windowed.move_time(str(path), 1e-3)
+    rows = [line.split() for line in path.read_text().splitlines()[1:]]
+    assert [float(row[0]) for row in rows] == pytest.approx([2e-3, 3e-3])
+    assert [row[1] for row in rows] == ["0.5", "0.6"]
