@@ -8,9 +8,9 @@ around each such event keeps the steps short there. We don't know in advance
 where the events are at a given corner and seed, so we find them: a pass that
 stops or shows a switching outside the windows gets a window there, and the
 deck is run again. A pass that stops inside a window gets a short stretch
-with a four times finer grid there. The result is the
-first pass that reaches its stop time with every switching of the watched
-nodes well inside a window.
+with a four times finer grid there. The result is the first pass that
+reaches its stop time with every switching of the watched nodes well inside
+a window.
 
 A deck names its watched nodes by writing switch.txt: the supply that they
 are read against in its first column, then the outputs of its regenerative
@@ -26,8 +26,8 @@ circuit node at every time point and writes them to a raw file. The next pass
 starts from the last time point before its first new window: the deck moved
 that much earlier in time, its operating point held at those voltages (.ic,
 written at full precision). Its waveforms are joined to the earlier pass's at
-that instant. Nothing before that instant changes, so the result is the one a
-pass from zero with the same windows gives, less the repeated power-up.
+that instant. Nothing before that instant changes; after it, the restart
+starts its integration afresh, as at a breakpoint.
 (ngspice's snsave and snload set the devices up at 27 C whatever the corner's
 temperature, and wrnodev writes six digits, which upsets the restarted run.)
 """

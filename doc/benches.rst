@@ -63,8 +63,9 @@ starts from the last time point before its first new window: the deck moved
 that much earlier in time (its sources, the times in its stop conditions and
 its end), with its operating point held at the saved voltages through ``.ic``
 lines written at full precision, and its waveforms are joined to the earlier
-pass's at that instant. Nothing before that instant changes, so the result is
-the one that a pass from zero with the same windows would give.
+pass's at that instant. Nothing before that instant changes; after it, the
+restarted run starts its integration afresh, as ngspice does at a
+breakpoint.
 ``dip_timing`` starts each of its five cases in the same way from the
 undisturbed run's last time point at least 20 us before the case's dip, with
 that run's windows and waveforms before it.

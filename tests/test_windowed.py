@@ -215,31 +215,17 @@ def test_declared_window_is_in_every_pass(fake_ngspice):
     assert not any(140e-6 < begin < 1.9e-3 for begin, _, _ in windows)
 
 
-def test_simulate_fails_when_windows_do_not_help(fake_ngspice, monkeypatch):
+@pytest.mark.parametrize("mode, error, message", [
+    ("always_stops", windowed.Stopped, "inside a window"),
+    ("error", measure.MeasureError, "unknown subckt"),
+    ("no_switch", measure.MeasureError, "switch.txt"),
+    ("no_raw", measure.MeasureError, "raw"),
+])
+def test_simulate_fails(fake_ngspice, monkeypatch, mode, error, message):
+    # windows that never help, an ngspice error, and a run that writes no switch.txt or no raw file
     run, deck = fake_ngspice
-    monkeypatch.setenv("FAKE_MODE", "always_stops")
-    with pytest.raises(windowed.Stopped, match="inside a window"):
-        windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"))
-
-
-def test_simulate_fails_on_an_ngspice_error(fake_ngspice, monkeypatch):
-    run, deck = fake_ngspice
-    monkeypatch.setenv("FAKE_MODE", "error")
-    with pytest.raises(measure.MeasureError, match="unknown subckt"):
-        windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"))
-
-
-def test_simulate_fails_without_switch_file(fake_ngspice, monkeypatch):
-    run, deck = fake_ngspice
-    monkeypatch.setenv("FAKE_MODE", "no_switch")
-    with pytest.raises(measure.MeasureError, match="switch.txt"):
-        windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"))
-
-
-def test_simulate_fails_when_a_run_writes_no_raw_file(fake_ngspice, monkeypatch):
-    run, deck = fake_ngspice
-    monkeypatch.setenv("FAKE_MODE", "no_raw")
-    with pytest.raises(measure.MeasureError, match="raw"):
+    monkeypatch.setenv("FAKE_MODE", mode)
+    with pytest.raises(error, match=message):
         windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"))
 
 
