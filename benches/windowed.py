@@ -69,6 +69,7 @@ WRITTEN = re.compile(r"^\s*wrdata\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 DECLARED = re.compile(r"^\*\s*forced points from (\S+) to (\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 SETTLED = re.compile(r"^\*\s*settled by (\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 CONTROL = re.compile(r"^\.control\s*$(.*?)^\.endc\s*$", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+INDUCTOR = re.compile(r"^\s*L\S*\s+\S+\s+(\S+)\s", re.IGNORECASE | re.MULTILINE)
 INCLUDE_WINDOW = re.compile(r"^\.include window\.spice$", re.MULTILINE)
 PWL_SOURCE = re.compile(r"^(\s*[VvIi]\S*\s+\S+\s+\S+\s+PWL\s*\([^)]*\))(.*)$", re.MULTILINE)
 SIN_SOURCE = re.compile(r"(^\s*[VvIi]\S*\s+\S+\s+\S+\s+SIN\s*\()([^)]*)\)", re.MULTILINE | re.IGNORECASE)
@@ -268,7 +269,16 @@ def shifted(deck, offset, state):
     Its sources, the times in its stop conditions and its end all move; the
     initial operating point holds every node at the saved voltage.
     """
-    text = INCLUDE_WINDOW.sub(lambda match: match.group(0) + f"\n.include {state}", deck, count=1)
+    # An inductor's current is a state that .ic cannot give: with both of its
+    # nodes held, the operating point drives the difference of two saved
+    # voltages through it. One node is left free, so that the inductor starts
+    # with the current of the held circuit.
+    circuit = deck[:CONTROL.search(deck).start()] if CONTROL.search(deck) else deck
+    free = {f"v({node.lower()})" for node in INDUCTOR.findall(circuit)}
+    with open(state) as handle:
+        held = [line for line in handle.read().splitlines()
+                if not (line.startswith(".ic ") and line.split()[1].lower() in free)]
+    text = INCLUDE_WINDOW.sub(lambda match: match.group(0) + "\n" + "\n".join(held), deck, count=1)
     text = PWL_SOURCE.sub(lambda match: f"{match.group(1)} td={-offset:.12g}{match.group(2)}", text)
     text = SIN_SOURCE.sub(lambda match: match.group(1) + move_arguments(match.group(2), 3, offset) + ")", text)
     text = PULSE_SOURCE.sub(lambda match: match.group(1) + move_arguments(match.group(2), 2, offset) + ")", text)

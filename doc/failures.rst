@@ -136,7 +136,10 @@ With the project's reltol of 1e-4, the 20 us of 100 MHz ripple took about 50
 steps a period: 0.5 us of ripple in 30 s of CPU, some 20 minutes for the
 bench at tt, past signoff's limit once a second pass was needed. RESET_N's
 share of the supply needs far less accuracy than the 100 pA timing current,
-so ``ripple`` sets reltol to 1e-3 and keeps abstol at 1e-15.
+so ``ripple`` sets reltol to 1e-3 and keeps abstol at 1e-15. Later it also
+set trtol to 20 (the default is 7): in single runs at tt the ripple took
+291 s of CPU in place of 395 s, and the figure read 97.45% in place of
+97.52%.
 
 Rising threshold below the falling one after a fall
 ---------------------------------------------------
@@ -208,6 +211,15 @@ corner at a time:
    (19.240 ms in the CI run of a1da57e), ``brownout`` 0.9152 V at slow and
    0.8239 V at fast (0.915 V and 0.824 V there), in 113, 70 and 63 s of CPU
    against 346, 189 and 177 s there.
+
+In the first CI run with restarts (commit 043e261) ``ripple`` at slow failed
+to measure: its supply showed spikes to 1.21 V at the restarts near the end
+of the clear, which the bench took for the ripple's start, before RESET_N was
+released. Cause: the 2 nH inductor's current is a state that ``.ic`` cannot
+give, and with both of its nodes held at their saved voltages the operating
+point drove their difference through it. Fix: the restart leaves the
+inductor's second node free, so the inductor starts with the held circuit's
+current.
 
 With restarts the forced points were also tried at 1 us instead of 0.25 us:
 ``dip_timing`` at tt then had one case release at the trigger, 35 us before

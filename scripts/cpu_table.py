@@ -4,9 +4,9 @@
 Usage: cpu_table.py RUN_FOLDER (for example build/signoff/aitset)
 
 benches/windowed.py writes the CPU time of every ngspice pass into the
-command log of its run; this sums them over the passes and the runs (the
-mismatch samples) of each bench and corner, and prints a reStructuredText
-table for the benches page. Deck benches print no CPU time and are left out.
+command log of its run; this sums them over the passes and the runs of each
+bench and corner, the mismatch samples of a corner in one row, and prints a
+reStructuredText table for the benches page. Deck benches print no CPU time and are left out.
 """
 
 import os
@@ -14,6 +14,7 @@ import re
 import sys
 
 PASS = re.compile(r": pass \d+ .*?\((\d+) s of CPU\)")
+SAMPLE = re.compile(r"^(\w+?)_sample_\d+$")
 
 
 def collect(folder):
@@ -31,8 +32,10 @@ def collect(folder):
             seconds = [int(match.group(1)) for match in PASS.finditer(log.read())]
         if not seconds:
             continue
-        runs, passes, cpu = table.get((parts[0], parts[1]), (0, 0, 0))
-        table[(parts[0], parts[1])] = (runs + 1, passes + len(seconds), cpu + sum(seconds))
+        # the mismatch samples of a corner (tt_sample_7) make one row
+        corner = SAMPLE.sub(r"\1, mismatch", parts[1])
+        runs, passes, cpu = table.get((parts[0], corner), (0, 0, 0))
+        table[(parts[0], corner)] = (runs + 1, passes + len(seconds), cpu + sum(seconds))
     if not table:
         raise SystemExit(f"cpu_table.py: no command log under {spec} reports CPU time")
     return table

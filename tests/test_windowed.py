@@ -11,8 +11,8 @@ import windowed  # noqa: E402
 # A stand-in for ngspice: it stops at EVENT unless window.spice forces a point
 # within 0.5 us of it, and writes switch.txt with a switching at EVENT and at
 # SECOND. A deck of one run writes a raw file with a row every millisecond,
-# and a resumed run (an .ic file after the window's include) starts from the
-# time that the .ic file names. MODE changes what it does.
+# and a resumed run (with .ic lines) starts from the time that their heading
+# names. MODE changes what it does.
 FAKE = r"""#!{python}
 import os, re, struct, sys
 mode = os.environ.get("FAKE_MODE", "normal")
@@ -35,8 +35,8 @@ written = re.search(r"^write (\S+)$", text, re.M)
 if "tran 1p 2p" in text:
     write_raw(written.group(1), [0.0, 1e-12])
     sys.exit(0)
-state = re.search(r"^\.include window\.spice\n\.include (\S+\.ic)$", text, re.M)
-begin = float(re.search(r"at (\S+) s", open(state.group(1)).readline()).group(1)) if state else 0.0
+state = re.search(r"^\* node voltages at (\S+) s", text, re.M)
+begin = float(state.group(1)) if state else 0.0
 # the run ends where its tran line says, in its own time
 length = re.findall(r"^tran \S+ (\S+)", text, re.M)[-1]
 end = begin + float(length[:-1]) * 1e-3 if length.endswith("m") else begin + float(length)
@@ -315,17 +315,20 @@ def test_printed_figures_need_at_least_one(tmp_path):
         windowed.printed_figures(str(tmp_path), "c")
 
 
-def test_shifted_moves_sources_stops_and_the_end(monkeypatch):
+def test_shifted_moves_sources_stops_and_the_end(tmp_path):
     deck = ("title\n.include window.spice\n"
-            "VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd})\n"
+            "VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd})\nLSUP sup vddm 2n\n"
             "VRIP vsrc rip SIN(0 60m 100meg 3.5m 0 0)\n"
             "VDIP rip dip PULSE(0 {vdd-0.7} 3.5m 10n 10n 100n 1u)\n"
             ".csparam bottom={tbottom}\n.csparam top={ttop + 0.5m}\n.csparam low={0.1*vdd}\n"
             ".control\nsave vsrc\nstop when time > $&bottom when v(trip) < $&low\n"
             "stop when time > 4.1m when v(reset_n) > 1\ntran 10u $&top 0 10u\n"
             "wrdata wave.txt v(vsrc)\n.endc\n.end\n")
-    text = windowed.shifted(deck, 1e-3, "/run/p1_3")
-    assert ".include window.spice\n.include /run/p1_3\n" in text
+    state = tmp_path / "p1.ic"
+    state.write_text("* node voltages at 0.001 s\n.ic v(vsrc) = 1.2\n.ic v(vddm) = 1.19\n.ic v(sup) = 1.19\n")
+    text = windowed.shifted(deck, 1e-3, str(state))
+    # the inductor's second node is left free
+    assert ".include window.spice\n* node voltages at 0.001 s\n.ic v(vsrc) = 1.2\n.ic v(sup) = 1.19\n" in text
     assert "VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd}) td=-0.001" in text
     assert "SIN(0 60m 100meg 0.0025 0 0)" in text
     assert "PULSE(0 {vdd-0.7} 0.0025 10n 10n 100n 1u)" in text
@@ -336,9 +339,11 @@ def test_shifted_moves_sources_stops_and_the_end(monkeypatch):
     assert "tran 10u $&top 0 10u" in text
 
 
-def test_shifted_moves_a_literal_end():
+def test_shifted_moves_a_literal_end(tmp_path):
+    state = tmp_path / "p1.ic"
+    state.write_text("* node voltages at 0.002 s\n")
     deck = "t\n.include window.spice\n.control\ntran 10u 42m 0 10u\n.endc\n.end\n"
-    assert "tran 10u 0.04 0 10u" in windowed.shifted(deck, 2e-3, "/s")
+    assert "tran 10u 0.04 0 10u" in windowed.shifted(deck, 2e-3, str(state))
 
 
 def test_move_time_adds_the_offset(tmp_path):
