@@ -21,8 +21,9 @@ Every macro bench starts from a power-up, because the macro's operating point
 does not converge (see the design failures). Benches that need the released
 state power up in the short range, released near 2.5 ms at slow; the
 long-range ones then take RANGE to the supply at 3.5 ms, which changes only
-the divider's stage-3 diode. ``ripple`` relaxes reltol to 1e-3 for its 20 us
-of 100 MHz; every other bench runs at the configuration's options.
+the divider's stage-3 diode. ``ripple`` relaxes reltol to 1e-3 and trtol to
+20 for its 20 us of 100 MHz; every other bench runs at the configuration's
+options.
 
 Forced time points
 ------------------
@@ -148,16 +149,21 @@ CPU time
 --------
 
 The CPU time of each macro bench at each corner in the CI run named in the
-README, summed over its passes and runs (the mismatch seeds) by
+README (commit 39598c5), summed over its passes and runs by
 ``scripts/cpu_table.py`` from the command logs that ``benches/windowed.py``
-writes. The deck benches (``device_sweep``, ``divider_block``,
-``timer_block``, ``leakage``) print no CPU time and take seconds. The fault
-run of ``power_up_short`` at the three corners comes on top.
+writes; the 30 mismatch samples of a corner make one row. Each pass reports
+the CPU time of its own ngspice run, so the five cases that ``dip_timing``
+runs side by side are counted once each. The deck benches (``device_sweep``,
+``divider_block``, ``timer_block``, ``leakage``) print no CPU time and take
+seconds. The fault run of ``power_up_short`` at the three corners comes on
+top.
 
-In that run (commit a1da57e) the spec check took 6,173 s of wall time, 103
-minutes, on 8 cores, the planted fault 233 s more, and the whole of
-``.ci/run`` 107 minutes; ``ripple`` at slow was stopped at its 30-minute limit,
-and its unfinished last pass is not in the table.
+In that run the spec check took 2,250 s of wall time, 37.5 minutes, on 8
+cores, the planted fault 86 s more, and the whole of ``.ci/run`` 39 minutes.
+The 30-minute aim is not met. ``brownout`` with its 93 runs took 45% of the
+CPU time. The ``ripple`` runs, whose row comes late in the specification's
+order, started 24 to 26 minutes into the spec check and took 9 to 11
+minutes each; for its last 3 minutes the one at fast ran alone.
 
 .. list-table::
    :header-rows: 1
@@ -171,787 +177,206 @@ and its unfinished last pass is not in the table.
      - fast
      - 1
      - 3
-     - 177
+     - 55
    * - ``brownout``
-     - fast_sample_1
-     - 1
-     - 2
-     - 87
-   * - ``brownout``
-     - fast_sample_10
-     - 1
-     - 2
-     - 85
-   * - ``brownout``
-     - fast_sample_11
-     - 1
-     - 3
-     - 152
-   * - ``brownout``
-     - fast_sample_12
-     - 1
-     - 3
-     - 156
-   * - ``brownout``
-     - fast_sample_13
-     - 1
-     - 3
-     - 156
-   * - ``brownout``
-     - fast_sample_14
-     - 1
-     - 3
-     - 151
-   * - ``brownout``
-     - fast_sample_15
-     - 1
-     - 3
-     - 123
-   * - ``brownout``
-     - fast_sample_16
-     - 1
-     - 3
-     - 155
-   * - ``brownout``
-     - fast_sample_17
-     - 1
-     - 2
-     - 87
-   * - ``brownout``
-     - fast_sample_18
-     - 1
-     - 2
+     - fast, mismatch
+     - 30
      - 88
-   * - ``brownout``
-     - fast_sample_19
-     - 1
-     - 3
-     - 154
-   * - ``brownout``
-     - fast_sample_2
-     - 1
-     - 3
-     - 152
-   * - ``brownout``
-     - fast_sample_20
-     - 1
-     - 3
-     - 155
-   * - ``brownout``
-     - fast_sample_21
-     - 1
-     - 3
-     - 156
-   * - ``brownout``
-     - fast_sample_22
-     - 1
-     - 3
-     - 153
-   * - ``brownout``
-     - fast_sample_23
-     - 1
-     - 2
-     - 92
-   * - ``brownout``
-     - fast_sample_24
-     - 1
-     - 3
-     - 152
-   * - ``brownout``
-     - fast_sample_25
-     - 1
-     - 3
-     - 155
-   * - ``brownout``
-     - fast_sample_26
-     - 1
-     - 4
-     - 198
-   * - ``brownout``
-     - fast_sample_27
-     - 1
-     - 2
-     - 87
-   * - ``brownout``
-     - fast_sample_28
-     - 1
-     - 3
-     - 155
-   * - ``brownout``
-     - fast_sample_29
-     - 1
-     - 3
-     - 151
-   * - ``brownout``
-     - fast_sample_3
-     - 1
-     - 2
-     - 88
-   * - ``brownout``
-     - fast_sample_30
-     - 1
-     - 3
-     - 156
-   * - ``brownout``
-     - fast_sample_4
-     - 1
-     - 3
-     - 154
-   * - ``brownout``
-     - fast_sample_5
-     - 1
-     - 2
-     - 87
-   * - ``brownout``
-     - fast_sample_6
-     - 1
-     - 3
-     - 152
-   * - ``brownout``
-     - fast_sample_7
-     - 1
-     - 3
-     - 153
-   * - ``brownout``
-     - fast_sample_8
-     - 1
-     - 2
-     - 87
-   * - ``brownout``
-     - fast_sample_9
-     - 1
-     - 4
-     - 197
+     - 1657
    * - ``brownout``
      - slow
      - 1
+     - 4
+     - 74
+   * - ``brownout``
+     - slow, mismatch
+     - 30
+     - 146
+     - 3064
+   * - ``brownout``
+     - tt
+     - 1
      - 3
-     - 189
+     - 54
    * - ``brownout``
-     - slow_sample_1
+     - tt, mismatch
+     - 30
+     - 122
+     - 2231
+   * - ``brownout_short``
+     - fast
      - 1
-     - 5
-     - 364
-   * - ``brownout``
-     - slow_sample_10
+     - 3
+     - 63
+   * - ``brownout_short``
+     - slow
      - 1
-     - 4
-     - 226
-   * - ``brownout``
-     - slow_sample_11
-     - 1
-     - 4
-     - 246
-   * - ``brownout``
-     - slow_sample_12
-     - 1
-     - 4
-     - 245
-   * - ``brownout``
-     - slow_sample_13
+     - 3
+     - 79
+   * - ``brownout_short``
+     - tt
      - 1
      - 4
+     - 81
+   * - ``dip_long``
+     - fast
+     - 1
+     - 7
+     - 179
+   * - ``dip_long``
+     - slow
+     - 1
+     - 10
      - 230
-   * - ``brownout``
-     - slow_sample_14
+   * - ``dip_long``
+     - tt
      - 1
-     - 5
-     - 371
-   * - ``brownout``
-     - slow_sample_15
+     - 11
+     - 201
+   * - ``dip_short``
+     - fast
      - 1
-     - 5
-     - 422
-   * - ``brownout``
-     - slow_sample_16
-     - 1
-     - 4
-     - 227
-   * - ``brownout``
-     - slow_sample_17
-     - 1
-     - 5
-     - 313
-   * - ``brownout``
-     - slow_sample_18
-     - 1
-     - 4
-     - 234
-   * - ``brownout``
-     - slow_sample_19
-     - 1
-     - 4
-     - 279
-   * - ``brownout``
-     - slow_sample_2
-     - 1
-     - 3
-     - 171
-   * - ``brownout``
-     - slow_sample_20
-     - 1
-     - 3
+     - 7
      - 176
-   * - ``brownout``
-     - slow_sample_21
+   * - ``dip_short``
+     - slow
      - 1
-     - 5
-     - 299
-   * - ``brownout``
-     - slow_sample_22
-     - 1
-     - 5
-     - 393
-   * - ``brownout``
-     - slow_sample_23
-     - 1
-     - 3
-     - 191
-   * - ``brownout``
-     - slow_sample_24
-     - 1
-     - 3
-     - 164
-   * - ``brownout``
-     - slow_sample_25
-     - 1
-     - 4
-     - 244
-   * - ``brownout``
-     - slow_sample_26
-     - 1
-     - 5
-     - 344
-   * - ``brownout``
-     - slow_sample_27
-     - 1
-     - 4
-     - 216
-   * - ``brownout``
-     - slow_sample_28
-     - 1
-     - 5
-     - 299
-   * - ``brownout``
-     - slow_sample_29
-     - 1
-     - 4
-     - 223
-   * - ``brownout``
-     - slow_sample_3
-     - 1
-     - 4
-     - 291
-   * - ``brownout``
-     - slow_sample_30
-     - 1
-     - 4
-     - 233
-   * - ``brownout``
-     - slow_sample_4
-     - 1
-     - 7
-     - 673
-   * - ``brownout``
-     - slow_sample_5
-     - 1
-     - 3
-     - 171
-   * - ``brownout``
-     - slow_sample_6
-     - 1
-     - 4
-     - 220
-   * - ``brownout``
-     - slow_sample_7
-     - 1
-     - 5
-     - 399
-   * - ``brownout``
-     - slow_sample_8
-     - 1
-     - 6
-     - 466
-   * - ``brownout``
-     - slow_sample_9
-     - 1
-     - 5
-     - 357
-   * - ``brownout``
-     - tt
-     - 1
-     - 2
-     - 90
-   * - ``brownout``
-     - tt_sample_1
-     - 1
-     - 4
-     - 219
-   * - ``brownout``
-     - tt_sample_10
-     - 1
-     - 4
-     - 208
-   * - ``brownout``
-     - tt_sample_11
-     - 1
-     - 4
-     - 225
-   * - ``brownout``
-     - tt_sample_12
-     - 1
-     - 4
-     - 210
-   * - ``brownout``
-     - tt_sample_13
-     - 1
-     - 3
-     - 161
-   * - ``brownout``
-     - tt_sample_14
-     - 1
-     - 4
-     - 210
-   * - ``brownout``
-     - tt_sample_15
-     - 1
-     - 3
-     - 156
-   * - ``brownout``
-     - tt_sample_16
-     - 1
-     - 4
-     - 210
-   * - ``brownout``
-     - tt_sample_17
-     - 1
-     - 4
-     - 208
-   * - ``brownout``
-     - tt_sample_18
-     - 1
-     - 3
-     - 161
-   * - ``brownout``
-     - tt_sample_19
-     - 1
-     - 3
-     - 158
-   * - ``brownout``
-     - tt_sample_2
-     - 1
-     - 4
-     - 218
-   * - ``brownout``
-     - tt_sample_20
-     - 1
-     - 3
-     - 161
-   * - ``brownout``
-     - tt_sample_21
-     - 1
-     - 4
-     - 210
-   * - ``brownout``
-     - tt_sample_22
-     - 1
-     - 4
-     - 204
-   * - ``brownout``
-     - tt_sample_23
-     - 1
-     - 3
-     - 157
-   * - ``brownout``
-     - tt_sample_24
-     - 1
-     - 3
-     - 150
-   * - ``brownout``
-     - tt_sample_25
-     - 1
-     - 3
-     - 160
-   * - ``brownout``
-     - tt_sample_26
-     - 1
-     - 4
-     - 204
-   * - ``brownout``
-     - tt_sample_27
-     - 1
-     - 3
-     - 158
-   * - ``brownout``
-     - tt_sample_28
-     - 1
-     - 5
-     - 276
-   * - ``brownout``
-     - tt_sample_29
-     - 1
-     - 4
-     - 264
-   * - ``brownout``
-     - tt_sample_3
-     - 1
-     - 4
-     - 203
-   * - ``brownout``
-     - tt_sample_30
-     - 1
-     - 3
-     - 154
-   * - ``brownout``
-     - tt_sample_4
-     - 1
-     - 4
-     - 303
-   * - ``brownout``
-     - tt_sample_5
-     - 1
-     - 3
-     - 161
-   * - ``brownout``
-     - tt_sample_6
-     - 1
-     - 4
-     - 202
-   * - ``brownout``
-     - tt_sample_7
-     - 1
-     - 3
+     - 8
      - 170
-   * - ``brownout``
-     - tt_sample_8
+   * - ``dip_short``
+     - tt
      - 1
-     - 4
-     - 275
-   * - ``brownout``
-     - tt_sample_9
-     - 1
-     - 3
-     - 160
-   * - ``brownout_short``
+     - 7
+     - 189
+   * - ``dip_timing``
      - fast
      - 1
-     - 3
-     - 173
-   * - ``brownout_short``
+     - 20
+     - 373
+   * - ``dip_timing``
+     - slow
+     - 1
+     - 20
+     - 336
+   * - ``dip_timing``
+     - tt
+     - 1
+     - 22
+     - 412
+   * - ``hold``
+     - fast
+     - 1
+     - 4
+     - 91
+   * - ``hold``
      - slow
      - 1
      - 5
-     - 331
-   * - ``brownout_short``
-     - tt
-     - 1
-     - 4
-     - 264
-   * - ``dip_long``
-     - fast
-     - 1
-     - 3
-     - 326
-   * - ``dip_long``
-     - slow
-     - 1
-     - 8
-     - 1144
-   * - ``dip_long``
+     - 117
+   * - ``hold``
      - tt
      - 1
      - 5
-     - 494
-   * - ``dip_short``
+     - 118
+   * - ``iq``
+     - fast
+     - 1
+     - 2
+     - 75
+   * - ``iq``
+     - tt
+     - 1
+     - 4
+     - 82
+   * - ``power_up_long``
      - fast
      - 1
      - 4
-     - 393
-   * - ``dip_short``
+     - 72
+   * - ``power_up_long``
+     - slow
+     - 1
+     - 5
+     - 105
+   * - ``power_up_long``
+     - tt
+     - 1
+     - 5
+     - 81
+   * - ``power_up_long``
+     - tt, mismatch
+     - 30
+     - 133
+     - 2533
+   * - ``power_up_short``
+     - fast
+     - 1
+     - 2
+     - 46
+   * - ``power_up_short``
+     - slow
+     - 1
+     - 4
+     - 87
+   * - ``power_up_short``
+     - tt
+     - 1
+     - 3
+     - 65
+   * - ``ramp_slow_long``
+     - fast
+     - 1
+     - 9
+     - 146
+   * - ``ramp_slow_long``
      - slow
      - 1
      - 7
-     - 710
-   * - ``dip_short``
+     - 131
+   * - ``ramp_slow_long``
      - tt
      - 1
-     - 6
-     - 573
-   * - ``dip_timing``
+     - 9
+     - 153
+   * - ``ramp_slow_short``
      - fast
      - 1
-     - 15
-     - 2192
-   * - ``dip_timing``
-     - slow
-     - 1
-     - 38
-     - 13901
-   * - ``dip_timing``
-     - tt
-     - 1
-     - 23
-     - 5776
-   * - ``hold``
-     - fast
-     - 1
-     - 3
-     - 286
-   * - ``hold``
-     - slow
-     - 1
-     - 5
-     - 429
-   * - ``hold``
-     - tt
-     - 1
-     - 3
-     - 248
-   * - ``iq``
-     - fast
-     - 1
-     - 2
-     - 98
-   * - ``iq``
-     - tt
-     - 1
-     - 3
-     - 175
-   * - ``power_up_long``
-     - fast
-     - 1
-     - 3
-     - 165
-   * - ``power_up_long``
-     - slow
-     - 1
-     - 4
-     - 346
-   * - ``power_up_long``
-     - tt
-     - 1
-     - 2
-     - 117
-   * - ``power_up_long``
-     - tt_sample_1
-     - 1
-     - 4
-     - 239
-   * - ``power_up_long``
-     - tt_sample_10
-     - 1
-     - 4
-     - 219
-   * - ``power_up_long``
-     - tt_sample_11
-     - 1
-     - 6
-     - 473
-   * - ``power_up_long``
-     - tt_sample_12
-     - 1
-     - 4
-     - 221
-   * - ``power_up_long``
-     - tt_sample_13
-     - 1
-     - 3
-     - 177
-   * - ``power_up_long``
-     - tt_sample_14
-     - 1
-     - 4
-     - 216
-   * - ``power_up_long``
-     - tt_sample_15
-     - 1
-     - 4
-     - 247
-   * - ``power_up_long``
-     - tt_sample_16
-     - 1
-     - 5
-     - 324
-   * - ``power_up_long``
-     - tt_sample_17
-     - 1
-     - 4
-     - 208
-   * - ``power_up_long``
-     - tt_sample_18
-     - 1
-     - 3
-     - 175
-   * - ``power_up_long``
-     - tt_sample_19
-     - 1
-     - 4
-     - 257
-   * - ``power_up_long``
-     - tt_sample_2
-     - 1
-     - 4
-     - 242
-   * - ``power_up_long``
-     - tt_sample_20
-     - 1
-     - 3
-     - 171
-   * - ``power_up_long``
-     - tt_sample_21
-     - 1
-     - 5
-     - 313
-   * - ``power_up_long``
-     - tt_sample_22
-     - 1
-     - 4
-     - 219
-   * - ``power_up_long``
-     - tt_sample_23
-     - 1
-     - 3
+     - 9
      - 166
-   * - ``power_up_long``
-     - tt_sample_24
-     - 1
-     - 3
-     - 168
-   * - ``power_up_long``
-     - tt_sample_25
-     - 1
-     - 3
-     - 161
-   * - ``power_up_long``
-     - tt_sample_26
-     - 1
-     - 4
-     - 219
-   * - ``power_up_long``
-     - tt_sample_27
-     - 1
-     - 4
-     - 255
-   * - ``power_up_long``
-     - tt_sample_28
-     - 1
-     - 4
-     - 233
-   * - ``power_up_long``
-     - tt_sample_29
-     - 1
-     - 4
-     - 267
-   * - ``power_up_long``
-     - tt_sample_3
-     - 1
-     - 5
-     - 361
-   * - ``power_up_long``
-     - tt_sample_30
-     - 1
-     - 4
-     - 258
-   * - ``power_up_long``
-     - tt_sample_4
-     - 1
-     - 3
-     - 230
-   * - ``power_up_long``
-     - tt_sample_5
-     - 1
-     - 4
-     - 293
-   * - ``power_up_long``
-     - tt_sample_6
-     - 1
-     - 5
-     - 347
-   * - ``power_up_long``
-     - tt_sample_7
-     - 1
-     - 3
-     - 192
-   * - ``power_up_long``
-     - tt_sample_8
-     - 1
-     - 4
-     - 259
-   * - ``power_up_long``
-     - tt_sample_9
-     - 1
-     - 4
-     - 263
-   * - ``power_up_short``
-     - fast
-     - 1
-     - 2
-     - 73
-   * - ``power_up_short``
-     - slow
-     - 1
-     - 5
-     - 347
-   * - ``power_up_short``
-     - tt
-     - 1
-     - 3
-     - 172
-   * - ``ramp_slow_long``
-     - fast
-     - 1
-     - 8
-     - 422
-   * - ``ramp_slow_long``
-     - slow
-     - 1
-     - 10
-     - 646
-   * - ``ramp_slow_long``
-     - tt
-     - 1
-     - 8
-     - 473
-   * - ``ramp_slow_short``
-     - fast
-     - 1
-     - 6
-     - 341
    * - ``ramp_slow_short``
      - slow
      - 1
-     - 10
-     - 660
+     - 8
+     - 166
    * - ``ramp_slow_short``
      - tt
      - 1
-     - 8
-     - 526
+     - 9
+     - 179
    * - ``ripple``
      - fast
      - 1
-     - 2
-     - 1390
+     - 4
+     - 543
    * - ``ripple``
      - slow
      - 1
-     - 5
-     - 841
+     - 7
+     - 451
    * - ``ripple``
      - tt
      - 1
-     - 4
-     - 1265
+     - 5
+     - 449
    * - ``step_check``
      - tt
      - 1
-     - 6
-     - 551
+     - 9
+     - 196
 
-Total: 62354 s of CPU over 156 runs.
+Total: 15676 s of CPU over 156 runs.
 
-A time point of the 563-transistor macro costs 12 to 15 ms of CPU (4,144
-points in 63 s in one ``brownout`` pass at tt), each pass repeats the
-power-up from zero, and the brown-out threshold's 93 runs and the long
-power-up's 33 runs take most of the total. The 30-minute aim for CI is not
-met.
+In the CI run of commit a1da57e, before passes started from the earlier
+pass's state, the spec check took 103 minutes and its logs summed to 62,354 s
+(the ``dip_timing`` share of that sum was too high, see the design failures).
+A time point of the 563-transistor macro costs 12 to 15 ms of CPU.

@@ -197,9 +197,7 @@ Runs
 Every bench named above was run on the schematic by the signoff run that the
 README's results name, at the corners of its rows: tt, slow and fast, with 30
 mismatch seeds for ``long_duration_mismatch`` (tt) and
-``bod_threshold_mismatch`` (each corner), except ``ripple`` at slow, which
-ran past its 30-minute limit there (96.4% in a ``signoff sim`` run of the
-same day). Not run yet: the detector's sweep
+``bod_threshold_mismatch`` (each corner). Not run yet: the detector's sweep
 of 0 to 70 C (R3), the 1 s hold at slow and fast (R4), the slow and cold
 crossing of the filter (R6), and the detector's and trigger's block benches,
 which ran past signoff's 30 minutes and which no row runs. Each

@@ -237,3 +237,7 @@ stays at 0.25 us from 20 us to 130 us: from 40 us, ``brownout`` at slow
 showed TRIP switching at 40 and 45 us, at the window's edge, and with corners
 every 0.5 us it stopped at 82 and 97 us, so that two more passes cost 43 s
 against about 14 s for the finer grid.
+
+With all of this, the CI run of commit 39598c5 took 39 minutes for the whole
+of ``.ci/run`` (spec check 37.5 minutes, 15,676 s of CPU in 156 runs), still
+over the 30-minute aim; see the benches page.
