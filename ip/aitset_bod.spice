@@ -3,15 +3,14 @@
 .subckt aitset_bod VDD VSS NB NG3H GOOD CLR CLRN
 
 * local PMOS bias
-* The divider's PB rides up with VDD on a fast ramp, so the currents of this
-* block that flow from VDD come from PL, a small diode of its own that one n1
-* unit pulls down within microseconds.
+* PB rides up with VDD on a fast ramp, so this block's currents from VDD come
+* from its own small diode PL, which one n1 unit settles within microseconds.
 XPLN PL NB VSS VSS aitset_n1
 XPL PL PL VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * reference, 10 nA into a 0.15/640 um NMOS diode (32 devices of 0.15/20)
-* The diode runs in strong inversion, so at ff its larger current lifts VR by
-* about as much as its lower threshold drops it (0.62 V tt, 0.60 V ss, 0.68 V ff).
+* Strong inversion, so at ff the larger current offsets the lower threshold
+* (VR 0.62 V tt, 0.60 V ss, 0.68 V ff).
 XRS VR PL VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XR1 VR VR r1 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XR2 r1 VR r2 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -62,23 +61,19 @@ XCH VH VSS cap_cmim w=30.5u l=30.5u
 XSH VH NG3H VSS VSS aitset_n3
 
 * hold-valid clamp
-* VH starts at 0 V and the sense PMOS would read good from about 0.25 V.
-* VHN stays high, and XQV holds VS low, until VH passes about 0.35 V. The
-* pull-up conducts only while H is low, that is at power-up and during a
-* clear hold, and a minimum device is all that sits on VH.
+* XQV holds VS low until VH passes about 0.35 V, because the sense PMOS would
+* read good from 0.25 V. The pull-up conducts only while H is low.
 XQP1 q1 H VDD VDD sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XQP2 VHN VH q1 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XQN VHN VH VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
 XQV VS VHN VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* At 0.3 V and slow the pull-up carries picoamperes, so 10 fF from VDD takes
-* VHN up with the ramp.
+* 10 fF from VDD takes VHN up with the ramp, as the pull-up carries only
+* picoamperes at 0.3 V and slow.
 XQC VDD VHN cap_cmim w=2.6u l=2.6u
 
 * sense
-* 0.45/1.5 um runs in weak inversion against 5 nA (two n1 units in series),
-* so doubling the sink gives about the same 21 to 28 mV of hysteresis at
-* every corner. Its 0.7 um2 of gate leaks far less into VH than the hold sink
-* draws.
+* Weak inversion against 5 nA, so doubling the sink gives 21 to 28 mV of
+* hysteresis at every corner.
 XS VS VH VDD VDD sg13_lv_pmos w=0.45u l=1.5u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XK1 VS NB k1 VSS aitset_n1
 XK2 k1 NB VSS VSS aitset_n1
@@ -106,13 +101,10 @@ XTP TRIP F VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0
 XTN TRIP F VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * clear hold, 0.4 pF charged by 1 nA until H passes about VDD - 0.45 V
-* The charger is ten PL diodes in series, so it keeps a tenth of the diode
-* current at every corner. The end is read against VDD, so the weaker current
-* at slow meets a lower end point (430 us slow, 290 us tt, 170 us fast). XHB
-* keeps H from discharging into the supply in a dip: its gate and well sit on
-* H, so it is off whenever H is above its source.
-* Two devices in series for the reset, because a single one leaks about as much
-* at fast and 70 C as the charger gives near the top of H.
+* The end is read against VDD, so the weaker charger at slow meets a lower end
+* (430 us slow, 290 us tt, 170 us fast). XHB keeps a dip from draining H.
+* Two reset devices in series, as one leaks about the charger's current at
+* fast and 70 C.
 XHR1 H TRIP hr VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XHR2 hr TRIP VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XHC1 c1 PL VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -149,10 +141,8 @@ XC1N CLR TN nd VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1
 XC2N nd HE VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * CLRN
-* The pull-up ends in a 0.15/10 um PMOS with its gate at VSS, so the 100 fF
-* clear switch turns off over a few microseconds. The switch gate couples
-* CLRN to VDD, and at low supply no NMOS holds it down against a ramp, so
-* 0.4 pF to VSS does.
+* A 0.15/10 um pull-up turns the 100 fF clear switch off over microseconds.
+* 0.4 pF to VSS holds CLRN down against a ramp at low supply.
 XO1P o1 CLR VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XO2P CLRN VSS o1 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XO1N CLRN CLR VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
