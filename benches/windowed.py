@@ -71,9 +71,10 @@ SETTLED = re.compile(r"^\*\s*settled by (\S+)\s*$", re.IGNORECASE | re.MULTILINE
 CONTROL = re.compile(r"^\.control\s*$(.*?)^\.endc\s*$", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 INDUCTOR = re.compile(r"^\s*L\S*\s+\S+\s+(\S+)\s", re.IGNORECASE | re.MULTILINE)
 INCLUDE_WINDOW = re.compile(r"^\.include window\.spice$", re.MULTILINE)
-PWL_SOURCE = re.compile(r"^(\s*[VvIi]\S*\s+\S+\s+\S+\s+PWL\s*\([^)]*\))(.*)$", re.MULTILINE)
-SIN_SOURCE = re.compile(r"(^\s*[VvIi]\S*\s+\S+\s+\S+\s+SIN\s*\()([^)]*)\)", re.MULTILINE | re.IGNORECASE)
-PULSE_SOURCE = re.compile(r"(^\s*[VvIi]\S*\s+\S+\s+\S+\s+PULSE\s*\()([^)]*)\)", re.MULTILINE | re.IGNORECASE)
+# a source's arguments: words and {expressions}, which may hold parentheses
+PWL_SOURCE = re.compile(r"^(\s*[VvIi]\S*\s+\S+\s+\S+\s+PWL\s*\((?:[^(){}\n]|\{[^{}\n]*\})*\))(.*)$", re.MULTILINE)
+SIN_SOURCE = re.compile(r"(^\s*[VvIi]\S*\s+\S+\s+\S+\s+SIN\s*\()([^)\n]*)\)", re.MULTILINE | re.IGNORECASE)
+PULSE_SOURCE = re.compile(r"(^\s*[VvIi]\S*\s+\S+\s+\S+\s+PULSE\s*\()([^)\n]*)\)", re.MULTILINE | re.IGNORECASE)
 TIMED_PARAM = re.compile(r"time\s*>\s*\$&(\w+)", re.IGNORECASE)
 TIMED_LITERAL = re.compile(r"(time\s*>\s*)([0-9.]+(?:[eE][-+]?[0-9]+)?[a-zA-Z]*)", re.IGNORECASE)
 INCLUDE_IP = re.compile(r"^(\.include\s+)(ip/\S+)", re.IGNORECASE)
@@ -279,9 +280,18 @@ def shifted(deck, offset, state):
         held = [line for line in handle.read().splitlines()
                 if not (line.startswith(".ic ") and line.split()[1].lower() in free)]
     text = INCLUDE_WINDOW.sub(lambda match: match.group(0) + "\n" + "\n".join(held), deck, count=1)
-    text = PWL_SOURCE.sub(lambda match: f"{match.group(1)} td={-offset:.12g}{match.group(2)}", text)
-    text = SIN_SOURCE.sub(lambda match: match.group(1) + move_arguments(match.group(2), 3, offset) + ")", text)
-    text = PULSE_SOURCE.sub(lambda match: match.group(1) + move_arguments(match.group(2), 2, offset) + ")", text)
+    text, moved = PWL_SOURCE.subn(lambda match: f"{match.group(1)} td={-offset:.12g}{match.group(2)}", text)
+    text, count = SIN_SOURCE.subn(lambda match: match.group(1) + move_arguments(match.group(2), 3, offset) + ")",
+                                  text)
+    moved += count
+    text, count = PULSE_SOURCE.subn(lambda match: match.group(1) + move_arguments(match.group(2), 2, offset) + ")",
+                                    text)
+    moved += count
+    # every timed source must have moved, or the restart would replay its start
+    timed = sum(len(re.findall(r"\b(?:PWL|SIN|PULSE)\s*\(", line, re.IGNORECASE))
+                for line in circuit.splitlines() if not line.lstrip().startswith("*"))
+    if moved != timed:
+        raise measure.MeasureError(f"{moved} of the deck's {timed} timed sources could be moved to a resumed run")
     match = CONTROL.search(text)
     lines = match.group(1).split("\n")
     times = set()

@@ -317,7 +317,7 @@ def test_printed_figures_need_at_least_one(tmp_path):
 
 def test_shifted_moves_sources_stops_and_the_end(tmp_path):
     deck = ("title\n.include window.spice\n"
-            "VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd})\nLSUP sup vddm 2n\n"
+            "VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd})\nLSUP sup vddm 2n\nVRNG rng 0 PWL(0 0 {(tfall)*2} 1)\n"
             "VRIP vsrc rip SIN(0 60m 100meg 3.5m 0 0)\n"
             "VDIP rip dip PULSE(0 {vdd-0.7} 3.5m 10n 10n 100n 1u)\n"
             ".csparam bottom={tbottom}\n.csparam top={ttop + 0.5m}\n.csparam low={0.1*vdd}\n"
@@ -330,6 +330,7 @@ def test_shifted_moves_sources_stops_and_the_end(tmp_path):
     # the inductor's second node is left free
     assert ".include window.spice\n* node voltages at 0.001 s\n.ic v(vsrc) = 1.2\n.ic v(sup) = 1.19\n" in text
     assert "VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd}) td=-0.001" in text
+    assert "VRNG rng 0 PWL(0 0 {(tfall)*2} 1) td=-0.001" in text
     assert "SIN(0 60m 100meg 0.0025 0 0)" in text
     assert "PULSE(0 {vdd-0.7} 0.0025 10n 10n 100n 1u)" in text
     assert ".csparam bottom={(tbottom) - 0.001}" in text
@@ -337,6 +338,16 @@ def test_shifted_moves_sources_stops_and_the_end(tmp_path):
     assert ".csparam low={0.1*vdd}" in text
     assert "stop when time > 0.0031 when v(reset_n) > 1" in text
     assert "tran 10u $&top 0 10u" in text
+
+
+def test_shifted_fails_on_a_source_that_it_cannot_move(tmp_path):
+    state = tmp_path / "p1.ic"
+    state.write_text("* node voltages at 0.001 s\n")
+    # a PWL over two lines is not moved; a comment's PWL( counts for nothing
+    deck = ("t\n.include window.spice\nVSRC vsrc 0 PWL(0 0\n+ 1m 1)\n"
+            "* a comment on PWL(0 0)\n.control\ntran 10u 42m 0 10u\n.endc\n.end\n")
+    with pytest.raises(measure.MeasureError, match="0 of the deck's 1 timed sources"):
+        windowed.shifted(deck, 1e-3, str(state))
 
 
 def test_shifted_moves_a_literal_end(tmp_path):
