@@ -47,6 +47,14 @@ device, which has no inner nodes to charge and discharge, and with the CLRN
 pull-up made a weak 0.15/10 um PMOS so that the switch turns off over about a
 microsecond. Both are in the schematic now.
 
+RESET_N pull-up leakage
+-----------------------
+
+A single 8 um PMOS pull-up on RESET_N leaked about 12 nA at fast while
+RESET_N was held low. Fix: three 9 um PMOS in series, two of them gated by
+DRIVEN, which still keep RESET_N within a few percent of VDD on 50 mV/ns
+supply edges.
+
 Detector read good at 0.55 V on the fast ramp
 ---------------------------------------------
 

@@ -1,19 +1,6 @@
-* aitset_divider: three decade mirror stages from NB down to the timing sink
-*
-* Stage 1 (NMOS 1:10 off the bias diode) gives 10 nA, stage 2 (PMOS 10:1)
-* gives 1 nA, stage 3 (NMOS 10:1) sinks 100 pA from TNODE.
-*
-* The range switch sits on the diode side of stage 3. In the long range all ten
-* stage-3 diode units carry the 1 nA, so the single output unit copies 1/10 of
-* it. In the short range nine diode units have their sources lifted to VDD
-* through SR, the tenth carries the whole 1 nA and the output unit copies all
-* of it: the chain is tapped one stage early. Only one unit ever faces TNODE,
-* so the short-range switch adds no leakage to the timing node (a first cut
-* with nine extra output units on TNODE leaked 9.9 pA there at fast and 70 C,
-* see the design failures).
-*
-* PB biases the trigger. The trigger's and the detector's 100 pA sinks hang
-* on NG3H, a stage-3 diode of their own that RANGE never switches.
+* aitset_divider: 10 nA, 1 nA and 100 pA mirror stages from NB to TNODE
+* The range switch sits on the diode side of stage 3, so only one unit ever
+* faces TNODE. The short range lifts nine diode units to VDD and taps 1 nA.
 
 .subckt aitset_divider VDD VSS NB RANGE ICH PB NG3H
 
@@ -52,9 +39,9 @@ XD39 NG3 NG3 SR VSS aitset_n3
 * stage 3 output, 100 pA (long) or 1 nA (short) from the timing node
 XS3 ICH NG3 VSS VSS aitset_n3
 
-* 100 pA into the fixed stage-3 diode
-* Ten p2 units in series are one p2 of ten times the length, so about 1/10 of
-* a unit's current. The sinks on NG3H need no matching, so one diode unit.
+* 100 pA into the fixed stage-3 diode for the trigger's and detector's sinks
+* Ten p2 units in series carry about a tenth of a unit's current. These
+* sinks need no matching, so one diode unit.
 XH1 NG3H PB h1 VDD aitset_p2
 XH2 h1 PB h2 VDD aitset_p2
 XH3 h2 PB h3 VDD aitset_p2
@@ -67,9 +54,8 @@ XH9 h8 PB h9 VDD aitset_p2
 XH10 h9 PB VDD VDD aitset_p2
 XDH NG3H NG3H VSS VSS aitset_n3
 
-* SR = not RANGE. Minimum devices: RANGE is a static strap, and SR only
-* carries the nine units' 0.9 nA in the long range, which a 0.3/0.13 NMOS
-* with its gate at VDD passes with a drop far below the units' own.
+* SR = not RANGE
+* Minimum devices, as RANGE is a static strap and SR carries only 0.9 nA.
 XMB1 SR RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMB2 SR RANGE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 

@@ -1,9 +1,8 @@
 * aitset_n3: stage-3 NMOS mirror unit, faces the timing node
 
-* 100 pA typical. 24 devices of 0.3/0.13 um in series: short devices because
-* the kit's NMOS leaks least at minimum length, enough of them to sit 0.1 V
-* above the off-current at ff and 70 C, and 0.94 um2 of gate in all so the
-* unit matches to about 10% (Avt 3.9 mV um).
+* 100 pA typical
+* 24 minimum-length devices in series sit 0.1 V above the off-current at ff and
+* 70 C, and 0.94 um2 of gate matches the unit to about 10%.
 .subckt aitset_n3 d g s b
 XM1 d g a1 b sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XM2 a1 g a2 b sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u

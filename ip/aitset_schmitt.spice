@@ -3,16 +3,13 @@
 .subckt aitset_schmitt VDD VSS TNODE GOOD CLR NB PB NG3H RESET_N
 
 * level shift
-* Only the follower gates sit on TNODE. A minimum NMOS with its gate at VDD
-* leaks about 8 pA through the oxide at fast and 70 C, so the trigger works on
-* SHIFT, one gate-source drop below TNODE. Minimum gates keep the follower's
-* share of the node leakage near 1 pA at fast.
+* The trigger works on SHIFT, one gate-source drop below TNODE, because a
+* minimum gate at VDD leaks about 8 pA at fast and 70 C.
 XF1 VDD TNODE follow VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XF2 follow TNODE SHIFT VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XFS SHIFT NG3H VSS VSS aitset_n3
-* SHIFT falls only at the sink's 100 pA, about 5 mV/us into 20 fF. A supply dip
-* carries TNODE down with VDD, and this keeps a dip of a few microseconds from
-* moving SHIFT far enough to switch the trigger.
+* SHIFT falls only at 5 mV/us, so a dip of a few microseconds cannot switch
+* the trigger.
 XFC SHIFT VSS cap_cmim w=3.6u l=3.6u
 
 * trigger head
@@ -29,15 +26,12 @@ XN1 nstack SHIFT VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.9
 XN3 feed SOUT nstack VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * hysteresis feed
-* A 0.15/10 um PMOS with its gate at VSS limits XN3 to a few hundred nA. It
-* conducts only while SOUT is high and XN1 is still on, which ends as SHIFT
-* falls further after the switching.
+* A 0.15/10 um PMOS limits XN3 to a few hundred nA while SOUT is high.
 XK feed VSS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * trigger clear
-* CLR holds SOUT low against the 2 nA head, so every clear leaves the trigger
-* inactive whatever SHIFT is. Two in series keep the off-current well under
-* the head current at fast.
+* CLR holds SOUT low against the 2 nA head. Two in series keep the
+* off-current well under the head current at fast.
 XR1 SOUT CLR reset VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XR2 reset CLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
@@ -45,10 +39,8 @@ XR2 reset CLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u 
 XI1 SOUTN SOUT VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XI2 SOUTN SOUT VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* qualification delay
-* One p2 unit's worth (1 nA) charges 40 fF while SOUT is high, about 37 us at
-* tt to the detector's trip. Any low on SOUT empties DELAY at once. The two
-* discharge devices in series leak far less than the charge current at fast.
+* qualification delay, 1 nA into 40 fF while SOUT is high (37 us at tt)
+* Any low on SOUT empties DELAY at once.
 XQ1 charge PB VDD VDD sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XQ2 DELAY SOUTN charge VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XQ3 DELAY SOUTN discharge VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -56,9 +48,8 @@ XQ4 discharge SOUTN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=
 XQC DELAY VSS cap_cmim w=5.2u l=5.2u
 
 * delay detector
-* The 0.5/0.13 um foot on NB passes about 10 nA, so the minimum PMOS holds
-* DELAYN high until DELAY is within about 0.3 V of VDD, and the slow ramp on
-* DELAY draws no more than the foot current.
+* The 10 nA foot lets the minimum PMOS hold DELAYN high until DELAY is within
+* about 0.3 V of VDD.
 XD1 DELAYN DELAY VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XD2 DELAYN DELAY foot VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XD3 foot NB VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -98,8 +89,8 @@ XV2 DRIVEN LQ VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 
 * RESET_N = not (CLR or DRIVEN)
 * Three 9 um PMOS in series keep RESET_N within a few percent of VDD on 50 mV/ns
-* supply edges into 210 fF. DRIVEN gates two of them, because a single 8 um
-* device leaked about 12 nA at fast while RESET_N was held low.
+* supply edges into 210 fF. DRIVEN gates two of them to cut the leakage while
+* RESET_N is held low.
 XO1 pull CLR VDD VDD sg13_lv_pmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u
 XO2 drive DRIVEN pull VDD sg13_lv_pmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u
 XO5 RESET_N DRIVEN drive VDD sg13_lv_pmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.68u
