@@ -274,7 +274,8 @@ def shifted(deck, offset, state):
     # nodes held, the operating point drives the difference of two saved
     # voltages through it. One node is left free, so that the inductor starts
     # with the current of the held circuit.
-    circuit = deck[:CONTROL.search(deck).start()] if CONTROL.search(deck) else deck
+    control_section = CONTROL.search(deck)
+    circuit = deck[:control_section.start()] if control_section else deck
     free = {f"v({node.lower()})" for node in INDUCTOR.findall(circuit)}
     with open(state) as handle:
         held = [line for line in handle.read().splitlines()
@@ -301,12 +302,11 @@ def shifted(deck, offset, state):
                                          line)
         run = TRAN.match(line)
         if run:
-            stop, begin = run.group(3).split()
+            stop = run.group(3).split()[0]
             if stop.startswith("$&"):
                 times.add(stop[2:])
             else:
-                stop = f"{measure_time(stop) - offset:.12g}"
-            lines[index] = f"{run.group(1)}{run.group(2)} {stop} {begin} {run.group(4)}{run.group(5)}"
+                lines[index] = with_end(line, f"{measure_time(stop) - offset:.12g}")
     text = text[:match.start(1)] + "\n".join(lines) + text[match.end(1):]
     for name in times:
         text, count = re.subn(rf"^(\.csparam\s+{name}\s*=\s*)\{{(.*)\}}\s*$",
@@ -404,15 +404,16 @@ def remove(paths):
             os.remove(path)
 
 
+def with_end(line, stop):
+    """A tran line with its stop time replaced."""
+    run = TRAN.match(line)
+    begin = run.group(3).split()[1]
+    return f"{run.group(1)}{run.group(2)} {stop} {begin} {run.group(4)}{run.group(5)}"
+
+
 def settled_part(deck, settle):
     """The deck with its run ending at the settling time."""
-    lines = deck.split("\n")
-    for index, line in enumerate(lines):
-        run = TRAN.match(line)
-        if run:
-            _, begin = run.group(3).split()
-            lines[index] = f"{run.group(1)}{run.group(2)} {settle:.12g} {begin} {run.group(4)}{run.group(5)}"
-    return "\n".join(lines)
+    return "\n".join(with_end(line, f"{settle:.12g}") if TRAN.match(line) else line for line in deck.split("\n"))
 
 
 def resume_point(segments, instant, path):

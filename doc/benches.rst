@@ -53,8 +53,11 @@ ripple, the dip and the timing after it): their passes end there until one
 has every switching inside a window, and only then does the run go on, so
 that a release found late does not repeat the ripple or the dip.
 The result is the first pass that reaches its end with every switching of a
-watched node at least 10 us inside a window, and a bench fails after ten
-passes or at the finest grid. A regenerative event that no figure is read
+watched node at least 10 us inside a window, and a bench fails after twelve
+passes or at the finest grid (twelve since passes began from the earlier
+pass's state: a stop outside the windows now takes a pass of its own before
+it is refined, and ``dip_long`` at tt needed eleven in the CI run named in the
+README). A regenerative event that no figure is read
 from, such as the end of the clear in a power-up, gets forced points only
 where it stops a pass.
 

@@ -145,9 +145,9 @@ steps a period: 0.5 us of ripple in 30 s of CPU, some 20 minutes for the
 bench at tt, past signoff's limit once a second pass was needed. RESET_N's
 share of the supply needs far less accuracy than the 100 pA timing current,
 so ``ripple`` sets reltol to 1e-3 and keeps abstol at 1e-15. Later it also
-set trtol to 20 (the default is 7): in single runs at tt the ripple took
-291 s of CPU in place of 395 s, and the figure read 97.45% in place of
-97.52%.
+set trtol to 20 (the default is 7): in schematic ``signoff sim`` runs at tt
+the ripple took 291 s of CPU in place of 395 s, and the figure read 97.45%
+in place of 97.52%.
 
 Rising threshold below the falling one after a fall
 ---------------------------------------------------
@@ -195,8 +195,8 @@ CPU time of all of the script's children). Most of it was passes that ran
 the power-up again from zero to reach an event further on: a pass costs 12
 to 15 ms of CPU per time point, and a run of ``brownout`` or of the long
 power-up needed two or three. Three attempts at starting a pass where the
-earlier one left off, all on runs that ``signoff sim`` made one bench and one
-corner at a time:
+earlier one left off, all on schematic runs that ``signoff sim`` made one
+bench and one corner at a time:
 
 1. ngspice's ``snsave`` every 100 us (20 us over the first millisecond) and
    ``snload`` of the last snapshot before the first new window. At tt it
@@ -234,9 +234,9 @@ With restarts the forced points were also tried at 1 us instead of 0.25 us:
 the undisturbed run (the latch flipped without its qualification delay), so
 the grid stays at 0.25 us.
 
-Other changes to the cost, measured on single runs at tt: a stop costs about
-1,200 Newton iterations at its last time point (twelve step cuts of 100
-iterations each, as ngspice iterates at least 100 times whatever ``itl4``
+Other changes to the cost, measured on schematic ``signoff sim`` runs at tt:
+a stop costs about 1,200 Newton iterations at its last time point (twelve
+step cuts of 100 iterations each, as ngspice iterates at least 100 times whatever ``itl4``
 below that; ``itl4=200`` doubled it), so the configuration sets
 ``itl4=100``. A stop outside the windows no longer gets the four times finer
 grid at once, only when a pass stops inside a window. The benches with long
