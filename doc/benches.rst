@@ -152,7 +152,7 @@ CPU time
 --------
 
 The CPU time of each macro bench at each corner in the CI run named in the
-README (commit 39598c5), summed over its passes and runs by
+README (commit 84bf46e), summed over its passes and runs by
 ``scripts/cpu_table.py`` from the command logs that ``benches/windowed.py``
 writes; the 30 mismatch samples of a corner make one row. Each pass reports
 the CPU time of its own ngspice run, so the five cases that ``dip_timing``
@@ -161,11 +161,11 @@ runs side by side are counted once each. The deck benches (``device_sweep``,
 seconds. The fault run of ``power_up_short`` at the three corners comes on
 top.
 
-In that run the spec check took 2,250 s of wall time, 37.5 minutes, on 8
-cores, the planted fault 86 s more, and the whole of ``.ci/run`` 39 minutes.
-The 30-minute aim is not met. ``brownout`` with its 93 runs took 45% of the
+In that run the spec check took 2,331 s of wall time, 39 minutes, on 8
+cores, the planted fault 86 s more, and the whole of ``.ci/run`` 40 minutes.
+The 30-minute aim is not met. ``brownout`` with its 93 runs took 46% of the
 CPU time. The ``ripple`` runs, whose row comes late in the specification's
-order, started 24 to 26 minutes into the spec check and took 9 to 11
+order, started 26 to 28 minutes into the spec check and took 9 to 11
 minutes each; for its last 3 minutes the one at fast ran alone.
 
 .. list-table::
@@ -180,204 +180,204 @@ minutes each; for its last 3 minutes the one at fast ran alone.
      - fast
      - 1
      - 3
-     - 55
+     - 64
    * - ``brownout``
      - fast, mismatch
      - 30
      - 88
-     - 1657
+     - 1620
    * - ``brownout``
      - slow
      - 1
      - 4
-     - 74
+     - 89
    * - ``brownout``
      - slow, mismatch
      - 30
      - 146
-     - 3064
+     - 3245
    * - ``brownout``
      - tt
      - 1
      - 3
-     - 54
+     - 58
    * - ``brownout``
      - tt, mismatch
      - 30
      - 122
-     - 2231
+     - 2454
    * - ``brownout_short``
      - fast
      - 1
      - 3
-     - 63
+     - 89
    * - ``brownout_short``
      - slow
      - 1
      - 3
-     - 79
+     - 87
    * - ``brownout_short``
      - tt
      - 1
      - 4
-     - 81
+     - 85
    * - ``dip_long``
      - fast
      - 1
      - 7
-     - 179
+     - 175
    * - ``dip_long``
      - slow
      - 1
      - 10
-     - 230
+     - 220
    * - ``dip_long``
      - tt
      - 1
      - 11
-     - 201
+     - 195
    * - ``dip_short``
      - fast
      - 1
      - 7
-     - 176
+     - 169
    * - ``dip_short``
      - slow
      - 1
      - 8
-     - 170
+     - 165
    * - ``dip_short``
      - tt
      - 1
      - 7
-     - 189
+     - 183
    * - ``dip_timing``
      - fast
      - 1
      - 20
-     - 373
+     - 390
    * - ``dip_timing``
      - slow
      - 1
      - 20
-     - 336
+     - 354
    * - ``dip_timing``
      - tt
      - 1
      - 22
-     - 412
+     - 417
    * - ``hold``
      - fast
      - 1
      - 4
-     - 91
+     - 110
    * - ``hold``
      - slow
      - 1
      - 5
-     - 117
+     - 143
    * - ``hold``
      - tt
      - 1
      - 5
-     - 118
+     - 147
    * - ``iq``
      - fast
      - 1
      - 2
-     - 75
+     - 71
    * - ``iq``
      - tt
      - 1
      - 4
-     - 82
+     - 80
    * - ``power_up_long``
      - fast
      - 1
      - 4
-     - 72
+     - 62
    * - ``power_up_long``
      - slow
      - 1
      - 5
-     - 105
+     - 109
    * - ``power_up_long``
      - tt
      - 1
      - 5
-     - 81
+     - 87
    * - ``power_up_long``
      - tt, mismatch
      - 30
      - 133
-     - 2533
+     - 2558
    * - ``power_up_short``
      - fast
      - 1
      - 2
-     - 46
+     - 44
    * - ``power_up_short``
      - slow
      - 1
      - 4
-     - 87
+     - 84
    * - ``power_up_short``
      - tt
      - 1
      - 3
-     - 65
+     - 93
    * - ``ramp_slow_long``
      - fast
      - 1
      - 9
-     - 146
+     - 150
    * - ``ramp_slow_long``
      - slow
      - 1
      - 7
-     - 131
+     - 138
    * - ``ramp_slow_long``
      - tt
      - 1
      - 9
-     - 153
+     - 167
    * - ``ramp_slow_short``
      - fast
      - 1
      - 9
-     - 166
+     - 197
    * - ``ramp_slow_short``
      - slow
      - 1
      - 8
-     - 166
+     - 180
    * - ``ramp_slow_short``
      - tt
      - 1
      - 9
-     - 179
+     - 188
    * - ``ripple``
      - fast
      - 1
      - 4
-     - 543
+     - 545
    * - ``ripple``
      - slow
      - 1
      - 7
-     - 451
+     - 465
    * - ``ripple``
      - tt
      - 1
      - 5
-     - 449
+     - 462
    * - ``step_check``
      - tt
      - 1
      - 9
-     - 196
+     - 208
 
-Total: 15676 s of CPU over 156 runs.
+Total: 16347 s of CPU over 156 runs.
 
 In the CI run of commit a1da57e, before passes started from the earlier
 pass's state, the spec check took 103 minutes and its logs summed to 62,354 s

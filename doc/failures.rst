@@ -247,5 +247,6 @@ every 0.5 us it stopped at 82 and 97 us, so that two more passes cost 43 s
 against about 14 s for the finer grid.
 
 With all of this, the CI run of commit 39598c5 took 39 minutes for the whole
-of ``.ci/run`` (spec check 37.5 minutes, 15,676 s of CPU in 156 runs), still
-over the 30-minute aim; see the benches page.
+of ``.ci/run`` (spec check 37.5 minutes, 15,676 s of CPU in 156 runs), and
+that of commit 84bf46e 40 minutes (39 and 16,347 s), still over the
+30-minute aim; see the benches page.

@@ -38,10 +38,10 @@ early.
 ## Results
 
 Schematic figures, from the `signoff run signoff/aitset.toml` that `.ci/run`
-made on a fresh clone of commit 39598c5 on 2026-12-25, with an empty HOME on
+made on a fresh clone of commit 84bf46e on 2026-12-25, with an empty HOME on
 8 cores. Its verdict was SIGNOFF OPEN: everything that failed is on the open
 list, `signoff/pending`, and the planted fault was caught. `.ci/run` ended
-'74 passed, 0 failed' after 39 minutes, against the 30 it aims at (open item
+'75 passed, 0 failed' after 40 minutes, against the 30 it aims at (open item
 `ci_time`; the CPU time of each bench is on the benches page). Nothing here is
 signed off, and nothing is from an extracted layout, because there is no
 layout yet.
