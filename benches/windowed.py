@@ -21,8 +21,8 @@ every switching inside a window; the rest of the run then starts from there,
 so that an event found late in the power-up does not repeat a costly stretch
 after it.
 
-A pass does not start again from zero. Every run saves the voltage of every
-circuit node at every time point and writes them to a raw file. The next pass
+A pass does not start again from zero. The first pass saves every vector at
+every time point to a raw file, and the later ones its circuit nodes. The next pass
 starts from the last time point before its first new window: the deck moved
 that much earlier in time, its operating point held at those voltages (.ic,
 written at full precision). Its waveforms are joined to the earlier pass's at
@@ -30,6 +30,10 @@ that instant. Nothing before that instant changes; after it, the restart
 starts its integration afresh, as at a breakpoint.
 (ngspice's snsave and snload set the devices up at 27 C whatever the corner's
 temperature, and wrnodev writes six digits, which upsets the restarted run.)
+
+Passes solve with KLU, because at a stop Sparse 1.3 spends about 10 s of CPU
+factoring the diverged matrices. KLU stopped on some supply edges at every
+grid where Sparse went through, so a pass that refines a stop uses Sparse.
 """
 
 import array
@@ -47,15 +51,17 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 POINT_STEP = 0.25e-6
 BEFORE = 20e-6
 AFTER = 80e-6
-MARGIN = 10e-6
+MARGIN = 5e-6
 # a stop marks its event exactly, so its window is shorter
-BEFORE_STOP = 10e-6
-AFTER_STOP = 30e-6
+BEFORE_STOP = 5e-6
+AFTER_STOP = 25e-6
 MAX_PASSES = 12
 
-# a stop inside a window gets a finer grid from this long before it to this long after
-REFINE_BEFORE = 5e-6
-REFINE_AFTER = 15e-6
+# A stop inside a window gets a four times finer grid from this long before it
+# to this long after. A stop inside that grid gets one finer again over a
+# quarter of the stretch, and so on.
+REFINE_BEFORE = 2e-6
+REFINE_AFTER = 12e-6
 FINEST_STEP = 1e-9
 
 # below this supply no node has a meaningful logic level
@@ -186,19 +192,12 @@ def read_raw(path):
     return names, rows
 
 
-def circuit_nodes(folder, circuit):
-    """The names of the deck's circuit nodes (not the devices' inner ones), from a 2 ps run."""
-    with open(os.path.join(folder, "nodes.sp"), "w") as handle:
-        handle.write(circuit.replace("\n.end", "\n.control\nsave all\ntran 1p 2p\nwrite nodes.raw\n"
-                                     ".endc\n.end", 1))
-    with open(os.path.join(folder, "nodes.log"), "w") as log:
-        subprocess.run(["ngspice", "-b", "nodes.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if not os.path.isfile(os.path.join(folder, "nodes.raw")):
-        raise measure.MeasureError("the run that lists the circuit's nodes failed (see nodes.log)")
-    names, _ = read_raw(os.path.join(folder, "nodes.raw"))
+def circuit_nodes(raw):
+    """The names of the circuit nodes (not the devices' inner ones) in a raw file of every vector."""
+    names, _ = read_raw(raw)
     nodes = [name[2:-1] for name in names if name.startswith("v(") and "#" not in name]
     if not nodes:
-        raise measure.MeasureError("the deck has no circuit nodes")
+        raise measure.MeasureError(f"{raw} holds no circuit nodes")
     return nodes
 
 
@@ -219,10 +218,11 @@ def write_state(raw, offset, instant, path):
     return row[0] + offset
 
 
-def run_ngspice(folder, name, deck, label="p1", resume=None, nodes=()):
-    """Runs one deck, from zero or from a saved state (its time and .ic file).
+def run_ngspice(folder, name, deck, label="p1", resume=None, nodes=None, klu=False):
+    """Runs one deck, from zero or from a saved state (its time and .ic file), with KLU or Sparse.
 
-    A deck of one run saves every node in nodes and writes them to label.raw.
+    A deck of one run saves every node in nodes (every vector when nodes is
+    None) and writes them to label.raw.
     Returns the time where the run stopped (None when it ran through), the raw
     file (None for a deck of several runs), and its CPU time in seconds.
     """
@@ -234,10 +234,15 @@ def run_ngspice(folder, name, deck, label="p1", resume=None, nodes=()):
             offset = resume[0]
             deck = shifted(deck, offset, resume[1])
         circuit, setup, tran, post = split_deck(deck)
-        saves = [f"save {' '.join(nodes[first:first + 40])}" for first in range(0, len(nodes), 40)]
+        if nodes is None:
+            saves = ["save all"]
+        else:
+            saves = [f"save {' '.join(nodes[first:first + 40])}" for first in range(0, len(nodes), 40)]
         raw = os.path.join(folder, label + ".raw")
         lines = setup + saves + [tran, f"write {label}.raw"] + post
         deck = circuit.replace("\n.end", "\n.control\n" + "\n".join(lines) + "\n.endc\n.end", 1)
+    if klu:
+        deck = deck.replace("\n", "\n.option klu\n", 1)
     # a deck of several runs, such as a block bench, runs whole and saves no state
     with open(os.path.join(folder, name + ".sp"), "w") as handle:
         handle.write(deck)
@@ -264,6 +269,73 @@ def run_ngspice(folder, name, deck, label="p1", resume=None, nodes=()):
     return (float(stop.group(1)) + offset if stop else None), raw, usage.ru_utime + usage.ru_stime
 
 
+# A node that touches only voltage sources and the kit's resistors holds no
+# charge, and KLU cannot hold it at a voltage.
+CHARGELESS = {"v", "rhigh", "rppd", "rsil"}
+INCLUDED = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+TERMINALS = {"e": 4, "g": 4}
+
+
+def read_cells(text, cells):
+    """Adds each subcircuit of text to cells, name: (ports, [(element, nodes, model)]), the first of a name
+    winning, and the elements outside any subcircuit to the cell named ""."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    cells.setdefault("", ([], []))
+    current = ""
+    for line in lines:
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt":
+            current = None if words[1] in cells else words[1]
+            if current:
+                cells[current] = ([word for word in words[2:] if "=" not in word], [])
+        elif words[0] == ".ends":
+            current = ""
+        elif current is None or words[0].startswith(".") or len(words) < 3:
+            continue
+        elif words[0].startswith("x"):
+            plain = [word for word in words[1:] if "=" not in word]
+            cells[current][1].append((words[0], plain[:-1], plain[-1]))
+        else:
+            count = TERMINALS.get(words[0][0], 2)
+            cells[current][1].append((words[0], words[1:1 + count], words[0][0]))
+
+
+def chargeless_nodes(circuit):
+    """The nodes of the deck, at every level, that touch nothing but voltage sources and the kit's resistors."""
+    cells = {}
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        read_cells(handle.read(), cells)
+    for path in INCLUDED.findall(circuit):
+        if path.startswith(os.path.join(ROOT, "ip")):
+            with open(path) as handle:
+                read_cells(handle.read(), cells)
+    cells[""] = ([], [])
+    read_cells(circuit, cells)
+    found = set()
+
+    def walk(cell, prefix):
+        ports, elements = cells[cell]
+        touching = {}
+        for _, nodes, model in elements:
+            for node in nodes:
+                touching.setdefault(node, set()).add(model)
+        found.update(f"v({prefix}{node})" for node, kinds in touching.items()
+                     if node not in ports and node != "0" and kinds <= CHARGELESS)
+        for name, _, model in elements:
+            if model in cells and model:
+                walk(model, f"{prefix}{name}.")
+
+    walk("", "")
+    return found
+
+
 def shifted(deck, offset, state):
     """The deck moved offset earlier in time, starting from the node voltages in state.
 
@@ -277,6 +349,7 @@ def shifted(deck, offset, state):
     control_section = CONTROL.search(deck)
     circuit = deck[:control_section.start()] if control_section else deck
     free = {f"v({node.lower()})" for node in INDUCTOR.findall(circuit)}
+    free |= chargeless_nodes(circuit)
     with open(state) as handle:
         held = [line for line in handle.read().splitlines()
                 if not (line.startswith(".ic ") and line.split()[1].lower() in free)]
@@ -444,9 +517,13 @@ def simulate(folder, name, template, scale=1.0, report=sys.stderr, start=None, k
     step = POINT_STEP * scale
     windows = merge([(measure_time(begin), measure_time(end), step) for begin, end in DECLARED.findall(deck)])
     written = sorted(set(["switch.txt"] + WRITTEN.findall(deck)))
-    single = len(TRAN_LINE.findall(deck)) == 1
     write_window(folder, windows)
-    nodes = circuit_nodes(folder, split_deck(deck)[0]) if single else ()
+    # the first pass saves every vector, and the later ones only its circuit nodes
+    nodes = None
+    # KLU, as Sparse spends about 10 s factoring the diverged matrices of a
+    # stop. KLU failed to pass some supply edges that Sparse passes, so a pass
+    # that refines a stop runs with Sparse.
+    klu = True
     # a deck may run its quiet start to a settling time first, so that a late
     # find there does not repeat the costly part that follows
     found = SETTLED.search(deck)
@@ -471,7 +548,9 @@ def simulate(folder, name, template, scale=1.0, report=sys.stderr, start=None, k
             elif os.path.isfile(path):
                 os.remove(path)
         write_window(folder, windows, resume[0] if resume else 0.0)
-        stopped, raw, seconds = run_ngspice(folder, name, current, f"p{number}", resume, nodes)
+        stopped, raw, seconds = run_ngspice(folder, name, current, f"p{number}", resume, nodes, klu)
+        if raw is not None and nodes is None:
+            nodes = circuit_nodes(raw)
         cpu = f"{seconds:.0f} s of CPU"
         begin = resume[0] if resume else 0.0
         if raw is not None:
@@ -484,7 +563,7 @@ def simulate(folder, name, template, scale=1.0, report=sys.stderr, start=None, k
             raise measure.MeasureError(f"{name}: the deck wrote no switch.txt")
         events = switchings(measure.read_wave(switch_path)) if os.path.isfile(switch_path) else []
         missed = [(t, node) for t, node in events if not covered(t, windows)]
-        begun = f"from {begin * 1e3:.6g} ms" if resume else "from zero"
+        begun = (f"from {begin * 1e3:.6g} ms" if resume else "from zero") + ("" if klu else " with Sparse")
         if stopped is None and not missed and current is not deck:
             # the part before the settling time is done: the rest of the deck
             # starts from its last time point
@@ -493,6 +572,7 @@ def simulate(folder, name, template, scale=1.0, report=sys.stderr, start=None, k
             current = deck
             segments = [(begin, min(end, settle), raw, offset) for begin, end, raw, offset in segments]
             resume = resume_point(segments, settle, os.path.join(folder, f"p{number}.ic"))
+            klu = True
             continue
         if stopped is None and not missed:
             print(f"{name}: pass {number} {begun} ran through ({cpu}), {len(windows)} windows, "
@@ -503,13 +583,16 @@ def simulate(folder, name, template, scale=1.0, report=sys.stderr, start=None, k
             remove(raw for _, _, raw, _ in segments)
             return number
         added = [(t - BEFORE, t + AFTER, step) for t, _ in missed]
+        klu = not (stopped is not None and covered(stopped, windows, 0.0))
         if stopped is not None:
             if covered(stopped, windows, 0.0):
                 finer = finest_step(stopped, windows) / 4
                 if finer < FINEST_STEP * scale:
                     raise Stopped(f"{name}: stopped at {stopped * 1e3:.6g} ms inside a window of "
                                   f"{finer * 4e9:.3g} ns forced points")
-                added.append((stopped - REFINE_BEFORE * scale, stopped + REFINE_AFTER * scale, finer))
+                stretch = finer / (step / 4)
+                added.append((stopped - REFINE_BEFORE * scale * stretch, stopped + REFINE_AFTER * scale * stretch,
+                              finer))
             else:
                 added.append((stopped - BEFORE_STOP, stopped + AFTER_STOP, step))
         print(f"{name}: pass {number} {begun} " + (f"stopped at {stopped * 1e3:.6g} ms" if stopped is not None

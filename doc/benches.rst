@@ -22,8 +22,11 @@ does not converge (see the design failures). Benches that need the released
 state power up in the short range, released near 2.5 ms at slow; the
 long-range ones then take RANGE to the supply at 3.5 ms, which changes only
 the divider's stage-3 diode. ``ripple`` relaxes reltol to 1e-3 and trtol to
-20 for its 20 us of 100 MHz; every other bench runs at the configuration's
-options.
+50 for its 20 us of 100 MHz; every other bench runs at the configuration's
+options. The macro benches solve with KLU, because at a stop Sparse 1.3 (ngspice's
+default here) spent about 10 s of CPU factoring the diverged matrices. A pass
+that refines a stop solves with Sparse, which passed supply edges where KLU
+stopped at every grid (see the design failures).
 
 Forced time points
 ------------------
@@ -43,17 +46,18 @@ regenerative outputs that its figures are read from (RESET_N, the trigger's
 output and the latch in the power-up benches; TRIP in the threshold benches;
 TRIP, CLR and GOOD as well in the dip benches). A pass that shows a switching
 of a watched node outside the windows gets a window from 20 us before to
-80 us after it. A pass that stops outside the windows gets one from 10 us
-before to 30 us after the stop, and a pass that stops inside a window gets a
-grid four times finer from 5 us before to 15 us after the stop (1 ns at the
-finest). A deck names the windows that every pass needs, such as its 100 us
+80 us after it. A pass that stops outside the windows gets one from 5 us
+before to 25 us after the stop, and a pass that stops inside a window gets a
+grid four times finer from 2 us before to 12 us after the stop. A stop inside
+that finer grid gets one four times finer again over a quarter of the
+stretch, down to 1 ns. A deck names the windows that every pass needs, such as its 100 us
 supply ramp (from 20 us to 130 us). ``ripple``, ``dip_long`` and
 ``dip_short`` also name a settling time before their costly stretch (the
 ripple, the dip and the timing after it): their passes end there until one
 has every switching inside a window, and only then does the run go on, so
 that a release found late does not repeat the ripple or the dip.
 The result is the first pass that reaches its end with every switching of a
-watched node at least 10 us inside a window, and a bench fails after twelve
+watched node at least 5 us inside a window, and a bench fails after twelve
 passes or at the finest grid (twelve since passes began from the earlier
 pass's state: a stop outside the windows now takes a pass of its own before
 it is refined, and ``dip_long`` at tt needed eleven in the CI run named in the
@@ -61,15 +65,17 @@ README). A regenerative event that no figure is read
 from, such as the end of the clear in a power-up, gets forced points only
 where it stops a pass.
 
-A pass does not start again from zero. Each run saves the voltage of every
-circuit node at every time point and writes them to a raw file. The next pass
+A pass does not start again from zero. The first pass saves every vector at
+every time point, and the later ones every circuit node, to a raw file. The next pass
 starts from the last time point before its first new window: the deck moved
 that much earlier in time (its sources, the times in its stop conditions and
 its end), with its operating point held at the saved voltages through ``.ic``
 lines written at full precision, and its waveforms are joined to the earlier
 pass's at that instant. Nothing before that instant changes; after it, the
 restarted run starts its integration afresh, as ngspice does at a
-breakpoint.
+breakpoint. Two kinds of node are left free: one node of each inductor,
+because ``.ic`` cannot give the inductor's current, and the nodes that touch
+only the kit's resistors, which hold no charge and which KLU cannot hold.
 ``dip_timing`` starts each of its five cases in the same way from the
 undisturbed run's last time point at least 20 us before the case's dip, with
 that run's windows and waveforms before it.

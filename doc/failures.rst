@@ -250,3 +250,30 @@ With all of this, the CI run of commit 39598c5 took 39 minutes for the whole
 of ``.ci/run`` (spec check 37.5 minutes, 15,676 s of CPU in 156 runs), and
 that of commit 84bf46e 40 minutes (39 and 16,347 s), still over the
 30-minute aim; see the benches page.
+
+The stops themselves were costly. In ``brownout`` at tt (seed 4) the pass
+from zero to the stop at the end of the clear took 35.5 s of CPU, and 19.5 s
+when it ended 4 us before the stop: ngspice's default solver here, Sparse 1.3,
+spent 12 s factoring the diverged matrices of the step cuts. With KLU the
+same kind of stop factored in under half a second. KLU cannot hold a node at
+its ``.ic`` voltage when the node has no element of its own on the matrix
+diagonal ("KLU mode cannot create a new element"), which is the case for the
+nodes between the legs of the bias resistor and for the node between the
+ripple bench's two sources, so a restart leaves such nodes free; they hold
+no charge. KLU also stopped at the end of a 3 us dip in ``dip_timing`` at tt
+at every grid down to 3.9 ns, where Sparse went through the same restart, so
+a pass that refines a stop solves with Sparse.
+
+The windows were made shorter where the run of 84bf46e showed no event. Of
+the 133 passes there that refined a stop inside a window, none stopped again
+between 0.1 and 16 us after it, and after a stop outside the windows the
+next stop came within 11.3 us or after 40 us. A stop outside the windows now
+gets a window from 5 us before to 25 us after it (10 and 30 before), a
+refinement runs from 2 us before to 12 us after the stop (5 and 15), a
+second one over a quarter of that, and a switching counts as covered 5 us
+inside a window (10). The first pass saves every vector, which names the
+nodes for the later passes, in place of a separate 2 ps run, and ``ripple``
+runs at trtol 50. On schematic ``signoff sim`` runs of ``brownout`` at tt
+(the corner and seeds 1 to 7) the CPU time went from 700 s in the run of
+84bf46e to 517 s with the shorter windows and 441 s with KLU as well, with
+the thresholds within 0.02 mV.

@@ -47,6 +47,8 @@ fine = any(abs(t - event - {fine}) < 1e-12 for t in points)
 finer = any(abs(t - event - {fine} / 4) < 2e-12 for t in points)
 with open("calls.txt", "a") as calls:
     calls.write(f"{{begin:.9g}}\n")
+with open("solvers.txt", "a") as solvers:
+    solvers.write("klu\n" if ".option klu" in text else "sparse\n")
 if mode == "error":
     print("Error: unknown subckt: x1")
     sys.exit(0)
@@ -72,6 +74,26 @@ if mode != "no_switch":
 """
 
 
+# m touches only the kit's resistors, n also a capacitor, and a is a port
+CELLS = """* cells
+.subckt cellr a b
+XR1 a m b rhigh w=0.5u l=320u
+XR2 m n b rhigh
++ w=0.5u l=320u
+C1 n b 1f
+XR3 n b b rppd w=1u l=1u
+.ends cellr
+"""
+
+
+@pytest.fixture(autouse=True)
+def cells(tmp_path, monkeypatch):
+    path = tmp_path / "cells.spice"
+    path.write_text(CELLS)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    return path
+
+
 @pytest.fixture
 def fake_ngspice(tmp_path, monkeypatch):
     folder = tmp_path / "bin"
@@ -81,7 +103,6 @@ def fake_ngspice(tmp_path, monkeypatch):
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("SIGNOFF_HEADER", "/header.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/cells.spice")
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.include ip/aitset_por.spice\n.control\nsave vddm sout\ntran 10u 45m 0 10u\n"
                     "wrdata switch.txt v(vddm) v(sout)\n.endc\n.end\n")
@@ -194,6 +215,12 @@ def test_simulate_refines_again_inside_a_finer_window(fake_ngspice, monkeypatch)
     passes = windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"))
     # pass 3 stops inside its fine stretch, pass 4 has points sixteen times finer
     assert passes == 4
+    stretches = {step: end - begin for begin, end, step in windowed.read_windows(str(run))}
+    fine = windowed.POINT_STEP / 4
+    assert stretches[fine] == pytest.approx(windowed.REFINE_BEFORE + windowed.REFINE_AFTER)
+    assert stretches[fine / 4] == pytest.approx(stretches[fine] / 4)
+    # the passes that refine a stop solve with Sparse, the others with KLU
+    assert (run / "solvers.txt").read_text().split() == ["klu", "klu", "sparse", "sparse"]
 
 
 def test_a_settling_time_ends_the_passes_until_they_are_clean(fake_ngspice):
@@ -272,9 +299,9 @@ def test_merge_joins_overlaps_in_either_order(order):
 def test_covered_keeps_a_margin():
     windows = [(100e-6, 200e-6, 0.1e-6)]
     assert windowed.covered(150e-6, windows)
-    assert not windowed.covered(105e-6, windows)
-    assert not windowed.covered(195e-6, windows)
-    assert windowed.covered(105e-6, windows, 0.0)
+    assert not windowed.covered(103e-6, windows)
+    assert not windowed.covered(197e-6, windows)
+    assert windowed.covered(103e-6, windows, 0.0)
 
 
 def test_switchings_finds_both_edges_and_skips_low_supply():
@@ -318,6 +345,7 @@ def test_printed_figures_need_at_least_one(tmp_path):
 def test_shifted_moves_sources_stops_and_the_end(tmp_path):
     deck = ("title\n.include window.spice\n"
             "VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd})\nLSUP sup vddm 2n\nVRNG rng 0 PWL(0 0 {(tfall)*2} 1)\n"
+            "XC vddm 0 cellr\n"
             "VRIP vsrc rip SIN(0 60m 100meg 3.5m 0 0)\n"
             "VDIP rip dip PULSE(0 {vdd-0.7} 3.5m 10n 10n 100n 1u)\n"
             ".csparam bottom={tbottom}\n.csparam top={ttop + 0.5m}\n.csparam low={0.1*vdd}\n"
@@ -325,10 +353,11 @@ def test_shifted_moves_sources_stops_and_the_end(tmp_path):
             "stop when time > 4.1m when v(reset_n) > 1\ntran 10u $&top 0 10u\n"
             "wrdata wave.txt v(vsrc)\n.endc\n.end\n")
     state = tmp_path / "p1.ic"
-    state.write_text("* node voltages at 0.001 s\n.ic v(vsrc) = 1.2\n.ic v(vddm) = 1.19\n.ic v(sup) = 1.19\n")
+    state.write_text("* node voltages at 0.001 s\n.ic v(vsrc) = 1.2\n.ic v(vddm) = 1.19\n.ic v(sup) = 1.19\n"
+                     ".ic v(xc.m) = 0.6\n.ic v(xc.n) = 0.3\n")
     text = windowed.shifted(deck, 1e-3, str(state))
-    # the inductor's second node is left free
-    assert ".include window.spice\n* node voltages at 0.001 s\n.ic v(vsrc) = 1.2\n.ic v(sup) = 1.19\n" in text
+    # free: the inductor's second node, vsrc between two sources, and m between two resistors
+    assert ".include window.spice\n* node voltages at 0.001 s\n.ic v(sup) = 1.19\n.ic v(xc.n) = 0.3\n" in text
     assert "VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd}) td=-0.001" in text
     assert "VRNG rng 0 PWL(0 0 {(tfall)*2} 1) td=-0.001" in text
     assert "SIN(0 60m 100meg 0.0025 0 0)" in text
@@ -338,6 +367,17 @@ def test_shifted_moves_sources_stops_and_the_end(tmp_path):
     assert ".csparam low={0.1*vdd}" in text
     assert "stop when time > 0.0031 when v(reset_n) > 1" in text
     assert "tran 10u $&top 0 10u" in text
+
+
+def test_chargeless_nodes_follow_the_hierarchy(cells, tmp_path):
+    top = tmp_path / "top.spice"
+    top.write_text(".subckt top p\nX1 p q cellr\nX2 q 0 cellr\nCQ q 0 1f\n.ends top\n")
+    # s sits between two voltage sources, vdd also on a resistor and the cells
+    circuit = f"t\n.include {top}\nXDUT vdd top\nXA vdd 0 cellr\nVA vdd s 1\nVB s 0 0\nRS vdd 0 1k\n.end\n"
+    # the top's own subcircuit is read only from the project's ip folder
+    assert windowed.chargeless_nodes(circuit) == {"v(xa.m)", "v(s)"}
+    (cells).write_text(CELLS + top.read_text())
+    assert windowed.chargeless_nodes(circuit) == {"v(xa.m)", "v(s)", "v(xdut.x1.m)", "v(xdut.x2.m)"}
 
 
 def test_shifted_fails_on_a_source_that_it_cannot_move(tmp_path):
