@@ -11,7 +11,7 @@ Aitset brown-out threshold, long range, 1 V/ms fall
 .param tbottom=1.8m
 .param tfall={tbottom - (vdd - 0.5)*1m}
 VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd} {tfall} {vdd} {tbottom} 0.5)
-* forced points from 20u to 130u
+* forced points from 30u to 130u
 RSUP vsrc vddm 1
 * RANGE strapped to the supply through 1 kOhm
 RRNG vsrc range 1k

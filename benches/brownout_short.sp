@@ -10,7 +10,7 @@ Aitset brown-out threshold, short range, 1 V/ms fall
 .param tfall={tbottom - (vdd - 0.5)*1m}
 .param ttop={tbottom + 0.1m + (vdd - 0.5)*0.2m}
 VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd} {tfall} {vdd} {tbottom} 0.5 {tbottom + 0.1m} 0.5 {ttop} {vdd})
-* forced points from 20u to 130u
+* forced points from 30u to 130u
 * forced points from 1.94m to 2.02m
 RSUP vsrc vddm 1
 * RANGE strapped to ground through 1 kOhm

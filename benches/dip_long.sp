@@ -5,7 +5,7 @@ Aitset supply dip to 0.6 V for 20 us, long range
 * The detector, the filter, the clear and the trigger take nothing from RANGE,
 * so this is the long range's released state without 15 to 20 ms of timing.
 VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd} 4m {vdd} {4m+10n} 0.6 {4m+20.01u} 0.6 {4m+20.02u} {vdd})
-* forced points from 20u to 130u
+* forced points from 30u to 130u
 * the power-up's and RANGE's events are found before the dip and its redo
 * settled by 3.9m
 RSUP vsrc vddm 1

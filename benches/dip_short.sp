@@ -3,7 +3,7 @@ Aitset supply dip to 0.6 V for 20 us, short range
 * A short-range power-up (100 us ramp, released near 2.5 ms at slow), then
 * the dip at 4 ms, with 10 ns edges.
 VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd} 4m {vdd} {4m+10n} 0.6 {4m+20.01u} 0.6 {4m+20.02u} {vdd})
-* forced points from 20u to 130u
+* forced points from 30u to 130u
 * the power-up's events are found before the dip and its redo
 * settled by 3.9m
 RSUP vsrc vddm 1

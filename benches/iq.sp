@@ -4,7 +4,7 @@ Aitset quiescent current after the release, long range
 * RANGE goes high at 3.5 ms. The current is averaged over the last 2 ms of
 * the run, 1 ms after RANGE has switched the divider to the long range.
 VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd})
-* forced points from 20u to 130u
+* forced points from 30u to 130u
 RSUP vsrc vddm 1
 * RANGE from ground to the supply at 3.5 ms, through 1 kOhm
 VRNG rng 0 PWL(0 0 3.5m 0 3.51m {vdd})

@@ -156,11 +156,11 @@ def release_time(wave, vdd, start):
     return crossing(signal(wave, "time"), signal(wave, "reset_n"), 0.5 * vdd, True, start, "RESET_N")
 
 
-def generator_ratio(wave, instant):
-    """Generator current at instant over its value at the end of the run."""
+def generator_ratio(wave, instant, reference=None):
+    """Generator current at instant over its value at reference, by default the end of the run."""
     time = signal(wave, "time")
     drop = [supply - gate for supply, gate in zip(signal(wave, "vddm"), signal(wave, "nb"))]
-    settled = drop[-1]
+    settled = drop[-1] if reference is None else value_at(time, drop, reference)
     if settled <= 0:
         raise MeasureError("the generator carries no current at the end of the run")
     return value_at(time, drop, instant) / settled
@@ -195,9 +195,14 @@ def rising_threshold(wave):
 
 
 def ramp_slow(waves, vdd, long_range=True):
+    """RESET_N on the slow ramp, held until the supply passes the rising threshold that the same macro
+    shows after its release and a fall."""
     wave = waves["wave"]
     time, source, reset = signal(wave, "time"), signal(wave, "vsrc"), signal(wave, "reset_n")
-    threshold = rising_threshold(waves["rise"])
+    top = reaches(time, source, max(source) - REACH_TOLERANCE)
+    fall = falls_below(time, source, max(source) - 1e-3, top)
+    released_before(wave, fall)
+    threshold = rising_threshold(wave)
     window_end = reaches(time, source, threshold)
     figures = {
         "rise_v": threshold,
@@ -207,7 +212,7 @@ def ramp_slow(waves, vdd, long_range=True):
         start = reaches(time, source, START_LEVEL)
         ramp_end = reaches(time, source, max(source) - REACH_TOLERANCE)
         figures["after_ms"] = (release_time(wave, vdd, 0.0) - start) * 1e3
-        figures["start_ratio"] = generator_ratio(wave, ramp_end + 1e-3)
+        figures["start_ratio"] = generator_ratio(wave, ramp_end + 1e-3, fall)
     return figures
 
 
@@ -317,10 +322,8 @@ def ripple(waves, vdd):
 BENCHES = {
     "power_up_long": (power_up, {"wave": "power_up_long/wave"}, {"long_range": True}),
     "power_up_short": (power_up, {"wave": "power_up_short/wave"}, {"long_range": False}),
-    "ramp_slow_long": (ramp_slow, {"wave": "ramp_slow_long/wave", "rise": "brownout_short/wave"},
-                       {"long_range": True}),
-    "ramp_slow_short": (ramp_slow, {"wave": "ramp_slow_short/wave", "rise": "brownout_short/wave"},
-                        {"long_range": False}),
+    "ramp_slow_long": (ramp_slow, {"wave": "ramp_slow_long/wave"}, {"long_range": True}),
+    "ramp_slow_short": (ramp_slow, {"wave": "ramp_slow_short/wave"}, {"long_range": False}),
     "brownout": (brownout, {"wave": "brownout/wave"}, {"rising": False}),
     "brownout_short": (brownout, {"wave": "brownout_short/wave"}, {}),
     "hold": (hold, {"wave": "hold/wave"}, {}),

@@ -2,7 +2,7 @@ Aitset power-up, long range, 100 us ramp
 
 * supply and strap
 VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd})
-* forced points from 20u to 130u
+* forced points from 30u to 130u
 RSUP vsrc vddm 1
 * RANGE strapped to the supply through 1 kOhm, so it ramps with VDD
 RRNG vsrc range 1k

@@ -4,7 +4,7 @@ Aitset supply rejection, short range: 100 MHz ripple and 100 ns dips through 1 o
 * from 3.5 ms for 20 us: 120 mV pp at 100 MHz, and a dip to 0.7 V for 100 ns
 * at the bottom of every microsecond, with 10 ns edges.
 VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd})
-* forced points from 20u to 130u
+* forced points from 30u to 130u
 * the power-up's events are found before the ripple, which is costly to repeat
 * settled by 3.45m
 VRIP vsrc rip SIN(0 60m 100meg 3.5m 0 0)

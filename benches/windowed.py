@@ -55,7 +55,7 @@ MARGIN = 5e-6
 # a stop marks its event exactly, so its window is shorter
 BEFORE_STOP = 5e-6
 AFTER_STOP = 25e-6
-MAX_PASSES = 12
+MAX_PASSES = 16
 
 # A stop inside a window gets a four times finer grid from this long before it
 # to this long after. A stop inside that grid gets one finer again over a
@@ -81,7 +81,7 @@ INCLUDE_WINDOW = re.compile(r"^\.include window\.spice$", re.MULTILINE)
 PWL_SOURCE = re.compile(r"^(\s*[VvIi]\S*\s+\S+\s+\S+\s+PWL\s*\((?:[^(){}\n]|\{[^{}\n]*\})*\))(.*)$", re.MULTILINE)
 SIN_SOURCE = re.compile(r"(^\s*[VvIi]\S*\s+\S+\s+\S+\s+SIN\s*\()([^)\n]*)\)", re.MULTILINE | re.IGNORECASE)
 PULSE_SOURCE = re.compile(r"(^\s*[VvIi]\S*\s+\S+\s+\S+\s+PULSE\s*\()([^)\n]*)\)", re.MULTILINE | re.IGNORECASE)
-TIMED_PARAM = re.compile(r"time\s*>\s*\$&(\w+)", re.IGNORECASE)
+TIMED_PARAM = re.compile(r"time\s*(?:>|gt)\s*\$&(\w+)", re.IGNORECASE)
 TIMED_LITERAL = re.compile(r"(time\s*>\s*)([0-9.]+(?:[eE][-+]?[0-9]+)?[a-zA-Z]*)", re.IGNORECASE)
 INCLUDE_IP = re.compile(r"^(\.include\s+)(ip/\S+)", re.IGNORECASE)
 
@@ -636,20 +636,12 @@ def printed_figures(folder, name):
     return figures
 
 
-# Benches that run more than one deck, each in a folder of its own
-DECKS = {
-    "ramp_slow_long": ["ramp_slow_long", "brownout_short"],
-    "ramp_slow_short": ["ramp_slow_short", "brownout_short"],
-}
-
-
 def run_bench(bench, folder, scale=1.0):
-    """Runs each deck of the bench in its own subfolder of folder."""
-    for deck in DECKS.get(bench, [bench]):
-        place = os.path.join(folder, deck)
-        os.makedirs(place, exist_ok=True)
-        write_spiceinit(place)
-        simulate(place, deck, os.path.join(ROOT, "benches", deck + ".sp"), scale=scale)
+    """Runs the bench's deck in a subfolder of folder named after it."""
+    place = os.path.join(folder, bench)
+    os.makedirs(place, exist_ok=True)
+    write_spiceinit(place)
+    simulate(place, bench, os.path.join(ROOT, "benches", bench + ".sp"), scale=scale)
 
 
 def main(argv):

@@ -15,7 +15,8 @@ at every corner and seed (50 us in the benches with long quiet stretches:
 ``power_up_long``, ``ramp_slow_long``, ``dip_long`` and ``hold``; 2 us in
 ``power_up_short``; 10 us in the others), and ends shortly after its last event: the
 power-up benches stop once RESET_N is up, ``brownout`` once TRIP has risen on
-the fall, and ``brownout_short`` once TRIP has fallen again on the way up.
+the fall, and ``brownout_short`` and the slow-ramp benches once TRIP has
+fallen again on the way up.
 
 Every macro bench starts from a power-up, because the macro's operating point
 does not converge (see the design failures). Benches that need the released
@@ -51,17 +52,16 @@ before to 25 us after the stop, and a pass that stops inside a window gets a
 grid four times finer from 2 us before to 12 us after the stop. A stop inside
 that finer grid gets one four times finer again over a quarter of the
 stretch, down to 1 ns. A deck names the windows that every pass needs, such as its 100 us
-supply ramp (from 20 us to 130 us). ``ripple``, ``dip_long`` and
+supply ramp (from 30 us to 130 us). ``ripple``, ``dip_long`` and
 ``dip_short`` also name a settling time before their costly stretch (the
 ripple, the dip and the timing after it): their passes end there until one
 has every switching inside a window, and only then does the run go on, so
 that a release found late does not repeat the ripple or the dip.
 The result is the first pass that reaches its end with every switching of a
-watched node at least 5 us inside a window, and a bench fails after twelve
-passes or at the finest grid (twelve since passes began from the earlier
-pass's state: a stop outside the windows now takes a pass of its own before
-it is refined, and ``dip_long`` at tt needed eleven in the CI run named in the
-README). A regenerative event that no figure is read
+watched node at least 5 us inside a window, and a bench fails after sixteen
+passes or at the finest grid. Passes start from the earlier pass's state and
+cost little, and the shorter windows around stops take more of them:
+``dip_short`` at slow needed more than twelve in the CI run of fb31db8. A regenerative event that no figure is read
 from, such as the end of the clear in a power-up, gets forced points only
 where it stops a pass.
 
@@ -106,9 +106,11 @@ Macro benches
    * - ``power_up_short``
      - The same in the short range (6 ms at most).
    * - ``ramp_slow_long``, ``ramp_slow_short``
-     - 10 ms ramp until the release, and in a second deck
-       (``brownout_short``) the rising detector threshold after a fall. The
-       highest RESET_N is taken until the source passes that threshold.
+     - 10 ms ramp, held past the latest release that the duration's limit
+       allows, then down to 0.5 V at 1 V/ms and up at 5 V/ms until TRIP
+       falls, which gives the rising detector threshold after a fall. The
+       highest RESET_N on the ramp is taken until the source passes that
+       threshold. TRIP is watched from the fall on.
    * - ``brownout``
      - Long range. 100 us ramp, held to at least 0.98 ms (the clear has ended
        by then), down to 0.5 V at 1 V/ms; the run ends once TRIP has risen

@@ -110,9 +110,9 @@ layout yet, because there is no layout.
      - If the detector falsely reads good at low supply on a slow ramp, the
        slow-ramp row takes its window end from the same fault and passes.
      - major
-     - The slow-ramp benches measure the rising threshold on a second macro
-       after a fall (``brownout_short``: lowered to 0.5 V at 1 V/ms, raised
-       at 5 V/ms) and end the ``low_pct`` window there.
+     - The slow-ramp benches measure the rising threshold on the same macro
+       after its release and a fall (lowered to 0.5 V at 1 V/ms, raised at
+       5 V/ms) and end the ``low_pct`` window there.
      - ``ramp_slow_long`` and ``ramp_slow_short`` at every corner
        (schematic), figure ``rise_v``.
 

@@ -277,3 +277,16 @@ runs at trtol 50. On schematic ``signoff sim`` runs of ``brownout`` at tt
 (the corner and seeds 1 to 7) the CPU time went from 700 s in the run of
 84bf46e to 517 s with the shorter windows and 441 s with KLU as well, with
 the thresholds within 0.02 mV.
+
+The CI run of fb31db8 with these changes took 29 minutes (spec check 28
+minutes, 12,698 s of CPU), with ``dip_short`` at slow failing after twelve
+passes, so a bench may now take sixteen. Two more cuts followed. The supply
+ramp's window starts at 30 us in place of 20 us: in that run no switching
+came before 38 us and no stop before 46 us. And the slow-ramp benches no
+longer run ``brownout_short`` as a second deck for the rising threshold: the
+same macro, held past the latest release that the duration's limit allows,
+falls to 0.5 V and rises at 5 V/ms. The six runs then took 596 s of CPU
+against 856 s for the two decks in the CI run of fb31db8 (schematic
+``signoff sim`` runs, one bench and corner at a time), and the rising
+thresholds in the long range came within 1 mV of that run's (0.809, 0.897
+and 0.718 V at tt, slow and fast against 0.810, 0.898 and 0.719 V).

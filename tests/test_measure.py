@@ -259,22 +259,53 @@ def test_dip_needs_the_released_state(tmp_path):
         measure.figures("dip_long", str(tmp_path), 1.2)
 
 
-def test_ramp_slow_window_ends_at_rising_threshold(tmp_path):
-    steps = 12000
-    time = [60e-3 * index / steps for index in range(steps + 1)]
-    source = [min(1.2, 1.2 * t / 10e-3) for t in time]
-    # RESET_N leaks up to 0.2 V once the supply passes 0.95 V, after the 0.9 V threshold
-    reset = [0.2 if 0.95 <= s and t < 25e-3 else (s if t >= 25e-3 else 0.01) for t, s in zip(time, source)]
-    write_wave(str(tmp_path), "ramp_slow_long/wave", {"time": time, "v(vsrc)": source, "v(vddm)": source,
-                                                       "v(reset_n)": reset, "nb": [0.3 * s for s in source]})
-    write_wave(str(tmp_path), "brownout_short/wave", brownout_wave(1.2, 0.88, 0.9))
+def slow_ramp_wave(release, first_rise=0.85, rise=0.9, fall=0.88):
+    """10 ms ramp, released at release, falls at 1 V/ms from 52.1 ms to 0.5 V, rises at 5 V/ms 0.1 ms later.
+
+    TRIP reads the supply low below first_rise on the ramp, below fall on the fall and below rise on the
+    way up, and RESET_N leaks up to 0.2 V once the supply passes 0.95 V on the ramp.
+    """
+    steps = 60000
+    wave = {"time": [], "v(vsrc)": [], "v(vddm)": [], "v(reset_n)": [], "nb": [], "trip": []}
+    for index in range(steps + 1):
+        t = 54e-3 * index / steps
+        if t < 52.1e-3:
+            v = min(1.2, 1.2 * t / 10e-3)
+            low = v < first_rise
+        elif t < 52.8e-3:
+            v = 1.2 - (t - 52.1e-3) * 1e3
+            low = v < fall
+        else:
+            v = min(1.2, 0.5 + max(0.0, t - 52.9e-3) * 5e3)
+            low = v < rise
+        if t < release:
+            reset = 0.2 if v >= 0.95 else 0.01
+        else:
+            reset = 0.0 if t >= 52.1e-3 and v < 1.1 else v
+        for name, value in (("time", t), ("v(vsrc)", v), ("v(vddm)", v), ("v(reset_n)", reset),
+                            ("nb", 0.3 * v if t < 52.8e-3 else 0.6 * v), ("trip", v if low else 0.0)):
+            wave[name].append(value)
+    return wave
+
+
+def test_ramp_slow_window_ends_at_rising_threshold_after_the_fall(tmp_path):
+    write_wave(str(tmp_path), "ramp_slow_long/wave", slow_ramp_wave(25e-3))
     result = measure.figures("ramp_slow_long", str(tmp_path), 1.2)
+    # the threshold comes from the rise after the fall, not from the ramp's own crossing at 0.85 V
     assert result["rise_v"] == pytest.approx(0.9, abs=2e-3)
     assert result["low_pct"] == pytest.approx(100 * 0.01 / 1.2, rel=1e-3)
     assert result["after_ms"] == pytest.approx(25 - 9, abs=0.01)
+    # the generator against its current just before the fall, not after the rise
+    assert result["start_ratio"] == pytest.approx(1.0, abs=1e-3)
 
 
-def test_ramp_slow_needs_its_threshold_run(tmp_path):
+def test_ramp_slow_needs_the_release_before_the_fall(tmp_path):
+    write_wave(str(tmp_path), "ramp_slow_long/wave", slow_ramp_wave(53.5e-3))
+    with pytest.raises(measure.MeasureError, match="not released"):
+        measure.figures("ramp_slow_long", str(tmp_path), 1.2)
+
+
+def test_ramp_slow_needs_its_fall(tmp_path):
     wave = power_up_wave(1.2, 13e-3)
     write_wave(str(tmp_path), "ramp_slow_short/wave", wave)
     with pytest.raises(measure.MeasureError):

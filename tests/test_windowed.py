@@ -348,10 +348,10 @@ def test_shifted_moves_sources_stops_and_the_end(tmp_path):
             "XC vddm 0 cellr\n"
             "VRIP vsrc rip SIN(0 60m 100meg 3.5m 0 0)\n"
             "VDIP rip dip PULSE(0 {vdd-0.7} 3.5m 10n 10n 100n 1u)\n"
-            ".csparam bottom={tbottom}\n.csparam top={ttop + 0.5m}\n.csparam low={0.1*vdd}\n"
+            ".csparam bottom={tbottom}\n.csparam top={ttop + 0.5m}\n.csparam low={0.1*vdd}\n.csparam fall={tfall}\n"
             ".control\nsave vsrc\nstop when time > $&bottom when v(trip) < $&low\n"
             "stop when time > 4.1m when v(reset_n) > 1\ntran 10u $&top 0 10u\n"
-            "wrdata wave.txt v(vsrc)\n.endc\n.end\n")
+            "let late = v(trip) * (time gt $&fall)\nwrdata wave.txt v(vsrc)\n.endc\n.end\n")
     state = tmp_path / "p1.ic"
     state.write_text("* node voltages at 0.001 s\n.ic v(vsrc) = 1.2\n.ic v(vddm) = 1.19\n.ic v(sup) = 1.19\n"
                      ".ic v(xc.m) = 0.6\n.ic v(xc.n) = 0.3\n")
@@ -365,6 +365,7 @@ def test_shifted_moves_sources_stops_and_the_end(tmp_path):
     assert ".csparam bottom={(tbottom) - 0.001}" in text
     assert ".csparam top={(ttop + 0.5m) - 0.001}" in text
     assert ".csparam low={0.1*vdd}" in text
+    assert ".csparam fall={(tfall) - 0.001}" in text
     assert "stop when time > 0.0031 when v(reset_n) > 1" in text
     assert "tran 10u $&top 0 10u" in text
 
