@@ -61,9 +61,9 @@ The result is the first pass that reaches its end with every switching of a
 watched node at least 5 us inside a window, and a bench fails after sixteen
 passes or at the finest grid. Passes start from the earlier pass's state and
 cost little, and the shorter windows around stops take more of them:
-``dip_short`` at slow needed more than twelve in the CI run of fb31db8. A regenerative event that no figure is read
-from, such as the end of the clear in a power-up, gets forced points only
-where it stops a pass.
+``dip_short`` at slow needed more than twelve in the CI run of fb31db8. A
+regenerative event that no figure is read from, such as the end of the clear
+in a power-up, gets forced points only where it stops a pass.
 
 A pass does not start again from zero. The first pass saves every vector at
 every time point, and the later ones every circuit node, to a raw file. The next pass
@@ -160,7 +160,7 @@ CPU time
 --------
 
 The CPU time of each macro bench at each corner in the CI run named in the
-README (commit 84bf46e), summed over its passes and runs by
+README (commit 780c4c9), summed over its passes and runs by
 ``scripts/cpu_table.py`` from the command logs that ``benches/windowed.py``
 writes; the 30 mismatch samples of a corner make one row. Each pass reports
 the CPU time of its own ngspice run, so the five cases that ``dip_timing``
@@ -169,12 +169,12 @@ runs side by side are counted once each. The deck benches (``device_sweep``,
 seconds. The fault run of ``power_up_short`` at the three corners comes on
 top.
 
-In that run the spec check took 2,331 s of wall time, 39 minutes, on 8
-cores, the planted fault 86 s more, and the whole of ``.ci/run`` 40 minutes.
-The 30-minute aim is not met. ``brownout`` with its 93 runs took 46% of the
-CPU time. The ``ripple`` runs, whose row comes late in the specification's
-order, started 26 to 28 minutes into the spec check and took 9 to 11
-minutes each; for its last 3 minutes the one at fast ran alone.
+In that run the spec check took 1,642 s of wall time, 27 minutes, on 8
+cores, the planted fault 78 s more, and the whole of ``.ci/run`` 28 minutes
+51 seconds, under the 30-minute aim by about a minute. ``brownout`` with its
+93 runs took 44% of the CPU time. The ``ripple`` runs, whose row comes late
+in the specification's order, started 18 to 20 minutes into the spec check,
+and the one at fast ended last, at 27.4 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -188,206 +188,209 @@ minutes each; for its last 3 minutes the one at fast ran alone.
      - fast
      - 1
      - 3
-     - 64
+     - 43
    * - ``brownout``
      - fast, mismatch
      - 30
-     - 88
-     - 1620
+     - 90
+     - 1310
    * - ``brownout``
      - slow
      - 1
      - 4
-     - 89
+     - 59
    * - ``brownout``
      - slow, mismatch
      - 30
-     - 146
-     - 3245
+     - 162
+     - 2314
    * - ``brownout``
      - tt
      - 1
-     - 3
-     - 58
+     - 4
+     - 48
    * - ``brownout``
      - tt, mismatch
      - 30
      - 122
-     - 2454
+     - 1677
    * - ``brownout_short``
      - fast
      - 1
-     - 3
-     - 89
+     - 4
+     - 64
    * - ``brownout_short``
      - slow
      - 1
      - 3
-     - 87
+     - 67
    * - ``brownout_short``
+     - tt
+     - 1
+     - 4
+     - 64
+   * - ``dip_long``
+     - fast
+     - 1
+     - 7
+     - 131
+   * - ``dip_long``
+     - slow
+     - 1
+     - 12
+     - 212
+   * - ``dip_long``
+     - tt
+     - 1
+     - 10
+     - 154
+   * - ``dip_short``
+     - fast
+     - 1
+     - 6
+     - 132
+   * - ``dip_short``
+     - slow
+     - 1
+     - 9
+     - 162
+   * - ``dip_short``
+     - tt
+     - 1
+     - 8
+     - 148
+   * - ``dip_timing``
+     - fast
+     - 1
+     - 17
+     - 295
+   * - ``dip_timing``
+     - slow
+     - 1
+     - 32
+     - 378
+   * - ``dip_timing``
+     - tt
+     - 1
+     - 28
+     - 397
+   * - ``hold``
+     - fast
+     - 1
+     - 3
+     - 76
+   * - ``hold``
+     - slow
+     - 1
+     - 5
+     - 97
+   * - ``hold``
      - tt
      - 1
      - 4
      - 85
-   * - ``dip_long``
-     - fast
-     - 1
-     - 7
-     - 175
-   * - ``dip_long``
-     - slow
-     - 1
-     - 10
-     - 220
-   * - ``dip_long``
-     - tt
-     - 1
-     - 11
-     - 195
-   * - ``dip_short``
-     - fast
-     - 1
-     - 7
-     - 169
-   * - ``dip_short``
-     - slow
-     - 1
-     - 8
-     - 165
-   * - ``dip_short``
-     - tt
-     - 1
-     - 7
-     - 183
-   * - ``dip_timing``
-     - fast
-     - 1
-     - 20
-     - 390
-   * - ``dip_timing``
-     - slow
-     - 1
-     - 20
-     - 354
-   * - ``dip_timing``
-     - tt
-     - 1
-     - 22
-     - 417
-   * - ``hold``
-     - fast
-     - 1
-     - 4
-     - 110
-   * - ``hold``
-     - slow
-     - 1
-     - 5
-     - 143
-   * - ``hold``
-     - tt
-     - 1
-     - 5
-     - 147
    * - ``iq``
      - fast
      - 1
-     - 2
-     - 71
+     - 3
+     - 75
    * - ``iq``
      - tt
      - 1
-     - 4
-     - 80
+     - 6
+     - 98
    * - ``power_up_long``
      - fast
      - 1
-     - 4
-     - 62
+     - 3
+     - 50
    * - ``power_up_long``
      - slow
      - 1
      - 5
-     - 109
+     - 86
    * - ``power_up_long``
      - tt
      - 1
      - 5
-     - 87
+     - 79
    * - ``power_up_long``
      - tt, mismatch
      - 30
-     - 133
-     - 2558
+     - 139
+     - 2073
    * - ``power_up_short``
      - fast
      - 1
      - 2
-     - 44
+     - 48
    * - ``power_up_short``
      - slow
      - 1
-     - 4
-     - 84
+     - 7
+     - 120
    * - ``power_up_short``
      - tt
      - 1
      - 3
-     - 93
+     - 54
    * - ``ramp_slow_long``
      - fast
      - 1
-     - 9
-     - 150
+     - 10
+     - 121
    * - ``ramp_slow_long``
      - slow
+     - 1
+     - 10
+     - 146
+   * - ``ramp_slow_long``
+     - tt
      - 1
      - 7
-     - 138
-   * - ``ramp_slow_long``
-     - tt
-     - 1
-     - 9
-     - 167
+     - 114
    * - ``ramp_slow_short``
      - fast
      - 1
-     - 9
-     - 197
+     - 5
+     - 93
    * - ``ramp_slow_short``
      - slow
      - 1
-     - 8
-     - 180
+     - 4
+     - 80
    * - ``ramp_slow_short``
      - tt
      - 1
-     - 9
-     - 188
+     - 6
+     - 107
    * - ``ripple``
      - fast
      - 1
      - 4
-     - 545
+     - 334
    * - ``ripple``
      - slow
      - 1
-     - 7
-     - 465
+     - 5
+     - 282
    * - ``ripple``
      - tt
      - 1
-     - 5
-     - 462
+     - 4
+     - 270
    * - ``step_check``
      - tt
      - 1
-     - 9
-     - 208
+     - 8
+     - 162
 
-Total: 16347 s of CPU over 156 runs.
+Total: 12305 s of CPU over 156 runs.
 
 In the CI run of commit a1da57e, before passes started from the earlier
 pass's state, the spec check took 103 minutes and its logs summed to 62,354 s
-(the ``dip_timing`` share of that sum was too high, see the design failures).
-A time point of the 563-transistor macro costs 12 to 15 ms of CPU.
+(the ``dip_timing`` share of that sum was too high, see the design failures),
+and in that of 84bf46e, with restarts but before the cheaper stops and
+shorter windows, 39 minutes and 16,347 s. In the supply ramp's window of
+``brownout`` at tt a time point of the 563-transistor macro costs about 8 ms
+of CPU, 2.4 Newton iterations of 3.5 ms each.

@@ -290,3 +290,7 @@ against 856 s for the two decks in the CI run of fb31db8 (schematic
 ``signoff sim`` runs, one bench and corner at a time), and the rising
 thresholds in the long range came within 1 mV of that run's (0.809, 0.897
 and 0.718 V at tt, slow and fast against 0.810, 0.898 and 0.719 V).
+
+The CI run of 780c4c9 then took 28 minutes 51 seconds for the whole of
+``.ci/run`` (spec check 27 minutes, 12,305 s of CPU in 156 runs), under the
+30-minute aim by about a minute; see the benches page.

@@ -38,52 +38,51 @@ early.
 ## Results
 
 Schematic figures, from the `signoff run signoff/aitset.toml` that `.ci/run`
-made on a fresh clone of commit 84bf46e on 2026-12-25, with an empty HOME on
+made on a fresh clone of commit 780c4c9 on 2026-12-26, with an empty HOME on
 8 cores. Its verdict was SIGNOFF OPEN: everything that failed is on the open
 list, `signoff/pending`, and the planted fault was caught. `.ci/run` ended
-'75 passed, 0 failed' after 40 minutes, against the 30 it aims at (open item
-`ci_time`; the CPU time of each bench is on the benches page). Nothing here is
-signed off, and nothing is from an extracted layout, because there is no
-layout yet.
+'77 passed, 0 failed' after 28 minutes 51 seconds, against the 30 it aims at
+(the CPU time of each bench is on the benches page). Nothing here is signed
+off, and nothing is from an extracted layout, because there is no layout yet.
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
 | function_typical | 4 to 40 ms at tt | 14.93 ms | | | yes |
 | long_duration | 4 to 40 ms | 14.93 ms | 19.23 ms | 9.44 ms | yes |
 | long_duration_mismatch | 4 to 40 ms, 30 seeds at tt | 10.81 to 20.16 ms | | | yes |
-| short_duration | 0.4 to 4 ms | 1.761 ms | 2.423 ms | 1.098 ms | yes |
+| short_duration | 0.4 to 4 ms | 1.761 ms | 2.422 ms | 1.098 ms | yes |
 | ramp_low_long | at most 10% | 1.90% | 0.85% | 2.77% | yes |
 | ramp_low_short | at most 10% | 1.91% | 0.86% | 2.78% | yes |
-| ramp_release_long | at least 0 ms after 1.08 V | 13.07 ms | 17.54 ms | 7.75 ms | yes |
+| ramp_release_long | at least 0 ms after 1.08 V | 13.08 ms | 17.58 ms | 7.75 ms | yes |
 | startup_fast_ramp | at least 0.9 | 1.000 | 1.000 | 1.000 | yes |
-| startup_slow_ramp | at least 0.9 | 1.000 | 1.000 | 1.000 | yes |
+| startup_slow_ramp | at least 0.9 | 1.001 | 1.001 | 1.001 | yes |
 | bod_threshold | 0.75 to 1.02 V | 0.876 V | 0.915 V | 0.824 V | yes |
 | bod_threshold_mismatch | 0.75 to 1.02 V, 30 seeds at each corner | 0.803 to 0.922 V | 0.846 to 0.960 V | 0.749 to 0.864 V | no: one seed at fast reads 0.749 V |
 | dip_assert_long | at most 20 us | 2.19 us | 5.73 us | 0.63 us | yes |
-| dip_assert_short | at most 20 us | 2.20 us | 5.73 us | 0.63 us | yes |
-| dip_duration_long | 4 to 40 ms | 14.96 ms | 19.25 ms | 9.46 ms | yes |
+| dip_assert_short | at most 20 us | 2.20 us | 5.76 us | 0.63 us | yes |
+| dip_duration_long | 4 to 40 ms | 14.96 ms | 19.26 ms | 9.46 ms | yes |
 | dip_duration_short | 0.4 to 4 ms | 1.794 ms | 2.442 ms | 1.125 ms | yes |
-| supply_rejection | at least 90% | 97.4% | 96.4% | 98.1% | yes |
+| supply_rejection | at least 90% | 97.3% | 96.5% | 98.1% | yes |
 | node_leakage | at most 10 pA at fast | | | 2.29 pA | yes |
 | iq | at most 500 nA at tt | 136 nA | | | yes |
 | model_agreement | at most 15% | | | | no: no model yet |
 | iq_fast (stretch) | at most 1000 nA at fast | | | 718 nA | yes |
 | long_longest, long_shortest (stretch) | at most 40 ms, at least 4 ms | | 19.23 ms | 9.44 ms | yes |
-| step_agreement (own) | at most 2% at tt | 0.013% | | | yes |
+| step_agreement (own) | at most 2% at tt | 0.0013% | | | yes |
 | qualification_long (own) | at least 10 us | 37.2 us | 55.3 us | 23.4 us | yes |
-| qualification_short (own) | at least 10 us | 37.2 us | 55.3 us | 23.3 us | yes |
-| power_up_low_long (own) | at most 10% | 0.83% | 1.08% | 2.08% | yes |
-| power_up_low_short (own) | at most 10% | 0.83% | 1.08% | 2.07% | yes |
+| qualification_short (own) | at least 10 us | 37.2 us | 55.3 us | 23.4 us | yes |
+| power_up_low_long (own) | at most 10% | 0.78% | 1.08% | 2.08% | yes |
+| power_up_low_short (own) | at most 10% | 0.81% | 1.08% | 2.07% | yes |
 | bod_threshold_short (own) | 0.75 to 1.02 V | 0.876 V | 0.915 V | 0.824 V | yes |
-| hold_drift (own) | at most 5 mV | 5.9e-06 mV | 3.1e-07 mV | 2.4e-06 mV | yes |
-| dip_timing_early (own) | at most 0.01 ms | 0 ms | 0 ms | 0 ms | yes |
-| dip_timing_redo (own) | at least 0.4 ms | 1.794 ms | 2.441 ms | 1.125 ms | yes |
+| hold_drift (own) | at most 5 mV | 2.3e-05 mV | 5.9e-05 mV | 6.2e-06 mV | yes |
+| dip_timing_early (own) | at most 0.01 ms | 0 ms | 4.8e-05 ms | 0 ms | yes |
+| dip_timing_redo (own) | at least 0.4 ms | 1.794 ms | 2.442 ms | 1.125 ms | yes |
 
 ![Long-range power-up at tt](doc/power_up_long_tt.png)
 
-The plot is `make sim`'s run of `power_up_long` at tt: the release comes
-14.93 ms after the source passes 1.08 V, and 37.2 us after the trigger's
-output switched, which is the qualification delay.
+The plot is `make sim`'s run of `power_up_long` at tt on commit 780c4c9: the
+release comes 14.93 ms after the source passes 1.08 V, and 37.2 us after the
+trigger's output switched, which is the qualification delay.
 
 ## Use
 
