@@ -162,7 +162,7 @@ def generator_ratio(wave, instant, reference=None):
     drop = [supply - gate for supply, gate in zip(signal(wave, "vddm"), signal(wave, "nb"))]
     settled = drop[-1] if reference is None else value_at(time, drop, reference)
     if settled <= 0:
-        raise MeasureError("the generator carries no current at the end of the run")
+        raise MeasureError("the generator carries no current at its reference time")
     return value_at(time, drop, instant) / settled
 
 
@@ -210,9 +210,8 @@ def ramp_slow(waves, vdd, long_range=True):
     }
     if long_range:
         start = reaches(time, source, START_LEVEL)
-        ramp_end = reaches(time, source, max(source) - REACH_TOLERANCE)
         figures["after_ms"] = (release_time(wave, vdd, 0.0) - start) * 1e3
-        figures["start_ratio"] = generator_ratio(wave, ramp_end + 1e-3, fall)
+        figures["start_ratio"] = generator_ratio(wave, top + 1e-3, fall)
     return figures
 
 

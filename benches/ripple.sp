@@ -16,10 +16,11 @@ RRNG range 0 1k
 
 * The 20 us of 100 MHz take about 50 steps a period at the project's reltol of
 * 1e-4. RESET_N's share of the supply needs far less, so this bench relaxes
-* reltol and the truncation error. Over the first 2 us of ripple at tt, trtol
-* 50 takes 787 time points where trtol 20 takes 1,462, and RESET_N's lowest
-* share is 97.47% against 97.45%. Over the whole 20 us at tt, solved with
-* KLU, it read 97.33% against 97.45% at trtol 20 with Sparse.
+* reltol and the truncation error. In schematic runs at tt, restarted for the
+* first 2 us of ripple, trtol 50 takes 787 time points where trtol 20 takes
+* 1,462, and RESET_N's lowest share is 97.47% against 97.45%. Over the whole
+* 20 us (signoff sim at tt, solved with KLU) it read 97.33% against 97.45% at
+* trtol 20 with Sparse in the CI run of 84bf46e.
 * abstol stays at 1e-15, as the 100 pA timing current needs.
 .option reltol=1e-3 trtol=50
 

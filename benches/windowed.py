@@ -520,9 +520,6 @@ def simulate(folder, name, template, scale=1.0, report=sys.stderr, start=None, k
     write_window(folder, windows)
     # the first pass saves every vector, and the later ones only its circuit nodes
     nodes = None
-    # KLU, as Sparse spends about 10 s factoring the diverged matrices of a
-    # stop. KLU failed to pass some supply edges that Sparse passes, so a pass
-    # that refines a stop runs with Sparse.
     klu = True
     # a deck may run its quiet start to a settling time first, so that a late
     # find there does not repeat the costly part that follows
@@ -583,9 +580,11 @@ def simulate(folder, name, template, scale=1.0, report=sys.stderr, start=None, k
             remove(raw for _, _, raw, _ in segments)
             return number
         added = [(t - BEFORE, t + AFTER, step) for t, _ in missed]
-        klu = not (stopped is not None and covered(stopped, windows, 0.0))
+        klu = True
         if stopped is not None:
             if covered(stopped, windows, 0.0):
+                # the refining pass solves with Sparse
+                klu = False
                 finer = finest_step(stopped, windows) / 4
                 if finer < FINEST_STEP * scale:
                     raise Stopped(f"{name}: stopped at {stopped * 1e3:.6g} ms inside a window of "

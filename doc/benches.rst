@@ -392,5 +392,6 @@ pass's state, the spec check took 103 minutes and its logs summed to 62,354 s
 (the ``dip_timing`` share of that sum was too high, see the design failures),
 and in that of 84bf46e, with restarts but before the cheaper stops and
 shorter windows, 39 minutes and 16,347 s. In the supply ramp's window of
-``brownout`` at tt a time point of the 563-transistor macro costs about 8 ms
-of CPU, 2.4 Newton iterations of 3.5 ms each.
+``brownout`` at tt (a schematic run of seed 2's first pass to 140 us) a time
+point of the 563-transistor macro cost about 8 ms of CPU, 2.4 Newton
+iterations of 3.5 ms each.

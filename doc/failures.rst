@@ -251,10 +251,11 @@ of ``.ci/run`` (spec check 37.5 minutes, 15,676 s of CPU in 156 runs), and
 that of commit 84bf46e 40 minutes (39 and 16,347 s), still over the
 30-minute aim; see the benches page.
 
-The stops themselves were costly. In ``brownout`` at tt (seed 4) the pass
-from zero to the stop at the end of the clear took 35.5 s of CPU, and 19.5 s
-when it ended 4 us before the stop: ngspice's default solver here, Sparse 1.3,
-spent 12 s factoring the diverged matrices of the step cuts. With KLU the
+The stops themselves were costly. In a schematic run of ``brownout`` at tt
+(seed 4) the pass from zero to the stop at the end of the clear took 35.5 s
+of CPU, and 19.5 s when it ended 4 us before the stop: ngspice's default
+solver here, Sparse 1.3, spent 12 s factoring the diverged matrices of the
+step cuts. With KLU the
 same kind of stop factored in under half a second. KLU cannot hold a node at
 its ``.ic`` voltage when the node has no element of its own on the matrix
 diagonal ("KLU mode cannot create a new element"), which is the case for the
