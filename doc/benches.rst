@@ -171,7 +171,10 @@ top.
 
 In that run the spec check took 1,642 s of wall time, 27 minutes, on 8
 cores, the planted fault 78 s more, and the whole of ``.ci/run`` 28 minutes
-51 seconds, under the 30-minute aim by about a minute. ``brownout`` with its
+51 seconds, under the 30-minute aim by about a minute. The CI run of
+ce245ba, with the same figures, took 29 minutes 43 seconds (spec check
+1,695 s, 12,737 s of CPU), so the margin varies by about a minute between
+runs and is nearly gone. ``brownout`` with its
 93 runs took 44% of the CPU time. The ``ripple`` runs, whose row comes late
 in the specification's order, started 18 to 20 minutes into the spec check,
 and the one at fast ended last, at 27.4 minutes.

@@ -294,4 +294,5 @@ and 0.718 V at tt, slow and fast against 0.810, 0.898 and 0.719 V).
 
 The CI run of 780c4c9 then took 28 minutes 51 seconds for the whole of
 ``.ci/run`` (spec check 27 minutes, 12,305 s of CPU in 156 runs), under the
-30-minute aim by about a minute; see the benches page.
+30-minute aim by about a minute, and that of ce245ba 29 minutes 43 seconds;
+see the benches page.

@@ -42,8 +42,11 @@ made on a fresh clone of commit 780c4c9 on 2026-12-26, with an empty HOME on
 8 cores. Its verdict was SIGNOFF OPEN: everything that failed is on the open
 list, `signoff/pending`, and the planted fault was caught. `.ci/run` ended
 '77 passed, 0 failed' after 28 minutes 51 seconds, against the 30 it aims at
-(the CPU time of each bench is on the benches page). Nothing here is signed
-off, and nothing is from an extracted layout, because there is no layout yet.
+(the CPU time of each bench is on the benches page). The CI run of ce245ba,
+after review mends that changed no figure, gave the same figures and took
+29 minutes 43 seconds, so the aim is met with well under a minute to spare.
+Nothing here is signed off, and nothing is from an extracted layout, because
+there is no layout yet.
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
