@@ -287,6 +287,59 @@ def dip(waves, vdd):
     }
 
 
+SAG_BOTTOM = 0.70
+LOW_SPAN = 10e-3
+
+
+def sag(waves, vdd):
+    """Supply where TRIP rises on the slow sag, and RESET_N over the last 10 ms at the bottom."""
+    wave = waves["wave"]
+    time, source, supply = signal(wave, "time"), signal(wave, "vsrc"), signal(wave, "vddm")
+    top = reaches(time, source, max(source) - REACH_TOLERANCE)
+    fall = falls_below(time, source, max(source) - 1e-3, top)
+    released_before(wave, fall)
+    bottom = falls_below(time, source, SAG_BOTTOM + 1e-3, fall)
+    if time[-1] - bottom < LOW_SPAN:
+        raise MeasureError(f"the run ends {1e3 * (time[-1] - bottom):.3g} ms after the sag's bottom, "
+                           f"{1e3 * LOW_SPAN:g} ms needed")
+    trip = ratio(signal(wave, "trip"), supply)
+    if value_at(time, trip, fall) >= 0.5:
+        raise MeasureError("TRIP is high before the sag")
+
+    # A detector that never trips reads as the bottom of the sag, so that the row fails.
+    try:
+        threshold = value_at(time, supply, crossing(time, trip, 0.5, True, fall, "TRIP over VDD"))
+    except MeasureError:
+        threshold = SAG_BOTTOM
+    share = ratio(signal(wave, "reset_n"), supply)
+    return {
+        "threshold_v": threshold,
+        "low_pct": 100 * extreme(time, share, time[-1] - LOW_SPAN, time[-1]),
+    }
+
+
+def collapse(waves, vdd):
+    """Duration from the supply's return after a deep collapse to RESET_N's release."""
+    wave = waves["wave"]
+    time, source, supply = signal(wave, "time"), signal(wave, "vsrc"), signal(wave, "vddm")
+    top = reaches(time, source, max(source) - REACH_TOLERANCE)
+    begin = falls_below(time, source, max(source) - 1e-3, top)
+    released_before(wave, begin)
+    bottom = min(value for t, value in zip(time, source) if t >= begin)
+    recovered = reaches(time, source, START_LEVEL, falls_below(time, source, bottom + 1e-3, begin))
+
+    # RESET_N only follows the supply down during the collapse, so the reset
+    # is judged after the recovery. A RESET_N that stays above half of VDD from
+    # there on means the macro was never reset, and that reads as a duration
+    # of 0, which fails the row.
+    share = ratio(signal(wave, "reset_n"), supply)
+    low = next((t for t, value in zip(time, share) if t >= recovered and value < 0.5), None)
+    if low is None:
+        return {"duration_ms": 0.0}
+    again = crossing(time, share, 0.5, True, low, "RESET_N over VDD")
+    return {"duration_ms": (again - recovered) * 1e3}
+
+
 IQ_SPAN = 2e-3
 
 
@@ -328,6 +381,8 @@ BENCHES = {
     "hold": (hold, {"wave": "hold/wave"}, {}),
     "dip_long": (dip, {"wave": "dip_long/wave"}, {}),
     "dip_short": (dip, {"wave": "dip_short/wave"}, {}),
+    "sag": (sag, {"wave": "sag/wave"}, {}),
+    "collapse": (collapse, {"wave": "collapse/wave"}, {}),
     "iq": (iq, {"wave": "iq/wave"}, {}),
     "leakage": (leakage, {"sweep": "sweep"}, {}),
     "ripple": (ripple, {"wave": "ripple/wave"}, {}),

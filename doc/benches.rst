@@ -12,11 +12,12 @@ source in the long range, to ground in the short range), and RESET_N drives
 one sg13g2_buf_4 input and 200 fF. Times that start at 1.08 V are taken from
 the ideal source's waveform. Each macro bench has one largest step, the same
 at every corner and seed (50 us in the benches with long quiet stretches:
-``power_up_long``, ``ramp_slow_long``, ``dip_long`` and ``hold``; 2 us in
+``power_up_long``, ``ramp_slow_long``, ``dip_long``, ``hold`` and ``sag``; 2 us in
 ``power_up_short``; 10 us in the others), and ends shortly after its last event: the
-power-up benches stop once RESET_N is up, ``brownout`` once TRIP has risen on
-the fall, and ``brownout_short`` and the slow-ramp benches once TRIP has
-fallen again on the way up.
+power-up benches and ``collapse`` stop once RESET_N is up, ``brownout`` once
+TRIP has risen on the fall, and ``brownout_short`` and the slow-ramp benches
+once TRIP has fallen again on the way up. ``sag`` runs to the end of its hold,
+because its low figure is read there.
 
 Every macro bench starts from a power-up, because the macro's operating point
 does not converge (see the design failures). Benches that need the released
@@ -134,6 +135,17 @@ Macro benches
        follows. Time to RESET_N below 10% of VDD, the detector's trip time,
        the clear's length after the supply recovers, TNODE's distance from
        VDD when the clear ends, and the duration from the recovery.
+   * - ``sag``
+     - Short-range power-up, then from 4 ms down at 0.05 V/ms to 0.70 V,
+       held there for 20 ms. The macro's supply where TRIP rises through half
+       of it (0.70 V when it never does), and the highest RESET_N over the
+       last 10 ms as a share of that supply.
+   * - ``collapse``
+     - Short-range power-up, then the supply at 0.3 V for 20 us from 4 ms,
+       with 10 ns edges, until RESET_N is up again. During the collapse
+       RESET_N can only follow the supply down, so the reset is judged after
+       the source is back at 1.08 V. The figure is the duration from there,
+       or 0 when RESET_N never falls below half of VDD again.
    * - ``iq``
      - Short-range power-up, RANGE high at 3.5 ms, the supply current
        averaged over the last 2 ms of the 6.5 ms run.

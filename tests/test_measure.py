@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 
@@ -389,3 +390,161 @@ def test_iq_needs_the_release(tmp_path):
     write_wave(str(tmp_path), "iq/wave", iq_wave(5e-3))
     with pytest.raises(measure.MeasureError, match="not released"):
         measure.figures("iq", str(tmp_path), 1.2)
+
+
+def sag_wave(vdd, trip_at=None, reset_high=False, hold=20e-3):
+    """Released from the start, falls at 0.05 V/ms from 4 ms to 0.70 V and holds there.
+
+    TRIP rises once the supply drops below trip_at (never when None), and
+    RESET_N follows the supply until then. With reset_high it follows the
+    supply throughout.
+    """
+    bottom_at = 4e-3 + (vdd - 0.7) * 20e-3
+    stop = bottom_at + hold
+    time = [index * 10e-6 for index in range(int(round(stop / 10e-6)) + 1)]
+    source, trip, reset = [], [], []
+    for t in time:
+        v = vdd if t < 4e-3 else max(0.7, vdd - (t - 4e-3) * 50)
+        tripped = trip_at is not None and t >= 4e-3 and v < trip_at
+        source.append(v)
+        trip.append(v if tripped else 0.0)
+        reset.append(v if reset_high or not tripped else 0.01)
+    # the macro's supply sits 5 mV under the source
+    return {"time": time, "v(vsrc)": source, "v(vddm)": [v - 5e-3 for v in source], "v(reset_n)": reset,
+            "trip": trip}
+
+
+@pytest.mark.parametrize("vdd", [1.08, 1.32])
+def test_sag_threshold_and_low(tmp_path, vdd):
+    write_wave(str(tmp_path), "sag/wave", sag_wave(vdd, trip_at=0.8))
+    result = measure.figures("sag", str(tmp_path), vdd)
+    # the macro's supply, not the source
+    assert result["threshold_v"] == pytest.approx(0.795, abs=1e-3)
+    assert result["low_pct"] == pytest.approx(100 * 0.01 / 0.695, rel=1e-3)
+
+
+def test_sag_never_tripped_reads_the_bottom(tmp_path):
+    write_wave(str(tmp_path), "sag/wave", sag_wave(1.32, reset_high=True))
+    result = measure.figures("sag", str(tmp_path), 1.32)
+    assert result["threshold_v"] == 0.70
+    assert result["low_pct"] == pytest.approx(100 * 0.7 / 0.695, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sag_low_takes_the_highest_share(tmp_path, order):
+    wave = sag_wave(1.2, trip_at=0.9)
+    end = wave["time"][-1]
+    pulses = [(end - 8e-3, 0.05), (end - 3e-3, 0.2)][::order]
+    wave["v(reset_n)"] = [next((height for at, height in pulses if at <= t < at + 50e-6), r)
+                          for t, r in zip(wave["time"], wave["v(reset_n)"])]
+    write_wave(str(tmp_path), "sag/wave", wave)
+    assert measure.figures("sag", str(tmp_path), 1.2)["low_pct"] == pytest.approx(100 * 0.2 / 0.695, rel=1e-3)
+
+
+def test_sag_low_ignores_the_trip_before_the_last_10_ms(tmp_path):
+    # RESET_N high until 12 ms before the end, when TRIP rises late in the hold
+    wave = sag_wave(1.2, trip_at=0.9)
+    end = wave["time"][-1]
+    wave["v(reset_n)"] = [v if t < end - 12e-3 else 0.01 for t, v in zip(wave["time"], wave["v(vddm)"])]
+    write_wave(str(tmp_path), "sag/wave", wave)
+    assert measure.figures("sag", str(tmp_path), 1.2)["low_pct"] == pytest.approx(100 * 0.01 / 0.695, rel=1e-3)
+
+
+def test_sag_needs_10_ms_at_the_bottom(tmp_path):
+    write_wave(str(tmp_path), "sag/wave", sag_wave(1.2, trip_at=0.8, hold=8e-3))
+    with pytest.raises(measure.MeasureError, match="after the sag's bottom"):
+        measure.figures("sag", str(tmp_path), 1.2)
+
+
+def test_sag_needs_the_released_state(tmp_path):
+    wave = sag_wave(1.2, trip_at=0.8)
+    wave["v(reset_n)"] = [0.0 for _ in wave["time"]]
+    write_wave(str(tmp_path), "sag/wave", wave)
+    with pytest.raises(measure.MeasureError, match="not released"):
+        measure.figures("sag", str(tmp_path), 1.2)
+
+
+def test_sag_needs_trip(tmp_path):
+    wave = sag_wave(1.2, trip_at=0.8)
+    del wave["trip"]
+    write_wave(str(tmp_path), "sag/wave", wave)
+    with pytest.raises(measure.MeasureError, match="trip"):
+        measure.figures("sag", str(tmp_path), 1.2)
+
+
+def test_sag_garbled_wave_fails(tmp_path):
+    os.makedirs(tmp_path / "sag")
+    shutil.copyfile(os.path.join(CASES, "garbled_wave.txt"), tmp_path / "sag" / "wave.txt")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.figures("sag", str(tmp_path), 1.2)
+
+
+def collapse_wave(vdd, low_after=None, release_after=None, start=1e-3):
+    """Released from the start; 20 us at 0.3 V with 10 ns edges at start.
+
+    RESET_N follows the supply, except that it is low from low_after to
+    release_after (to the end when None), both counted from the source's
+    return to 1.08 V.
+    """
+    edges = [start, start + 10e-9, start + 20.01e-6, start + 20.02e-6]
+    recover = edges[2] + 10e-9 * (1.08 - 0.3) / (vdd - 0.3)
+    marks = list(edges) + [recover]
+    for after in (low_after, release_after):
+        if after is not None:
+            marks += [recover + after - 1e-9, recover + after]
+    time = sorted(set([index * 2e-6 for index in range(2500)] + marks))
+    source, reset = [], []
+    for t in time:
+        if t < start:
+            v = vdd
+        elif t < edges[1]:
+            v = vdd - (vdd - 0.3) * (t - start) / 10e-9
+        elif t < edges[2]:
+            v = 0.3
+        elif t < edges[3]:
+            v = 0.3 + (vdd - 0.3) * (t - edges[2]) / 10e-9
+        else:
+            v = vdd
+        source.append(v)
+        low = low_after is not None and recover + low_after <= t and (
+            release_after is None or t < recover + release_after)
+        reset.append(0.0 if low else v)
+    return {"time": time, "v(vsrc)": source, "v(vddm)": source, "v(reset_n)": reset,
+            "tnode": source, "clr": [0.0] * len(time), "trip": [0.0] * len(time)}
+
+
+@pytest.mark.parametrize("vdd", [1.08, 1.32])
+def test_collapse_duration_from_the_return(tmp_path, vdd):
+    write_wave(str(tmp_path), "collapse/wave", collapse_wave(vdd, 2e-6, 1.5e-3))
+    assert measure.figures("collapse", str(tmp_path), vdd)["duration_ms"] == pytest.approx(1.5, rel=1e-3)
+
+
+def test_collapse_short_redo_is_reported(tmp_path):
+    # RESET_N low for 80 us after the return, then up: a short figure, not 0
+    write_wave(str(tmp_path), "collapse/wave", collapse_wave(1.08, 1e-6, 80e-6))
+    assert measure.figures("collapse", str(tmp_path), 1.08)["duration_ms"] == pytest.approx(0.08, rel=1e-3)
+
+
+def test_collapse_never_reset_reads_zero(tmp_path):
+    # RESET_N follows the supply down and up again
+    write_wave(str(tmp_path), "collapse/wave", collapse_wave(1.2))
+    assert measure.figures("collapse", str(tmp_path), 1.2)["duration_ms"] == 0.0
+
+
+def test_collapse_without_release_fails(tmp_path):
+    write_wave(str(tmp_path), "collapse/wave", collapse_wave(1.2, 1e-6))
+    with pytest.raises(measure.MeasureError, match="RESET_N"):
+        measure.figures("collapse", str(tmp_path), 1.2)
+
+
+def test_collapse_needs_the_released_state(tmp_path):
+    wave = collapse_wave(1.2, 1e-6, 1.5e-3)
+    wave["v(reset_n)"] = [0.0 if t < 1.5e-3 else r for t, r in zip(wave["time"], wave["v(reset_n)"])]
+    write_wave(str(tmp_path), "collapse/wave", wave)
+    with pytest.raises(measure.MeasureError, match="not released"):
+        measure.figures("collapse", str(tmp_path), 1.2)
+
+
+def test_collapse_missing_wave_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no waveform"):
+        measure.figures("collapse", str(tmp_path), 1.2)
