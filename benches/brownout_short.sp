@@ -3,15 +3,17 @@ Aitset brown-out threshold, short range, 1 V/ms fall
 * 100 us ramp from zero, held to tfall (at least 0.98 ms, where the clear has
 * ended: near 0.35 ms at tt, 0.52 ms at slow), down to 0.5 V at 1 V/ms so
 * that the bottom falls at 1.8 ms at every corner, 0.1 ms at the bottom, then
-* up at 5 V/ms through the forced points of 1.94 to 2.02 ms (0.7 to 1.1 V).
+* up at 1 V/ms through the forced points of 2.2 to 2.5 ms (0.8 to 1.1 V). The
+* rise is as slow as the fall, because the comparator takes a few
+* microseconds to turn, which at 5 V/ms lifted the rising threshold 25 mV.
 * The thresholds are the detector's decisions, TRIP through half the
 * supply; the dip benches hold RESET_N's response to them.
 .param tbottom=1.8m
 .param tfall={tbottom - (vdd - 0.5)*1m}
-.param ttop={tbottom + 0.1m + (vdd - 0.5)*0.2m}
+.param ttop={tbottom + 0.1m + (vdd - 0.5)*1m}
 VSRC vsrc 0 PWL(0 0 10u 0 110u {vdd} {tfall} {vdd} {tbottom} 0.5 {tbottom + 0.1m} 0.5 {ttop} {vdd})
 * forced points from 30u to 130u
-* forced points from 1.94m to 2.02m
+* forced points from 2.2m to 2.5m
 RSUP vsrc vddm 1
 * RANGE strapped to ground through 1 kOhm
 RRNG range 0 1k

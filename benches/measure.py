@@ -166,6 +166,17 @@ def generator_ratio(wave, instant, reference=None):
     return value_at(time, drop, instant) / settled
 
 
+def reference_ratio(wave, instant, reference=None):
+    """The detector's reference VR at instant over its value at reference, by default the end of the run.
+
+    VR sits near 0.65 V once its bias runs and sinks towards VSS while the bias is starved."""
+    time, level = signal(wave, "time"), signal(wave, "vr")
+    settled = level[-1] if reference is None else value_at(time, level, reference)
+    if settled <= 0:
+        raise MeasureError("the detector's reference reads no voltage at its reference time")
+    return value_at(time, level, instant) / settled
+
+
 def power_up(waves, vdd, long_range=True):
     """Duration from the source passing 1.08 V, RESET_N over the ramp, and the qualification."""
     wave = waves["wave"]
@@ -182,6 +193,7 @@ def power_up(waves, vdd, long_range=True):
     }
     if long_range:
         figures["start_ratio"] = generator_ratio(wave, ramp_end + 1e-3)
+        figures["ref_start_ratio"] = reference_ratio(wave, ramp_end + 1e-3)
     return figures
 
 
@@ -212,6 +224,7 @@ def ramp_slow(waves, vdd, long_range=True):
         start = reaches(time, source, START_LEVEL)
         figures["after_ms"] = (release_time(wave, vdd, 0.0) - start) * 1e3
         figures["start_ratio"] = generator_ratio(wave, top + 1e-3, fall)
+        figures["ref_start_ratio"] = reference_ratio(wave, top + 1e-3, fall)
     return figures
 
 

@@ -18,16 +18,17 @@ CWIRE reset_n 0 200f
 .csparam released={0.9*vdd}
 
 .control
-save vsrc vddm reset_n xdut.nb xdut.tnode xdut.clr xdut.good xdut.xbod.trip xdut.xschmitt.sout xdut.xschmitt.lq
+save vsrc vddm reset_n xdut.nb xdut.xbod.vr xdut.tnode xdut.clr xdut.good xdut.xbod.trip xdut.xschmitt.sout xdut.xschmitt.lq
 stop when v(reset_n) > $&released
 tran 50u 42m 0 50u
 let nb = v(xdut.nb)
+let vr = v(xdut.xbod.vr)
 let tnode = v(xdut.tnode)
 let fired = v(xdut.xschmitt.sout)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata wave.txt v(vsrc) v(vddm) v(reset_n) nb tnode fired
+wrdata wave.txt v(vsrc) v(vddm) v(reset_n) nb vr tnode fired
 wrdata switch.txt v(vddm) v(reset_n) fired v(xdut.xschmitt.lq)
 .endc
 .end

@@ -28,10 +28,11 @@ CWIRE reset_n 0 200f
 .csparam top={ttop + 0.5m}
 
 .control
-save vsrc vddm reset_n xdut.nb xdut.clr xdut.good xdut.xbod.trip xdut.xschmitt.sout xdut.xschmitt.lq
+save vsrc vddm reset_n xdut.nb xdut.xbod.vr xdut.clr xdut.good xdut.xbod.trip xdut.xschmitt.sout xdut.xschmitt.lq
 stop when time > $&bottom when v(xdut.xbod.trip) < $&low
 tran 50u $&top 0 50u
 let nb = v(xdut.nb)
+let vr = v(xdut.xbod.vr)
 let trip = v(xdut.xbod.trip)
 let fired = v(xdut.xschmitt.sout)
 * TRIP is watched from the fall on
@@ -39,7 +40,7 @@ let trip_late = trip * (time gt $&fall)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata wave.txt v(vsrc) v(vddm) v(reset_n) nb trip
+wrdata wave.txt v(vsrc) v(vddm) v(reset_n) nb vr trip
 wrdata switch.txt v(vddm) v(reset_n) fired v(xdut.xschmitt.lq) trip_late
 .endc
 .end

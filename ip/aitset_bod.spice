@@ -1,4 +1,4 @@
-* aitset_bod: brown-out detector, held reference and sense PMOS
+* aitset_bod: brown-out detector, a fraction of VDD against a held reference
 
 .subckt aitset_bod VDD VSS NB NG3H GOOD CLR CLRN
 
@@ -8,80 +8,64 @@
 XPLN PL NB VSS VSS aitset_n1
 XPL PL PL VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* reference, 10 nA into a 0.15/640 um NMOS diode (32 devices of 0.15/20)
-* Strong inversion, so at ff the larger current offsets the lower threshold
-* (VR 0.62 V tt, 0.60 V ss, 0.68 V ff).
-XRS VR PL VDD VDD sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XR1 VR VR r1 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR2 r1 VR r2 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR3 r2 VR r3 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR4 r3 VR r4 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR5 r4 VR r5 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR6 r5 VR r6 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR7 r6 VR r7 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR8 r7 VR r8 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR9 r8 VR r9 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR10 r9 VR r10 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR11 r10 VR r11 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR12 r11 VR r12 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR13 r12 VR r13 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR14 r13 VR r14 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR15 r14 VR r15 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR16 r15 VR r16 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR17 r16 VR r17 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR18 r17 VR r18 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR19 r18 VR r19 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR20 r19 VR r20 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR21 r20 VR r21 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR22 r21 VR r22 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR23 r22 VR r23 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR24 r23 VR r24 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR25 r24 VR r25 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR26 r25 VR r26 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR27 r26 VR r27 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR28 r27 VR r28 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR29 r28 VR r29 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR30 r29 VR r30 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR31 r30 VR r31 VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XR32 r31 VR VSS VSS sg13_lv_nmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* one-way copy onto the hold node
-XT tail NB VSS VSS aitset_n1
-XM1 G VR tail VSS sg13_lv_nmos w=1u l=4u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XM2 X VH tail VSS sg13_lv_nmos w=1u l=4u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XM3 X X VDD VDD sg13_lv_pmos w=0.5u l=4u as=0.170p ad=0.170p ps=1.68u pd=1.68u
-XM4 G X VDD VDD sg13_lv_pmos w=0.5u l=4u as=0.170p ad=0.170p ps=1.68u pd=1.68u
-XMC VH G VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* 20 fF from VDD keeps MC's gate-source voltage through supply steps, so the
-* copy neither charges VH after a dip nor follows ripple.
-XCG VDD G cap_cmim w=3.6u l=3.6u
-
-* hold, 1.4 pF, drooped 0.07 mV/us by the n3 sink
-XCH VH VSS cap_cmim w=30.5u l=30.5u
-XSH VH NG3H VSS VSS aitset_n3
+* reference VR, and VH, its copy held on 1.4 pF
+XREF VDD VSS VR aitset_bodref
+XHOLD VDD VSS VR NB NG3H VH VH aitset_bodhold
 
 * hold-valid clamp
-* XQV holds VS low until VH passes about 0.35 V, because the sense PMOS would
-* read good from 0.25 V. The pull-up conducts only while H is low.
+* XQV holds VS low until VH passes about 0.35 V, because the comparator reads
+* good against a VH that has not come up yet. The pull-up conducts only while
+* H is low.
 XQP1 q1 H VDD VDD sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XQP2 VHN VH q1 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XQN VHN VH VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XQV VS VHN VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Two small devices in series, as a wide one leaked nanoamperes out of VS at
+* fast and 70 C and moved the threshold 40 mV.
+XQV1 VS VHN qv VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XQV2 qv VHN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * 10 fF from VDD takes VHN up with the ramp, as the pull-up carries only
 * picoamperes at 0.3 V and slow.
 XQC VDD VHN cap_cmim w=2.6u l=2.6u
 
-* sense
-* Weak inversion against 5 nA, so doubling the sink gives 21 to 28 mV of
-* hysteresis at every corner.
-XS VS VH VDD VDD sg13_lv_pmos w=0.45u l=1.5u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XK1 VS NB k1 VSS aitset_n1
-XK2 k1 NB VSS VSS aitset_n1
+* divider, 38.1 segments of 0.5/190 um rhigh (about 20 Mohm), drawn as segments
+* The threshold is VH x 37.5/28 while good and VH x 38.1/28 while tripped,
+* whatever rhigh's corner and temperature.
+XT1 VDD t1 VSS rhigh w=0.5u l=1805u
+XTH t1 VDIV VSS rhigh w=0.5u l=114u
+XB VDIV VSS VSS rhigh w=0.5u l=5320u
 
-* hysteresis, a second sink while TRIP is high
-XKS VS TRIP h0 VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XK3 h0 NB h1 VSS aitset_n1
-XK4 h1 NB VSS VSS aitset_n1
+* hysteresis, 0.6 segment shorted while TRIP is low
+* 14 mV at rest. A 1 V/ms fall and rise add about 13 mV: the held gate droops
+* 4 mV over the fall, and the decision lags the supply by about 4 us.
+XHY t1 TRIP VDIV VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* comparator, mirrored to a full-swing output VS, high while VDIV > VH
+* 20 nA tail, so the output settles within a few microseconds
+XCT1 ct NB VSS VSS aitset_n1
+XCT2 ct NB VSS VSS aitset_n1
+XC1 p1 VDIV ct VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XC2 p2 VH ct VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XC3 p1 p1 VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XC4 p2 p2 VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XC5 VS p1 VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XC6 n1 p2 VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XC7 n1 n1 VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XC8 VS n1 VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* power-loss flag
+* PF follows VDD through 40 um of PMOS channel, about 1.5 us. A collapse
+* leaves it near 0.45 V, and after the recovery PFN empties H and holds VS
+* low until PF is back above mid-supply. 100 ns dips to 0.7 V move it 20 mV.
+XPF1 VDD VSS pf1 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPF2 pf1 VSS pf2 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPF3 pf2 VSS pf3 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPF4 pf3 VSS PF VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCPF PF VSS cap_cmim w=12u l=12u
+XPI1 PFN PF VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPI2 PFN PF VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XPV1 VS PFN pv VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPV2 pv PFN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XPH H PFN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * sense inverter, switching above mid-supply to shorten the filter at slow
 XI1P VSN VS VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -158,15 +142,18 @@ XG2N GOOD CLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u 
 CW_VS VS VSS 2f
 CW_VSN VSN VSS 1f
 CW_TRIP TRIP VSS 2f
-CW_VH VH VSS 2f
-CW_VR VR VSS 2f
 CW_H H VSS 1f
 CW_HD HD VSS 1f
 CW_HE HE VSS 1f
 CW_TN TN VSS 1f
-CW_G G VSS 1f
 CW_VHN VHN VSS 1f
 CW_PL PL VDD 2f
 CW_F F VSS 1f
+CW_VDIV VDIV VSS 2f
+CW_P1 p1 VDD 1f
+CW_P2 p2 VDD 1f
+CW_N1 n1 VSS 1f
+CW_CT ct VSS 1f
+CW_PFN PFN VSS 1f
 
 .ends aitset_bod

@@ -34,8 +34,10 @@ def power_up_wave(vdd, release, steps=4000, stop=20e-3, qualification=30e-6, bum
     reset = [vdd if t > release else (bump if 60e-6 <= t <= 61e-6 else 0.0) for t in time]
     fired = [vdd if t > fired_at else 0.0 for t in time]
     gate = [0.35 * min(1.0, s / 0.5) for s in source]
+    # the detector's reference settles 2 ms into the run
+    reference = [0.65 * min(1.0, t / 2e-3) for t in time]
     return {"time": time, "v(vsrc)": source, "v(vddm)": source, "v(reset_n)": reset, "nb": gate,
-            "fired": fired}
+            "vr": reference, "fired": fired}
 
 
 # readers
@@ -128,6 +130,8 @@ def test_power_up_figures(tmp_path, vdd):
     start = 10e-6 + 100e-6 * min(1.0, 1.08 / vdd)
     assert result["duration_ms"] == pytest.approx((13e-3 - start) * 1e3, rel=1e-4)
     assert result["start_ratio"] == pytest.approx(1.0)
+    # 1 ms after the ramp's end at 110 us, against its settled value
+    assert result["ref_start_ratio"] == pytest.approx(1.11 / 2.0, rel=1e-3)
     assert result["low_pct"] == pytest.approx(100 * 0.06 / vdd, rel=1e-3)
     assert result["qual_us"] == pytest.approx(30.0, abs=0.01)
 
@@ -138,6 +142,14 @@ def test_power_up_qualification_takes_the_last_firing(tmp_path):
     wave["fired"] = [1.2 if 80e-6 < t < 100e-6 else f for t, f in zip(wave["time"], wave["fired"])]
     write_wave(str(tmp_path), "power_up_short/wave", wave)
     assert measure.figures("power_up_short", str(tmp_path), 1.2)["qual_us"] == pytest.approx(40.0, abs=0.01)
+
+
+def test_power_up_without_reference_fails(tmp_path):
+    wave = power_up_wave(1.2, 13e-3)
+    wave["vr"] = [0.0 for _ in wave["time"]]
+    write_wave(str(tmp_path), "power_up_long/wave", wave)
+    with pytest.raises(measure.MeasureError):
+        measure.figures("power_up_long", str(tmp_path), 1.2)
 
 
 def test_power_up_without_release_fails(tmp_path):
@@ -267,7 +279,7 @@ def slow_ramp_wave(release, first_rise=0.85, rise=0.9, fall=0.88):
     way up, and RESET_N leaks up to 0.2 V once the supply passes 0.95 V on the ramp.
     """
     steps = 60000
-    wave = {"time": [], "v(vsrc)": [], "v(vddm)": [], "v(reset_n)": [], "nb": [], "trip": []}
+    wave = {"time": [], "v(vsrc)": [], "v(vddm)": [], "v(reset_n)": [], "nb": [], "vr": [], "trip": []}
     for index in range(steps + 1):
         t = 54e-3 * index / steps
         if t < 52.1e-3:
@@ -284,7 +296,8 @@ def slow_ramp_wave(release, first_rise=0.85, rise=0.9, fall=0.88):
         else:
             reset = 0.0 if t >= 52.1e-3 and v < 1.1 else v
         for name, value in (("time", t), ("v(vsrc)", v), ("v(vddm)", v), ("v(reset_n)", reset),
-                            ("nb", 0.3 * v if t < 52.8e-3 else 0.6 * v), ("trip", v if low else 0.0)):
+                            ("nb", 0.3 * v if t < 52.8e-3 else 0.6 * v),
+                            ("vr", min(0.65, 0.65 * t / 20e-3) if t < 52.8e-3 else 0.3), ("trip", v if low else 0.0)):
             wave[name].append(value)
     return wave
 
@@ -298,6 +311,8 @@ def test_ramp_slow_window_ends_at_rising_threshold_after_the_fall(tmp_path):
     assert result["after_ms"] == pytest.approx(25 - 9, abs=0.01)
     # the generator against its current just before the fall, not after the rise
     assert result["start_ratio"] == pytest.approx(1.0, abs=1e-3)
+    # the reference 1 ms after the ramp's end at 10 ms, against its value before the fall
+    assert result["ref_start_ratio"] == pytest.approx(11 / 20, rel=1e-3)
 
 
 def test_ramp_slow_needs_the_release_before_the_fall(tmp_path):
