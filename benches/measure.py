@@ -276,15 +276,21 @@ def hold(waves, vdd):
     return {"vh_drift_mv": 1e3 * abs(late - early), "vh_v": late}
 
 
-def dip(waves, vdd):
-    """RESET_N's fall after the dip's start, and the duration after the supply recovers."""
-    wave = waves["wave"]
-    time, source, supply = signal(wave, "time"), signal(wave, "vsrc"), signal(wave, "vddm")
+def disturbance(wave):
+    """When the source leaves its top with the macro released, and when it is back at 1.08 V."""
+    time, source = signal(wave, "time"), signal(wave, "vsrc")
     top = reaches(time, source, max(source) - REACH_TOLERANCE)
     begin = falls_below(time, source, max(source) - 1e-3, top)
     released_before(wave, begin)
     bottom = min(value for t, value in zip(time, source) if t >= begin)
-    recovered = reaches(time, source, START_LEVEL, falls_below(time, source, bottom + 1e-3, begin))
+    return begin, reaches(time, source, START_LEVEL, falls_below(time, source, bottom + 1e-3, begin))
+
+
+def dip(waves, vdd):
+    """RESET_N's fall after the dip's start, and the duration after the supply recovers."""
+    wave = waves["wave"]
+    time, supply = signal(wave, "time"), signal(wave, "vddm")
+    begin, recovered = disturbance(wave)
     reset_share = ratio(signal(wave, "reset_n"), supply)
     asserted = crossing(time, reset_share, 0.1, False, begin, "RESET_N over VDD")
     trip = crossing(time, ratio(signal(wave, "trip"), supply), 0.5, True, begin, "TRIP over VDD")
@@ -334,12 +340,8 @@ def sag(waves, vdd):
 def collapse(waves, vdd):
     """Duration from the supply's return after a deep collapse to RESET_N's release."""
     wave = waves["wave"]
-    time, source, supply = signal(wave, "time"), signal(wave, "vsrc"), signal(wave, "vddm")
-    top = reaches(time, source, max(source) - REACH_TOLERANCE)
-    begin = falls_below(time, source, max(source) - 1e-3, top)
-    released_before(wave, begin)
-    bottom = min(value for t, value in zip(time, source) if t >= begin)
-    recovered = reaches(time, source, START_LEVEL, falls_below(time, source, bottom + 1e-3, begin))
+    time, supply = signal(wave, "time"), signal(wave, "vddm")
+    begin, recovered = disturbance(wave)
 
     # RESET_N only follows the supply down during the collapse, so the reset
     # is judged after the recovery. A RESET_N that stays above half of VDD from

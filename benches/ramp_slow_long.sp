@@ -2,14 +2,14 @@ Aitset 10 ms supply ramp, long range
 
 * 10 ms ramp, held past the latest release that the duration's limit allows
 * (50 ms), down to 0.5 V at 1 V/ms so that the bottom falls at 52.8 ms, 0.1 ms
-* there, then up at 5 V/ms through the forced points of 52.94 to 53.02 ms
-* (0.7 to 1.1 V). The rising threshold after the fall ends the window in
-* which RESET_N must stay low on the ramp.
+* there, then up at 1 V/ms, as brownout_short rises, through the forced
+* points of 53.2 to 53.5 ms (0.8 to 1.1 V). The rising threshold after the fall
+* ends the window in which RESET_N must stay low on the ramp.
 .param tbottom=52.8m
 .param tfall={tbottom - (vdd - 0.5)*1m}
-.param ttop={tbottom + 0.1m + (vdd - 0.5)*0.2m}
+.param ttop={tbottom + 0.1m + (vdd - 0.5)*1m}
 VSRC vsrc 0 PWL(0 0 10u 0 10.01m {vdd} {tfall} {vdd} {tbottom} 0.5 {tbottom + 0.1m} 0.5 {ttop} {vdd})
-* forced points from 52.94m to 53.02m
+* forced points from 53.2m to 53.5m
 RSUP vsrc vddm 1
 * RANGE strapped to the supply through 1 kOhm, so it ramps with VDD
 RRNG vsrc range 1k

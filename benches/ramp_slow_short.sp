@@ -2,14 +2,14 @@ Aitset 10 ms supply ramp, short range
 
 * 10 ms ramp, held past the latest release that the duration's limit allows
 * (14 ms), down to 0.5 V at 1 V/ms so that the bottom falls at 16.8 ms, 0.1 ms
-* there, then up at 5 V/ms through the forced points of 16.94 to 17.02 ms
-* (0.7 to 1.1 V). The rising threshold after the fall ends the window in
-* which RESET_N must stay low on the ramp.
+* there, then up at 1 V/ms, as brownout_short rises, through the forced
+* points of 17.2 to 17.5 ms (0.8 to 1.1 V). The rising threshold after the fall
+* ends the window in which RESET_N must stay low on the ramp.
 .param tbottom=16.8m
 .param tfall={tbottom - (vdd - 0.5)*1m}
-.param ttop={tbottom + 0.1m + (vdd - 0.5)*0.2m}
+.param ttop={tbottom + 0.1m + (vdd - 0.5)*1m}
 VSRC vsrc 0 PWL(0 0 10u 0 10.01m {vdd} {tfall} {vdd} {tbottom} 0.5 {tbottom + 0.1m} 0.5 {ttop} {vdd})
-* forced points from 16.94m to 17.02m
+* forced points from 17.2m to 17.5m
 RSUP vsrc vddm 1
 * RANGE strapped to ground through 1 kOhm
 RRNG range 0 1k

@@ -102,16 +102,19 @@ Macro benches
    * - ``power_up_long``
      - 100 us ramp, long range, until the release (42 ms at most). Duration,
        the highest RESET_N over the ramp (``low_pct``), the time from the
-       trigger's output to the release (``qual_us``) and the generator's
-       current 1 ms after the ramp.
+       trigger's output to the release (``qual_us``), the generator's
+       current 1 ms after the ramp, and the detector's reference VR 1 ms
+       after the ramp against its settled value (``ref_start_ratio``).
    * - ``power_up_short``
      - The same in the short range (6 ms at most).
    * - ``ramp_slow_long``, ``ramp_slow_short``
      - 10 ms ramp, held past the latest release that the duration's limit
-       allows, then down to 0.5 V at 1 V/ms and up at 5 V/ms until TRIP
+       allows, then down to 0.5 V at 1 V/ms and up at 1 V/ms until TRIP
        falls, which gives the rising detector threshold after a fall. The
        highest RESET_N on the ramp is taken until the source passes that
-       threshold. TRIP is watched from the fall on.
+       threshold. TRIP is watched from the fall on. The long range also
+       prints the generator's current and the detector's VR 1 ms after the
+       ramp, against their values before the fall.
    * - ``brownout``
      - Long range. 100 us ramp, held to at least 0.98 ms (the clear has ended
        by then), down to 0.5 V at 1 V/ms; the run ends once TRIP has risen
@@ -123,9 +126,10 @@ Macro benches
        short.
    * - ``brownout_short``
      - The same in the short range, then 0.1 ms at the bottom and up at
-       5 V/ms until TRIP falls, which gives the rising threshold and the
+       1 V/ms until TRIP falls, which gives the rising threshold and the
        hysteresis. The detector takes nothing from RANGE, so the rising
-       threshold holds for both ranges.
+       threshold holds for both ranges. Two rows run it at 0, 27 and 70 C
+       at each corner as well.
    * - ``hold``
      - Short-range power-up, then 50 ms released; the drift of the held gate
        from 5 to 50 ms after the release.
@@ -163,7 +167,15 @@ Macro benches
    * - ``step_check``
      - ``power_up_long`` at tt at its largest step and at half of it.
 
-The detector's and the trigger's block benches (``bod_block.sp``,
+Two block benches hold the detector's copy loop at each corner, both fed
+by the detector's own reference and the real bias and divider.
+``copy_loop`` breaks the loop at the amplifier's VH input (1 GH to VH, 1 F
+to the test source), so the loop keeps its operating point with the hold's
+sink active, and prints the phase margin and crossover of the loop gain.
+``copy_step`` puts a 20 mV step with 1 us edges in series with VR, up and
+back down, and prints the held gate's overshoot.
+
+The detector's and the trigger's older block benches (``bod_block.sp``,
 ``schmitt_block.sp``) each ran past signoff's 30 minutes at tt with their
 25 ms and 45 ms timelines. No row uses them, so CI does not run them; they
 stay in the open items until they are cut to short runs.

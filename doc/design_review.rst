@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases
 through it at the worst corner. A second review of the plan added two more
-cases (S1, S2), and a review of the first assembled macro added N1 to N9.
+cases (S1, S2), and a review of the first assembled macro added N1 to N9. A
+review of the corners and held states added C1 to C7, a review of the plan's
+answer D1 to D3, and a review of the rebuilt detector E1 and E2.
 Each finding below has the run that covers it. "Schematic" means the run
 exists on the transistor-level schematic. Nothing here is run on an extracted
 layout yet, because there is no layout.
@@ -40,8 +42,9 @@ layout yet, because there is no layout.
      - Both threshold devices near their zero-temperature-coefficient density,
        centred at 0.88 V, process added linearly.
      - ``brownout`` at every corner and with 30 seeds at each;
-       ``power_up_long`` at slow (schematic). The detector's sweep of 0 to
-       70 C at ss, tt and ff is not written yet (open items).
+       ``power_up_long`` at slow (schematic); ``brownout_short`` at 0, 27 and
+       70 C at each corner (own rows ``bod_threshold_temperature`` and
+       ``bod_rising_temperature``).
    * - R4
      - A one-way copy keeps charging the hold node, so the threshold creeps up
        by 130 mV in 2 ms.
@@ -95,9 +98,10 @@ layout yet, because there is no layout.
    * - R10
      - The inverter pair after VS gives only 1 to 4 mV of hysteresis at VDD.
      - minor
-     - TRIP switches in a second sink unit.
-     - ``brownout_short`` prints ``rise_v`` and ``hysteresis_mv`` (the
-       hysteresis after a fall is negative, see the open items).
+     - In the rebuilt detector TRIP switches a piece of the divider in,
+       0.6 of a segment.
+     - ``brownout_short`` prints ``rise_v`` and ``hysteresis_mv`` (own rows
+       ``bod_hysteresis`` and ``bod_rising_threshold``).
    * - S1
      - In a dip shorter than the filter, TNODE follows VDD below V_SPL, SOUT
        becomes active while GOOD still reads good, and the latch sets in
@@ -112,7 +116,7 @@ layout yet, because there is no layout.
      - major
      - The slow-ramp benches measure the rising threshold on the same macro
        after its release and a fall (lowered to 0.5 V at 1 V/ms, raised at
-       5 V/ms) and end the ``low_pct`` window there.
+       1 V/ms) and end the ``low_pct`` window there.
      - ``ramp_slow_long`` and ``ramp_slow_short`` at every corner
        (schematic), figure ``rise_v``.
 
@@ -191,6 +195,100 @@ layout yet, because there is no layout.
      - minor
      - The hold is sized for its budget at slow and fast.
      - ``dip_long`` and ``dip_short`` print ``clear_us`` at every corner.
+   * - C1
+     - A supply that sags at 0.05 V/ms to 0.70 V and stays there never trips
+       the detector at fast, because its reference follows the supply down
+       through NB.
+     - critical
+     - The detector compares a rhigh fraction of VDD with a held copy of a
+       reference of its own, biased without a resistor (below, D1).
+     - Own rows ``sag_threshold`` and ``sag_low`` at every corner
+       (``sag``, schematic).
+   * - C2
+     - The threshold leaves its window at the resistor crossings: 1.036 V
+       at ss with bcs resistors, 0.715 V at ff with wcs.
+     - critical
+     - As C1: rhigh cancels in the divider's ratio.
+     - ``make sweeps`` runs ``brownout``, ``brownout_short``, ``sag`` and
+       ``collapse`` at the crossings; ``doc/crossings.rst``.
+   * - C3
+     - A 20 us collapse to 0.3 V at slow leaves RESET_N high again as soon
+       as the supply is back, with no duration.
+     - critical
+     - A power-loss flag that a collapse empties, which then empties the
+       clear hold and holds the comparator's output low.
+     - Own row ``collapse_duration`` at every corner (``collapse``).
+   * - C4
+     - The threshold's mismatch, about 30 mV sigma, comes from the devices
+       that set the reference current.
+     - major
+     - The reference, the divider and the comparator sized for a threshold
+       sigma of at most 15 mV.
+     - ``bod_threshold_mismatch``, 30 seeds at each corner.
+   * - C5
+     - The copy loop that drives the held gate has 5 to 20 degrees of
+       phase margin.
+     - major
+     - The amplifier's output current flows into a diode at G with a
+       standing current, and the hold copies it (see D3).
+     - Own rows ``copy_loop_margin`` (``copy_loop``, an AC run of the loop
+       gain) and ``copy_step_overshoot`` (``copy_step``) at every corner.
+   * - C6
+     - On a 100 ms ramp the long range released at 0.874 V at fast.
+     - minor
+     - C1; the datasheet will state the slowest ramp for which the release
+       comes after 1.08 V.
+     - ``make sweeps`` runs a 100 ms ramp at tt, slow and fast;
+       ``doc/crossings.rst``.
+   * - C7
+     - The spec check's CPU would not fit a 2-core machine in CI's 120
+       minutes once the extracted runs come.
+     - major
+     - Devices and forced points that serve no figure are cut, and the
+       CPU is held at 9,000 s.
+     - The CPU table on the benches page, from the CI run that it names.
+   * - D1
+     - With the detector's current made supply-independent alone, the
+       threshold still moves about 90 mV over process and 2 mV/K.
+     - critical
+     - VR is a long PMOS diode near its zero-temperature-coefficient
+       point, and the threshold is VR times the divider's ratio.
+     - ``brownout`` at every corner and own rows
+       ``bod_threshold_temperature`` and ``bod_rising_temperature``
+       (``brownout_short`` at 0, 27 and 70 C at each corner).
+   * - D2
+     - A detector block bench cuts the CPU only until the macro is drawn as
+       one cell.
+     - major
+     - The CPU is cut in the circuit and the benches themselves.
+     - The CPU table on the benches page.
+   * - D3
+     - A copy loop at 45 degrees still overshoots, and the one-way copy
+       keeps the overshoot.
+     - moderate
+     - At least 60 degrees, with G's pole far above the crossover, and a
+       step row.
+     - ``copy_loop_margin`` and ``copy_step_overshoot`` at every corner.
+   * - E1
+     - The rebuilt detector's hysteresis after a 1 V/ms fall read 35 to
+       39 mV with 1.1 switched segments, and the rising threshold at slow
+       plus three sigma came near 1.035 V.
+     - minor
+     - 0.6 segment switched (14 mV at rest); the fall and rise add about
+       13 mV through the held gate's droop and the decision's lag.
+     - Own rows ``bod_hysteresis`` and ``bod_rising_threshold`` at every
+       corner (``brownout_short``).
+   * - E2
+     - With the copy's blocking device, VH at a supply held near 0.45 V at
+       slow drooped 6 mV/ms below what the copy could hold, towards the
+       divider's tap.
+     - major
+     - The blocking device is gone: the copy holds VH within about 50 mV
+       of a low supply, and in a dip the hold may drain towards the dip's
+       supply, which trips the detector anyway.
+     - A one-off ``sag`` to 0.45 V held 20 ms at slow (schematic, recorded
+       in the design failures); ``collapse``, ``dip_long``, ``dip_short``
+       and ``ripple`` at every corner.
 
 Runs
 ----

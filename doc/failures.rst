@@ -182,8 +182,10 @@ to 0.1 mV. The held gate VH shows why: after the 10 us ramp it stood at
 0.605 V from 0.5 ms on. The one-way copy cannot pull the held gate down, so
 a gate that a fast ramp has lifted above the reference stays high until the
 sink has drained it. Fix: both brown-out benches power up on the 100 us
-ramp, as the power-up benches do. Whether a supply that rises in 10 us lifts
-the threshold at slow for long enough to matter has not been run.
+ramp, as the power-up benches do. On the rebuilt detector (commit b2f64b2) a
+one-off copy of ``brownout`` at slow with a 10 us ramp read 0.9647 V, as
+``brownout`` reads after the 100 us ramp: the held gate rose to 0.7200 V
+against its settled 0.7189 V, because the new copy loop does not overshoot.
 
 CI time of the macro benches
 ----------------------------
@@ -296,3 +298,144 @@ The CI run of 780c4c9 then took 28 minutes 51 seconds for the whole of
 ``.ci/run`` (spec check 27 minutes, 12,305 s of CPU in 156 runs), under the
 30-minute aim by about a minute, and that of ce245ba 29 minutes 43 seconds;
 see the benches page.
+
+Detector threshold followed the supply and the resistor
+-------------------------------------------------------
+
+The first detector took the current of its reference stack and of its sense
+sink from NB, whose current is (VDD - V_NB) / R. The corner review ran it on
+cases that no bench tried (``sag`` and ``collapse`` on commit 4594f21, and
+``brownout`` at the resistor crossings). At fast a supply that sagged at
+0.05 V/ms to 0.70 V never tripped it, and RESET_N stayed released for the
+20 ms at 0.70 V; at tt the same sag tripped at 0.771 V against 0.876 V on
+the 1 V/ms fall. ``brownout`` read 1.036 V at ss with bcs resistors and
+0.715 V at ff with wcs. The held gate only delayed a reference that followed
+the supply down. Fix: the detector compares a rhigh fraction of VDD with a
+held copy of its own reference VR, a long PMOS diode near its
+zero-temperature-coefficient point biased by a resistorless reference, so
+the resistor cancels in the ratio and a slow sag meets the same threshold as
+a fast fall.
+
+A 20 us collapse to 0.3 V at slow left RESET_N high again as soon as the
+supply was back (``collapse`` read 0 ms on commit 4594f21): TRIP cannot rise
+above a 0.3 V supply, so the clear hold still read done. Fix: a power-loss
+flag PF that follows VDD through 40 um of PMOS channel. A collapse leaves it
+near 0.45 V, and for the fraction of a microsecond that it takes to recover
+it empties the clear hold and holds the comparator's output low.
+
+Comparator output drained at fast
+---------------------------------
+
+In the rebuilt detector's first build, ``brownout_short`` at fast read
+0.849 V falling, 44 mV above VH x 1.34. The hold-valid clamp that pulls the
+comparator output VS low was a 4 um wide minimum-length NMOS, which leaks a
+few nanoamperes at ff and 70 C, against the 5 to 10 nA that the comparator
+can source into VS. Fix: two 0.3 um devices in series, for the clamp and
+for the power-loss flag's pull-down. The same bench then read 0.813 V.
+
+Rising threshold on a fast rise
+-------------------------------
+
+``brownout_short`` rose at 5 V/ms after its fall. With the rebuilt detector
+at tt the rising threshold read 0.940 V there against 0.916 V with a 1 V/ms
+rise, so the hysteresis read 64 mV instead of 39 mV. The decision lags the
+supply by a few microseconds (the divider's time constant, the comparator's
+mirrors and the filter), which a 5 V/ms rise turns into 25 mV. A tail of
+40 nA in place of 20 nA changed the figure by 1.8 mV, and mirrors of a
+quarter of the gate area by 0.8 mV, so the lag is not the comparator's
+current alone. Fix: the bench rises at 1 V/ms, as it falls.
+
+Hysteresis after a 1 V/ms fall
+------------------------------
+
+With 1.1 segments switched (25.7 mV at rest at tt), ``brownout_short``
+read 38.8 mV of hysteresis at tt, 39.1 mV at slow and 34.9 mV at fast, over
+the 20 to 30 mV that the detector aims at. About 13 mV comes on top of the
+switched piece: the held gate droops about 4 mV (9 mV at fast) over the fall,
+and the decision lags the supply by about 4 us each way. With 0.6 segment
+(14 mV at rest) the full run of the rebuilt detector read 26.7, 28.7 and
+23.7 mV. Halving the comparator's tail to 10 nA for the quiescent current at
+fast (below) lengthened the lag, and the next full run read 29.8, 32.4 and
+25.8 mV. Fix: 0.45 segment, 10.5 mV at rest at tt.
+
+Quiescent current at fast
+-------------------------
+
+The rebuilt detector's first full run read 1,015 nA at fast in ``iq``,
+over the 1 uA stretch limit that the old detector met with 718 nA (243 nA
+at tt). The divider takes about 100 nA there and the tails that come from
+NB grow with the generator's current at fast. Fix: the comparator's tail
+is one n1 unit (10 nA) and the copy's two (20 nA). The next full run read
+979 nA at fast and 224 nA at tt. The comparator then lags the supply more,
+so the dip's assertion at slow went from 6.7 to 9.6 us (limit 20 us).
+
+Detector reference
+------------------
+
+The reference for VR was designed in a block bench of its own (the
+reference and its diode stack loaded by an NMOS gate of 1/4 um), in
+this order:
+
+- A beta multiplier whose resistor was a MOS sharing the pair's gate had
+  only its zero-current state: in series with the pair the two act as one
+  transistor. Fix: a self-cascode whose inversion level a separate
+  weak-inversion pair sets.
+- A PMOS core's current rose about 40% from 0 to 70 C, too steep for the
+  diode to cancel. Fix: an NMOS core.
+- With the pair's wide device draining straight onto the mirror, VR moved
+  21 mV from 0.85 to 1.32 V. Fix: a cascode from G, 2 to 3 mV at ss and tt.
+- Pair devices of 2 to 8 um length left the diode side in triode and VR
+  drifted up to 65 mV over temperature. Fix: 16 um.
+- The wide pair device drawn as eight 2 um units made VR rise 20 to 30 mV
+  from 27 to 70 C. It is one wide finger, whose lower narrow-width
+  threshold flattens the core current to 3% over temperature at tt. This
+  rests on the kit's narrow-width model and must be drawn as modelled.
+- A start-up leg that injected into the mirror lifted VR by 190 mV at ff and
+  70 C and 1.32 V; one that leaked through an NMOS lifted it 53 mV; one that
+  kicked G alone left the core half started for 300 us at ss. Fix: a weak
+  pull-up on a node that pulls the mirror gate through a PMOS, released
+  when both G and VR are up, with its leftover current sent to VSS.
+- Not mended: VR moves about 10% from tt at ss and ff, because the core
+  current hardly changes with the process corner while the diode's
+  zero-temperature-coefficient current does; the divider ratio is centred
+  between the two. After a supply step from 1.2 to 0.9 V, VR takes 27 to
+  35 us to come back within 5 mV, longer than the 20 us aimed at, and the
+  held gate covers that time.
+
+Detector copy loop
+------------------
+
+The copy that holds VR on the 1.4 pF hold as VH was designed in block
+benches of its own (loop gain, steps, ramp, dip and ripple):
+
+- The old copy's output G sat on gigaohms, a pole near the crossover (5 to
+  20 degrees). Fix: the amplifier's output current flows into a PMOS diode
+  at G with a 200 pA standing sink, so G is a low-impedance node, and MC
+  mirrors half of it into the hold; 80 to 84 degrees.
+- An operating point with the hold node floating failed at slow, and
+  ngspice went on from a transient start with VH 586 mV low. Fix: a node
+  set on VH in the block benches.
+- The copy error was 2.3 mV at tt and 2.2 mV at fast, from drain-voltage
+  differences in the mirror and a G diode out of saturation at ff. Fix:
+  the mirror and the G diode sized so that X and G sit at the same
+  voltage, and 4 um lengths; 0.2 mV at tt, 1.0 mV at fast.
+- MC conducts backwards as soon as VDD dips below VH, at slow about 46
+  times its standing current. A blocking PMOS whose gate and well sat on VH
+  stopped that, but see the next entry.
+- In a 20 us dip to 0.6 V the gate charge of the amplifier's VH input pulls
+  VH down 3 to 4 mV. The dip trips the detector anyway, and VH is back
+  within 160 us, inside the clear hold, so this stays.
+
+Held gate at a low supply
+-------------------------
+
+With the blocking device, the copy could hold VH no higher than about
+VDD - 0.13 V at slow, so with the supply held low VH drooped through its
+sink towards the divider's tap. A one-off copy of ``sag`` down to 0.45 V,
+held 20 ms at slow (commit b2f64b2), showed VH falling about 6 mV/ms, to
+0.448 V at the end against VDIV at 0.331 V. RESET_N stayed low over that
+run, but a longer hold would have reached the tap. Fix: no blocking
+device. The same run then held VH at 0.405 V, about 45 mV below the
+supply, and RESET_N low. In a dip below VH the hold now drains towards
+the dip's supply, which has tripped the detector by then, and the copy
+restores it within tens of microseconds, well inside the clear hold.

@@ -27,22 +27,21 @@ XQV2 qv VHN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 * picoamperes at 0.3 V and slow.
 XQC VDD VHN cap_cmim w=2.6u l=2.6u
 
-* divider, 38.1 segments of 0.5/190 um rhigh (about 20 Mohm), drawn as segments
-* The threshold is VH x 37.5/28 while good and VH x 38.1/28 while tripped,
+* divider, 37.95 segments of 0.5/190 um rhigh (about 20 Mohm), drawn as segments
+* The threshold is VH x 37.5/28 while good and VH x 37.95/28 while tripped,
 * whatever rhigh's corner and temperature.
 XT1 VDD t1 VSS rhigh w=0.5u l=1805u
-XTH t1 VDIV VSS rhigh w=0.5u l=114u
+XTH t1 VDIV VSS rhigh w=0.5u l=86u
 XB VDIV VSS VSS rhigh w=0.5u l=5320u
 
-* hysteresis, 0.6 segment shorted while TRIP is low
-* 14 mV at rest. A 1 V/ms fall and rise add about 13 mV: the held gate droops
-* 4 mV over the fall, and the decision lags the supply by about 4 us.
+* hysteresis, 0.45 segment shorted while TRIP is low
+* 10.5 mV at rest at tt. A 1 V/ms fall and rise add 13 to 17 mV: the held
+* gate droops 2 to 9 mV over the fall, and the decision lags the supply by
+* about 5 us each way.
 XHY t1 TRIP VDIV VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * comparator, mirrored to a full-swing output VS, high while VDIV > VH
-* 20 nA tail, so the output settles within a few microseconds
 XCT1 ct NB VSS VSS aitset_n1
-XCT2 ct NB VSS VSS aitset_n1
 XC1 p1 VDIV ct VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XC2 p2 VH ct VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XC3 p1 p1 VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -4,12 +4,11 @@
 
 .subckt aitset_bodhold VDD VSS VR NB NG3H VH VHS
 
-* amplifier, 30 nA tail
+* amplifier, 20 nA tail
 * The tail sets how fast VH follows VR on a power-up ramp: half of it reaches
 * VH through the copy.
 XT1 tail NB VSS VSS aitset_n1
 XT2 tail NB VSS VSS aitset_n1
-XT3 tail NB VSS VSS aitset_n1
 * 12 um2 per input and 48 um2 per mirror device keep the copy's sigma near 2 mV.
 * X and G must sit close, because even at L = 6 um the input pair moves 7% in
 * current for 0.1 V of drain voltage (2 mV of offset).
@@ -24,16 +23,14 @@ XM4 G X VDD VDD sg13_lv_pmos w=24u l=2u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 * keeps G 0.13 V or more below VDD at fast, where XM4 would leave saturation.
 XDG1 G G VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XDG2 G G VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XSG1 G NG3H VSS VSS aitset_n3
-XSG2 G NG3H VSS VSS aitset_n3
+XSG G NG3H VSS VSS aitset_n3 wf=0.6e-6 fingers=2
 
 * copy, half of the diode
-XMC M G VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* XMB blocks reverse conduction while VDD dips below VH: its gate sits on VH,
-* so it can only conduct towards VH. It is wide and short, to leave XMC its
-* drain voltage at slow, and still blocks to a few pA. Its well is on VH, as
-* a well on VDD coupled 1 mV onto VH at each edge of a dip.
-XMB VH VH M VH sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* No blocking device: in a dip below VH, MC conducts back into the supply
+* and VH sinks towards the dip's level, which trips the detector anyway. A
+* blocking PMOS cost 0.13 V of headroom, so VH drooped towards the divider's
+* tap with the supply held near 0.45 V.
+XMC VH G VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * hold, 1.4 pF against 100 pA, the copy's standing current
 XCH VH VSS cap_cmim w=30.5u l=30.5u
@@ -42,7 +39,6 @@ XSH VH NG3H VSS VSS aitset_n3
 * wire load estimates, remove once drawn
 CW_G G VSS 2f
 CW_X X VDD 1f
-CW_M M VSS 1f
 CW_TAIL tail VSS 1f
 CW_VH VH VSS 2f
 

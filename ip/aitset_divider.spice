@@ -23,18 +23,10 @@ XD210 PB PB VDD VDD aitset_p2
 * stage 2 output, 1 nA into the stage-3 diode
 XS2 NG3 PB VDD VDD aitset_p2
 
-* stage 3 diode: one unit always to VSS, nine units to SR, which is VSS in
-* the long range and VDD in the short range
+* stage 3 diode: one unit always to VSS, nine units' worth to SR, which is
+* VSS in the long range and VDD in the short range
 XD30 NG3 NG3 VSS VSS aitset_n3
-XD31 NG3 NG3 SR VSS aitset_n3
-XD32 NG3 NG3 SR VSS aitset_n3
-XD33 NG3 NG3 SR VSS aitset_n3
-XD34 NG3 NG3 SR VSS aitset_n3
-XD35 NG3 NG3 SR VSS aitset_n3
-XD36 NG3 NG3 SR VSS aitset_n3
-XD37 NG3 NG3 SR VSS aitset_n3
-XD38 NG3 NG3 SR VSS aitset_n3
-XD39 NG3 NG3 SR VSS aitset_n3
+XD31 NG3 NG3 SR VSS aitset_n3 wf=2.7e-6 fingers=9
 
 * stage 3 output, 100 pA (long) or 1 nA (short) from the timing node
 XS3 ICH NG3 VSS VSS aitset_n3

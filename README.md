@@ -13,6 +13,14 @@ capacitor's lower plate (TNODE) crosses the low threshold of a Schmitt trigger.
 In the short range the last stage runs 1:1, so the chain is tapped one stage
 early.
 
+The brown-out detector compares a rhigh fraction of VDD (28/37.5) with VH, a
+held copy of its own reference VR. VR is a long PMOS diode near its
+zero-temperature-coefficient point, biased by a resistorless reference, so
+the threshold does not follow the resistor or the supply, and a slow sag
+trips it where a fast fall does. While tripped, TRIP switches in 0.6 of a
+divider segment for hysteresis. A power-loss flag catches a collapse too
+deep for TRIP to rise and restarts the clear hold after it.
+
 ```
  VDD ──┬──────────────┬─────────────────────┬───────────────────────┐
        │              │                 cmim 1.7 pF                  │
@@ -24,7 +32,8 @@ early.
                           │ NG3H              ▲ CLRN      ▲ CLR, GOOD
                           ▼                   │           │
                       aitset_bod ─────────────┴───────────┘
-                      held reference, sense PMOS, filter, clear hold
+                      VDD/1.34 against a held reference, filter,
+                      clear hold, power-loss flag
  VSS ──────────────────────────────────────────────────────────────────
 ```
 
@@ -106,7 +115,7 @@ means that everything that failed is on the list in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| `ip/` | one SPICE subcircuit a file: the three mirror units, the five blocks and the top `aitset_por` |
+| `ip/` | one SPICE subcircuit a file: the three mirror units, the five blocks, the detector's reference (`aitset_bodref`) and held copy (`aitset_bodhold`), and the top `aitset_por` |
 | `benches/` | ngspice decks, `windowed.py` (forced time points for the macro decks), `measure.py` (the figures of the macro benches), `dip_timing.py` and `step_check.py` |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `tests/` | pytest for the measurement code and the forced-point runner, with inputs in `tests/cases/`; planted faults in `tests/faults/` |
