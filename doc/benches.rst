@@ -184,24 +184,23 @@ CPU time
 --------
 
 The CPU time of each macro bench at each corner in the CI run named in the
-README (commit 780c4c9), summed over its passes and runs by
+README (commit f38e64a), summed over its passes and runs by
 ``scripts/cpu_table.py`` from the command logs that ``benches/windowed.py``
 writes; the 30 mismatch samples of a corner make one row. Each pass reports
 the CPU time of its own ngspice run, so the five cases that ``dip_timing``
 runs side by side are counted once each. The deck benches (``device_sweep``,
-``divider_block``, ``timer_block``, ``leakage``) print no CPU time and take
-seconds. The fault run of ``power_up_short`` at the three corners comes on
-top.
+``divider_block``, ``timer_block``, ``copy_loop``, ``copy_step``,
+``leakage``) print no CPU time and take seconds. The fault run of
+``power_up_short`` at the three corners comes on top.
 
-In that run the spec check took 1,642 s of wall time, 27 minutes, on 8
-cores, the planted fault 78 s more, and the whole of ``.ci/run`` 28 minutes
-51 seconds, under the 30-minute aim by about a minute. The CI run of
-ce245ba, with the same figures, took 29 minutes 43 seconds (spec check
-1,695 s, 12,737 s of CPU), so the margin varies by about a minute between
-runs and is nearly gone. ``brownout`` with its
-93 runs took 44% of the CPU time. The ``ripple`` runs, whose row comes late
-in the specification's order, started 18 to 20 minutes into the spec check,
-and the one at fast ended last, at 27.4 minutes.
+In that run the spec check took 1,196 s of wall time, 20 minutes, on 8
+cores, the planted fault 39 s more, and the whole of ``.ci/run`` 20 minutes
+53 seconds. The runs of ``make sweeps`` shared the machine's cores for much
+of it. The 6,974 s of CPU stay under the 9,000 s that lets a 2-core machine
+finish inside CI's 120 minutes. ``brownout`` with its 93 runs took 38% of
+it. The macro has 403 transistors now against 563 in the CI run of ce245ba
+(12,737 s): the nine switched stage-3 units are one unit of nine fingers,
+and the detector's reference and copy replace the old stack of 32 devices.
 
 .. list-table::
    :header-rows: 1
@@ -215,204 +214,279 @@ and the one at fast ended last, at 27.4 minutes.
      - fast
      - 1
      - 3
-     - 43
+     - 16
    * - ``brownout``
      - fast, mismatch
      - 30
-     - 90
-     - 1310
+     - 98
+     - 647
    * - ``brownout``
      - slow
      - 1
-     - 4
-     - 59
+     - 5
+     - 31
    * - ``brownout``
      - slow, mismatch
      - 30
-     - 162
-     - 2314
+     - 152
+     - 914
    * - ``brownout``
      - tt
      - 1
      - 4
-     - 48
+     - 38
    * - ``brownout``
      - tt, mismatch
      - 30
-     - 122
-     - 1677
+     - 155
+     - 994
    * - ``brownout_short``
      - fast
      - 1
      - 4
-     - 64
+     - 34
+   * - ``brownout_short``
+     - fast_temp_0
+     - 1
+     - 7
+     - 45
+   * - ``brownout_short``
+     - fast_temp_27
+     - 1
+     - 4
+     - 33
+   * - ``brownout_short``
+     - fast_temp_70
+     - 1
+     - 4
+     - 32
    * - ``brownout_short``
      - slow
      - 1
-     - 3
-     - 67
+     - 5
+     - 53
+   * - ``brownout_short``
+     - slow_temp_0
+     - 1
+     - 5
+     - 50
+   * - ``brownout_short``
+     - slow_temp_27
+     - 1
+     - 4
+     - 40
+   * - ``brownout_short``
+     - slow_temp_70
+     - 1
+     - 6
+     - 48
    * - ``brownout_short``
      - tt
      - 1
      - 4
-     - 64
+     - 49
+   * - ``brownout_short``
+     - tt_temp_0
+     - 1
+     - 6
+     - 56
+   * - ``brownout_short``
+     - tt_temp_27
+     - 1
+     - 4
+     - 46
+   * - ``brownout_short``
+     - tt_temp_70
+     - 1
+     - 3
+     - 38
+   * - ``collapse``
+     - fast
+     - 1
+     - 8
+     - 63
+   * - ``collapse``
+     - slow
+     - 1
+     - 13
+     - 93
+   * - ``collapse``
+     - tt
+     - 1
+     - 11
+     - 92
    * - ``dip_long``
      - fast
      - 1
-     - 7
-     - 131
+     - 8
+     - 66
    * - ``dip_long``
      - slow
      - 1
-     - 12
-     - 212
+     - 15
+     - 93
    * - ``dip_long``
      - tt
      - 1
      - 10
-     - 154
+     - 86
    * - ``dip_short``
      - fast
      - 1
-     - 6
-     - 132
+     - 7
+     - 64
    * - ``dip_short``
      - slow
      - 1
-     - 9
-     - 162
+     - 13
+     - 91
    * - ``dip_short``
      - tt
      - 1
-     - 8
-     - 148
+     - 10
+     - 72
    * - ``dip_timing``
      - fast
      - 1
      - 17
-     - 295
+     - 141
    * - ``dip_timing``
      - slow
      - 1
-     - 32
-     - 378
+     - 34
+     - 194
    * - ``dip_timing``
      - tt
      - 1
-     - 28
-     - 397
+     - 29
+     - 170
    * - ``hold``
      - fast
      - 1
-     - 3
-     - 76
+     - 4
+     - 42
    * - ``hold``
      - slow
      - 1
-     - 5
-     - 97
+     - 6
+     - 55
    * - ``hold``
      - tt
      - 1
      - 4
-     - 85
+     - 35
    * - ``iq``
      - fast
      - 1
      - 3
-     - 75
-   * - ``iq``
-     - tt
-     - 1
-     - 6
-     - 98
-   * - ``power_up_long``
-     - fast
-     - 1
-     - 3
-     - 50
-   * - ``power_up_long``
-     - slow
-     - 1
-     - 5
-     - 86
-   * - ``power_up_long``
-     - tt
-     - 1
-     - 5
-     - 79
-   * - ``power_up_long``
-     - tt, mismatch
      - 30
-     - 139
-     - 2073
-   * - ``power_up_short``
+   * - ``iq``
+     - tt
+     - 1
+     - 5
+     - 47
+   * - ``power_up_long``
      - fast
      - 1
      - 2
-     - 48
+     - 19
+   * - ``power_up_long``
+     - slow
+     - 1
+     - 6
+     - 35
+   * - ``power_up_long``
+     - tt
+     - 1
+     - 4
+     - 31
+   * - ``power_up_long``
+     - tt, mismatch
+     - 30
+     - 168
+     - 1078
+   * - ``power_up_short``
+     - fast
+     - 1
+     - 3
+     - 25
    * - ``power_up_short``
      - slow
      - 1
-     - 7
-     - 120
+     - 6
+     - 42
    * - ``power_up_short``
      - tt
      - 1
      - 3
-     - 54
+     - 28
    * - ``ramp_slow_long``
      - fast
      - 1
-     - 10
-     - 121
+     - 7
+     - 89
    * - ``ramp_slow_long``
      - slow
      - 1
      - 10
-     - 146
+     - 78
    * - ``ramp_slow_long``
+     - tt
+     - 1
+     - 10
+     - 79
+   * - ``ramp_slow_short``
+     - fast
+     - 1
+     - 5
+     - 43
+   * - ``ramp_slow_short``
+     - slow
+     - 1
+     - 9
+     - 75
+   * - ``ramp_slow_short``
      - tt
      - 1
      - 7
-     - 114
-   * - ``ramp_slow_short``
-     - fast
-     - 1
-     - 5
-     - 93
-   * - ``ramp_slow_short``
-     - slow
-     - 1
-     - 4
-     - 80
-   * - ``ramp_slow_short``
-     - tt
-     - 1
-     - 6
-     - 107
+     - 59
    * - ``ripple``
      - fast
      - 1
      - 4
-     - 334
+     - 151
    * - ``ripple``
      - slow
      - 1
-     - 5
-     - 282
+     - 8
+     - 136
    * - ``ripple``
      - tt
      - 1
-     - 4
-     - 270
+     - 5
+     - 138
+   * - ``sag``
+     - fast
+     - 1
+     - 7
+     - 54
+   * - ``sag``
+     - slow
+     - 1
+     - 9
+     - 62
+   * - ``sag``
+     - tt
+     - 1
+     - 7
+     - 71
    * - ``step_check``
      - tt
      - 1
-     - 8
-     - 162
+     - 9
+     - 83
 
-Total: 12305 s of CPU over 156 runs.
+Total: 6974 s of CPU over 171 runs.
 
 In the CI run of commit a1da57e, before passes started from the earlier
 pass's state, the spec check took 103 minutes and its logs summed to 62,354 s

@@ -296,8 +296,10 @@ Runs
 Every bench named above was run on the schematic by the signoff run that the
 README's results name, at the corners of its rows: tt, slow and fast, with 30
 mismatch seeds for ``long_duration_mismatch`` (tt) and
-``bod_threshold_mismatch`` (each corner). Not run yet: the detector's sweep
-of 0 to 70 C (R3), the 1 s hold at slow and fast (R4), the slow and cold
-crossing of the filter (R6), and the detector's and trigger's block benches,
-which ran past signoff's 30 minutes and which no row runs. Each
-stands in ``signoff/pending``.
+``bod_threshold_mismatch`` (each corner), and ``brownout_short`` at 0, 27 and
+70 C at each corner. The crossings, the 1 s hold at slow and fast (R4) and
+the long-range mismatch at slow and fast belong to ``make sweeps``, recorded
+in ``doc/crossings.rst``. The detector's and trigger's old block benches,
+which ran past signoff's 30 minutes, are not run, and stand in
+``signoff/pending``. The one-off runs named in E2 and in the design failures
+were made once, outside CI, on the commits that they name.
