@@ -29,7 +29,9 @@ XQC VDD VHN cap_cmim w=2.6u l=2.6u
 
 * divider, 37.95 segments of 0.5/190 um rhigh (about 20 Mohm), drawn as segments
 * The threshold is VH x 37.5/28 while good and VH x 37.95/28 while tripped,
-* whatever rhigh's corner and temperature.
+* whatever rhigh's corner and temperature. Falling at 1 V/ms over 0 to 70 C
+* (brownout_short): ss 0.956 to 0.963 V, tt 0.876 to 0.882 V, ff 0.784 to
+* 0.821 V, so process moves it -90 to +85 mV and temperature 37 mV at most.
 XT1 VDD t1 VSS rhigh w=0.5u l=1805u
 XTH t1 VDIV VSS rhigh w=0.5u l=86u
 XB VDIV VSS VSS rhigh w=0.5u l=5320u
