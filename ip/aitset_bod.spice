@@ -56,7 +56,8 @@ XC8 VS n1 VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * power-loss flag
 * PF follows VDD through 40 um of PMOS channel, about 1.5 us. A collapse
 * leaves it near 0.45 V, and after the recovery PFN empties H and holds VS
-* low until PF is back above mid-supply. 100 ns dips to 0.7 V move it 20 mV.
+* low until PF is back above mid-supply. The ripple row's 100 ns dips to
+* 0.7 V do not fire it.
 XPF1 VDD VSS pf1 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPF2 pf1 VSS pf2 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XPF3 pf2 VSS pf3 VDD sg13_lv_pmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
