@@ -14,7 +14,7 @@ sim:
 test:
 	bash scripts/test.sh
 
-# Runs too long for CI (not written yet; the script says what they will hold).
+# runs too long for CI, results in build/sweeps/results.md
 sweeps:
 	bash scripts/sweeps.sh
 

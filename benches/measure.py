@@ -267,13 +267,33 @@ def brownout(waves, vdd, rising=True):
     return figures
 
 
-def hold(waves, vdd):
-    """Drift of the held gate from 5 to 50 ms after the release."""
+def hold(waves, vdd, span=50e-3):
+    """Drift of the held gate from 5 ms after the release to span after it."""
     wave = waves["wave"]
     time, held = signal(wave, "time"), signal(wave, "vh")
     released = release_time(wave, vdd, 0.0)
-    early, late = value_at(time, held, released + 5e-3), value_at(time, held, released + 50e-3)
+    early, late = value_at(time, held, released + 5e-3), value_at(time, held, released + span)
     return {"vh_drift_mv": 1e3 * abs(late - early), "vh_v": late}
+
+
+def hold_long(waves, vdd):
+    """The held gate's drift over 1 s, and the detector's state at the end of the run."""
+    figures = hold(waves, vdd, span=1.0)
+    wave = waves["wave"]
+    time, supply = signal(wave, "time"), signal(wave, "vddm")
+    for name in ("reset_n", "good", "trip"):
+        share = value_at(time, signal(wave, name), time[-1]) / supply[-1]
+        figures[f"{name}_end_pct"] = 100 * share
+    return figures
+
+
+def ramp_release(waves, vdd):
+    """Supply at the release on a slow ramp, and the release's time after the source passes 1.08 V."""
+    wave = waves["wave"]
+    time, source, supply = signal(wave, "time"), signal(wave, "vsrc"), signal(wave, "vddm")
+    released = release_time(wave, vdd, 0.0)
+    start = reaches(time, source, START_LEVEL)
+    return {"release_v": value_at(time, supply, released), "duration_ms": (released - start) * 1e3}
 
 
 def dip(waves, vdd):
@@ -392,6 +412,8 @@ BENCHES = {
     "brownout": (brownout, {"wave": "brownout/wave"}, {"rising": False}),
     "brownout_short": (brownout, {"wave": "brownout_short/wave"}, {}),
     "hold": (hold, {"wave": "hold/wave"}, {}),
+    "hold_1s": (hold_long, {"wave": "hold_1s/wave"}, {}),
+    "ramp_100ms": (ramp_release, {"wave": "ramp_100ms/wave"}, {}),
     "dip_long": (dip, {"wave": "dip_long/wave"}, {}),
     "dip_short": (dip, {"wave": "dip_short/wave"}, {}),
     "sag": (sag, {"wave": "sag/wave"}, {}),

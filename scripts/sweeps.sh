@@ -1,16 +1,48 @@
 #!/usr/bin/env bash
-# make sweeps: the runs too long for CI. Not written yet; this says what they
-# will hold, and fails so that nobody takes it for a run.
-cat <<'TEXT'
-make sweeps will run, outside CI:
-- each block's shortest bench at the crossings: slow and cold, fast and hot
-  at 1.08 V, sf and fs, passives against transistors;
-- the 1 s hold of the detector at slow and fast;
-- the long-range duration in mismatch at slow and fast;
-- the detector swept from 0 to 70 C at ss, tt and ff;
-- the detector's and the trigger's block benches (bod_block.sp and
-  schmitt_block.sp), until they are cut to runs that fit CI.
-None of these is written yet (signoff/pending: crossings,
-bod_temperature_sweep, bod_block_bench and schmitt_block_bench).
-TEXT
-exit 1
+# make sweeps: the runs too long for CI, at the crossings and the CI corners.
+# Give part names (crossings hold ramp mismatch) to run some of them, or
+# "table" to rewrite the results from the runs already in build/sweeps.
+set -u
+cd "$(dirname "$0")/.."
+CONFIG=sweeps/crossings.toml
+OUT=build/sweeps
+# Two simulations at a time, because the machine is shared with CI runs.
+JOBS=${SWEEP_JOBS:-2}
+CROSSINGS=ss_cold_bcs,ff_hot_wcs,ss_hot_high,ff_cold_low,sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high
+BLOCK_BENCHES="divider_block timer_block copy_loop copy_step leakage"
+MACRO_BENCHES="brownout brownout_short sag collapse"
+
+parts=("$@")
+[ ${#parts[@]} -eq 0 ] && parts=(ramp hold crossings mismatch)
+mkdir -p "$OUT"
+
+# one signoff sim, its output and its CPU kept under the run's name
+run() {
+    local name=$1
+    shift
+    echo "$name: signoff sim $CONFIG $* -j $JOBS --out $OUT/$name"
+    git rev-parse HEAD > "$OUT/$name.commit"
+    echo "signoff sim $CONFIG $* -j $JOBS --out $OUT/$name" > "$OUT/$name.command"
+    /usr/bin/time -f "%e %U %S" -o "$OUT/$name.time" \
+        signoff sim "$CONFIG" "$@" -j "$JOBS" --out "$OUT/$name" > "$OUT/$name.log" 2>&1
+    grep -v '^row \|^Not a sign-off' "$OUT/$name.log"
+}
+
+for part in "${parts[@]}"; do
+    case "$part" in
+        crossings)
+            for bench in $BLOCK_BENCHES $MACRO_BENCHES; do
+                run "$bench" "$bench" --corner "$CROSSINGS" --samples 0
+            done ;;
+        hold) run hold_1s hold_1s --corner slow,fast --samples 0 ;;
+        ramp) run ramp_100ms ramp_100ms --corner tt,slow,fast --samples 0 ;;
+        mismatch) run power_up_long_mismatch power_up_long --corner slow,fast --samples 30 ;;
+        table) ;;
+        *) echo "sweeps.sh: no part named $part (crossings, hold, ramp, mismatch, table)"; exit 2 ;;
+    esac
+done
+
+python3 scripts/sweep_results.py "$OUT" > "$OUT/results.md"
+status=$?
+cat "$OUT/results.md"
+exit $status

@@ -345,6 +345,75 @@ def test_hold_needs_50_ms_after_release(tmp_path):
         measure.figures("hold", str(tmp_path), 1.2)
 
 
+def hold_1s_wave(vdd, release=3e-3, stop=1.02):
+    wave = power_up_wave(vdd, release, steps=10200, stop=stop)
+    wave["vh"] = [0.4 + 2e-3 * max(0.0, t - release) for t in wave["time"]]
+    wave["good"] = [vdd if t > 1e-3 else 0.0 for t in wave["time"]]
+    wave["trip"] = [0.0 for _ in wave["time"]]
+    return wave
+
+
+def test_hold_1s_drift_and_end_state(tmp_path):
+    write_wave(str(tmp_path), "hold_1s/wave", hold_1s_wave(1.08))
+    result = measure.figures("hold_1s", str(tmp_path), 1.08)
+    assert result["vh_drift_mv"] == pytest.approx(2.0 * 0.995, rel=1e-3)
+    assert result["reset_n_end_pct"] == pytest.approx(100.0)
+    assert result["good_end_pct"] == pytest.approx(100.0)
+    assert result["trip_end_pct"] == pytest.approx(0.0)
+
+
+def test_hold_1s_needs_1_s_after_release(tmp_path):
+    write_wave(str(tmp_path), "hold_1s/wave", hold_1s_wave(1.2, stop=0.9))
+    with pytest.raises(measure.MeasureError, match="outside the run"):
+        measure.figures("hold_1s", str(tmp_path), 1.2)
+
+
+def test_hold_1s_needs_the_detector(tmp_path):
+    wave = hold_1s_wave(1.2)
+    del wave["good"]
+    write_wave(str(tmp_path), "hold_1s/wave", wave)
+    with pytest.raises(measure.MeasureError, match="good"):
+        measure.figures("hold_1s", str(tmp_path), 1.2)
+
+
+def ramp_wave(vdd, release, steps=14000, stop=140e-3):
+    """0 V to vdd from 10 us to 100.01 ms; RESET_N follows the supply from release."""
+    marks = [release, release + 1e-9] if release < stop else []
+    time = sorted(set([stop * index / steps for index in range(steps + 1)] + marks))
+    source = [0.0 if t < 10e-6 else min(vdd, vdd * (t - 10e-6) / 100e-3) for t in time]
+    reset = [s if t > release else 0.0 for t, s in zip(time, source)]
+    return {"time": time, "v(vsrc)": source, "v(vddm)": source, "v(reset_n)": reset}
+
+
+@pytest.mark.parametrize("vdd", [1.08, 1.2, 1.32])
+def test_ramp_100ms_release_after_the_ramp(tmp_path, vdd):
+    write_wave(str(tmp_path), "ramp_100ms/wave", ramp_wave(vdd, 110e-3))
+    result = measure.figures("ramp_100ms", str(tmp_path), vdd)
+    assert result["release_v"] == pytest.approx(vdd, rel=1e-6)
+    assert result["duration_ms"] == pytest.approx(110 - (0.01 + 100 * 1.08 / vdd), rel=1e-4)
+
+
+def test_ramp_100ms_release_below_1_08_v(tmp_path):
+    write_wave(str(tmp_path), "ramp_100ms/wave", ramp_wave(1.32, 70e-3))
+    result = measure.figures("ramp_100ms", str(tmp_path), 1.32)
+    assert result["release_v"] == pytest.approx(1.32 * (70e-3 - 10e-6) / 100e-3, rel=1e-4)
+    assert result["duration_ms"] == pytest.approx(70 - (0.01 + 100 * 1.08 / 1.32), rel=1e-4)
+    assert result["duration_ms"] < 0
+
+
+def test_ramp_100ms_without_release_fails(tmp_path):
+    write_wave(str(tmp_path), "ramp_100ms/wave", ramp_wave(1.2, 200e-3))
+    with pytest.raises(measure.MeasureError, match="RESET_N"):
+        measure.figures("ramp_100ms", str(tmp_path), 1.2)
+
+
+def test_ramp_100ms_garbled_wave_fails(tmp_path):
+    os.makedirs(tmp_path / "ramp_100ms")
+    shutil.copyfile(os.path.join(CASES, "garbled_wave.txt"), tmp_path / "ramp_100ms" / "wave.txt")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        measure.figures("ramp_100ms", str(tmp_path), 1.2)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_ripple_takes_the_lowest_share(tmp_path, order):
     supply = [1.2, 1.2] + [1.1, 0.7, 1.2, 0.72][::order]
