@@ -287,13 +287,23 @@ def hold_long(waves, vdd):
     return figures
 
 
+# the lowest brown-out threshold that the limits allow
+LOWEST_THRESHOLD = 0.75
+
+
 def ramp_release(waves, vdd):
-    """Supply at the release on a slow ramp, and the release's time after the source passes 1.08 V."""
+    """Supply at the release on a slow ramp, the release's time after the source passes 1.08 V, and the
+    highest RESET_N until the source passes the lowest allowed threshold."""
     wave = waves["wave"]
     time, source, supply = signal(wave, "time"), signal(wave, "vsrc"), signal(wave, "vddm")
     released = release_time(wave, vdd, 0.0)
     start = reaches(time, source, START_LEVEL)
-    return {"release_v": value_at(time, supply, released), "duration_ms": (released - start) * 1e3}
+    window_end = reaches(time, source, LOWEST_THRESHOLD)
+    return {
+        "release_v": value_at(time, supply, released),
+        "duration_ms": (released - start) * 1e3,
+        "low_pct": 100 * extreme(time, signal(wave, "reset_n"), 0.0, window_end) / vdd,
+    }
 
 
 def dip(waves, vdd):

@@ -376,12 +376,13 @@ def test_hold_1s_needs_the_detector(tmp_path):
         measure.figures("hold_1s", str(tmp_path), 1.2)
 
 
-def ramp_wave(vdd, release, steps=14000, stop=140e-3):
-    """0 V to vdd from 10 us to 100.01 ms; RESET_N follows the supply from release."""
+def ramp_wave(vdd, release, steps=14000, stop=140e-3, glitch=None):
+    """0 V to vdd from 10 us to 100.01 ms; RESET_N follows the supply from release, and over glitch (begin, end)."""
     marks = [release, release + 1e-9] if release < stop else []
     time = sorted(set([stop * index / steps for index in range(steps + 1)] + marks))
     source = [0.0 if t < 10e-6 else min(vdd, vdd * (t - 10e-6) / 100e-3) for t in time]
-    reset = [s if t > release else 0.0 for t, s in zip(time, source)]
+    begin, end = glitch or (float("inf"), float("inf"))
+    reset = [s if t > release or begin <= t <= end else 0.0 for t, s in zip(time, source)]
     return {"time": time, "v(vsrc)": source, "v(vddm)": source, "v(reset_n)": reset}
 
 
@@ -391,6 +392,14 @@ def test_ramp_100ms_release_after_the_ramp(tmp_path, vdd):
     result = measure.figures("ramp_100ms", str(tmp_path), vdd)
     assert result["release_v"] == pytest.approx(vdd, rel=1e-6)
     assert result["duration_ms"] == pytest.approx(110 - (0.01 + 100 * 1.08 / vdd), rel=1e-4)
+    assert result["low_pct"] == pytest.approx(0.0)
+
+
+def test_ramp_100ms_low_takes_a_glitch_below_the_lowest_threshold(tmp_path):
+    write_wave(str(tmp_path), "ramp_100ms/wave", ramp_wave(1.08, 110e-3, glitch=(34e-3, 48e-3)))
+    result = measure.figures("ramp_100ms", str(tmp_path), 1.08)
+    assert result["low_pct"] == pytest.approx(100 * (48e-3 - 10e-6) / 100e-3, rel=1e-3)
+    assert result["release_v"] == pytest.approx(1.08, rel=1e-6)
 
 
 def test_ramp_100ms_release_below_1_08_v(tmp_path):
