@@ -93,7 +93,7 @@ trigger's output switched, which is the qualification delay.
 |---|---|
 | `make sim` | the typical long-range power-up; prints its figures and writes `doc/power_up_long_tt.png` (VDD, TNODE and RESET_N) |
 | `make test` | the unit tests, then `signoff run` on every configuration in `signoff/`, then the open items |
-| `make sweeps` | the runs too long for CI; not written yet, it prints what it will hold (see `signoff/pending`) |
+| `make sweeps` | the runs too long for CI: block and macro benches at the crossings of the ranges, a 1 s hold, a 100 ms ramp and the long-range mismatch at slow and fast, with their table in `build/sweeps/results.md` (see the crossings page of the docs) |
 
 The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
 pytest, NumPy and Matplotlib (`requirements.txt`), and `signoff`, the sign-off
@@ -109,5 +109,6 @@ means that everything that failed is on the list in `signoff/pending`.
 | `ip/` | one SPICE subcircuit a file: the three mirror units, the five blocks and the top `aitset_por` |
 | `benches/` | ngspice decks, `windowed.py` (forced time points for the macro decks), `measure.py` (the figures of the macro benches), `dip_timing.py` and `step_check.py` |
 | `signoff/` | the configuration, the locked limits and the open items |
+| `sweeps/` | the configuration of `make sweeps`: the CI configuration with the crossing corners and the sweeps' own benches |
 | `tests/` | pytest for the measurement code and the forced-point runner, with inputs in `tests/cases/`; planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, benches and their CPU time |
+| `doc/` | design review, design failures, benches and their CPU time, the crossing runs |
