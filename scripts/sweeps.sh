@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # make sweeps: the runs too long for CI, at the crossings and the CI corners.
-# Give part names (ramp hold crossings mismatch timer) to run some of them,
-# or "table" to rewrite the results from the runs already in build/sweeps.
+# Give part names (ramp hold blocks macro mismatch sweeps) to run some of
+# them, or "table" to rewrite the results from the runs already in build/sweeps.
 set -u
 cd "$(dirname "$0")/.."
 CONFIG=sweeps/crossings.toml
@@ -9,11 +9,14 @@ OUT=build/sweeps
 # Two simulations at a time, because the machine is shared with CI runs.
 JOBS=${SWEEP_JOBS:-2}
 CROSSINGS=ss_cold_bcs,ff_hot_wcs,ss_hot_high,ff_cold_low,sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high
-BLOCK_BENCHES="divider_block copy_loop copy_step leakage"
+BLOCK_BENCHES="divider_block copy_loop copy_step"
+# Last, because their DC sweeps converge only through ngspice's transient
+# fallback at most crossings, and one corner can take signoff's 30 minutes.
+SWEEP_BENCHES="leakage timer_block"
 MACRO_BENCHES="brownout brownout_short sag collapse"
 
 parts=("$@")
-[ ${#parts[@]} -eq 0 ] && parts=(ramp hold crossings mismatch timer)
+[ ${#parts[@]} -eq 0 ] && parts=(ramp hold blocks macro mismatch sweeps)
 mkdir -p "$OUT"
 
 # one signoff sim, its output and its CPU kept under the run's name
@@ -30,18 +33,20 @@ run() {
 
 for part in "${parts[@]}"; do
     case "$part" in
-        crossings)
-            for bench in $BLOCK_BENCHES $MACRO_BENCHES; do
+        blocks | macro | sweeps)
+            case "$part" in
+                blocks) benches=$BLOCK_BENCHES ;;
+                macro) benches=$MACRO_BENCHES ;;
+                sweeps) benches=$SWEEP_BENCHES ;;
+            esac
+            for bench in $benches; do
                 run "$bench" "$bench" --corner "$CROSSINGS" --samples 0
             done ;;
         hold) run hold_1s hold_1s --corner slow,fast --samples 0 ;;
         ramp) run ramp_100ms ramp_100ms --corner tt,slow,fast --samples 0 ;;
         mismatch) run power_up_long_mismatch power_up_long --corner slow,fast --samples 30 ;;
-        # Last, because its off-current sweep converges only through ngspice's
-        # transient fallback at most crossings and can take signoff's 30 minutes.
-        timer) run timer_block timer_block --corner "$CROSSINGS" --samples 0 ;;
         table) ;;
-        *) echo "sweeps.sh: no part named $part (ramp, hold, crossings, mismatch, timer, table)"; exit 2 ;;
+        *) echo "sweeps.sh: no part named $part (ramp, hold, blocks, macro, mismatch, sweeps, table)"; exit 2 ;;
     esac
 done
 
