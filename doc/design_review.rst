@@ -49,8 +49,8 @@ layout yet, because there is no layout.
      - A defined sink of about 100 pA on the hold node.
      - ``hold`` at every corner: the held gate's drift from 5 to 50 ms after
        the release (own row ``hold_drift``); ``brownout`` prints
-       ``hold_droop_mv`` over the fall. The 1 s hold at slow and fast belongs
-       to ``make sweeps`` and has not been run.
+       ``hold_droop_mv`` over the fall. ``make sweeps`` holds it for 1 s at
+       slow and fast (0.2 and 1.9 uV of drift, see the crossings page).
    * - R5
      - A dip during the timing flips the Schmitt before the detector fires, so
        the reset ends 2.2 ms early.

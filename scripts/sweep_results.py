@@ -20,7 +20,7 @@ RUNS = ["divider_block", "timer_block", "copy_loop", "copy_step", "leakage", "br
 BORROWED = {"hold_1s.vh_drift_mv": "hold_drift", "ramp_100ms.duration_ms": "ramp_release_long",
             "ramp_100ms.low_pct": "ramp_low_long"}
 
-LINE = re.compile(r"^(\w+) (\S+)( mismatch)?: (.*)$")
+LINE = re.compile(r"^(\w+) (\S+(?: \w+=\S+)*)( mismatch)?: (.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^(\w+)=({NUMBER})(?:\.\.({NUMBER})\(sigma ({NUMBER})\))?$")
 
@@ -122,7 +122,7 @@ def sample_values(folder, name, figure_rows):
         return found
     with open(path, newline="") as handle:
         for entry in csv.DictReader(handle):
-            match = re.match(r"(\w+?)_sample_\d+", entry["where"])
+            match = re.match(r"(\w+?)[_ ]sample[_ ]\d+", entry["where"])
             if entry["row"] in names and match:
                 found.setdefault((entry["row"], match.group(1)), []).append(float(entry["value"]))
     return found
@@ -135,6 +135,8 @@ def write_run(run, rows, folder, out):
                f"{run['wall']:.0f} s of wall time, {run['cpu']:.0f} s of CPU.\n")
     mismatch = run["samples"] > 0
     keys = [(corner, flag) for corner in run["corners"] for flag in ([False, True] if mismatch else [False])]
+    # points of a row's own temperatures, printed as "corner temp=0"
+    keys += [key for key in run["lines"] if key not in keys]
     names = []
     for key in keys:
         for figure in (run["lines"].get(key) or {}):
@@ -146,7 +148,7 @@ def write_run(run, rows, folder, out):
     for corner, flag in keys:
         label = corner + (", mismatch" if flag else "")
         figures = run["lines"].get((corner, flag))
-        cpu = run["pass_cpu"].get((bench, label))
+        cpu = run["pass_cpu"].get((bench, label)) or run["pass_cpu"].get((bench, re.sub(r"[^\w.,+-]", "_", label)))
         cpu_text = f"{cpu[2]}" if cpu else ""
         if not figures:
             missing.append(label)
