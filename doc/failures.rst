@@ -439,3 +439,33 @@ device. The same run then held VH at 0.405 V, about 45 mV below the
 supply, and RESET_N low. In a dip below VH the hold now drains towards
 the dip's supply, which has tripped the detector by then, and the copy
 restores it within tens of microseconds, well inside the clear hold.
+
+Release at 0.37 V on a 100 ms ramp at slow
+------------------------------------------
+
+``make sweeps`` on commit b2f64b2 ran a 100 ms supply ramp, and at slow the
+detector read the supply good from 0.22 V: the clear hold ran and ended,
+the timing ran, and RESET_N rose at 0.37 V and followed the supply up to
+0.52 V for 14 ms, until the detector tripped. A copy of the ramp's first
+50 ms that saves the detector's nodes (schematic, slow) showed why. At ss
+and 0 C the reference does not run below about 0.5 V, so VH was 0.13 V at a
+supply of 0.35 V, under VDIV, and the comparator read good. The hold-valid
+clamp that should hold VS low then took its pull-up from the clear hold,
+and the clear hold reads done at once at such a supply, because its end is
+read against VDD - 0.45 V. The 10 ms ramp passes the same voltages too
+quickly to show it. Attempts:
+
+1. The clamp's pull-up gated by TN, TRIP inverted, in place of the clear
+   hold, so that it holds itself while TRIP is high, with the PMOS on VH
+   kept in series and a 0.15 um pull-down: the clamp held to 0.41 V and
+   let go at 0.43 V with VH at 0.22 V, because the series PMOS on VH put
+   the inverter's switching point near half the supply.
+2. The series PMOS removed, so the pull-up is one 0.15/4 um PMOS gated by
+   TN against a 1 um pull-down on VH: the clamp now lets go only when VH
+   has come within about 0.15 V of the supply, which at slow was 0.54 V,
+   where the comparator reads the supply bad on its own. RESET_N stayed at
+   0 V over the whole 50 ms, and ``brownout_short`` at tt and slow read the
+   same thresholds to within 1 mV. Adopted; the clamp's pull-down devices
+   on VS are two 1 um devices in series.
+
+The 100 ms ramp at tt, slow and fast is now a bench that CI runs.

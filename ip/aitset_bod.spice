@@ -13,16 +13,18 @@ XREF VDD VSS VR aitset_bodref
 XHOLD VDD VSS VR NB NG3H VH VH aitset_bodhold
 
 * hold-valid clamp
-* XQV holds VS low until VH passes about 0.35 V, because the comparator reads
-* good against a VH that has not come up yet. The pull-up conducts only while
-* H is low.
-XQP1 q1 H VDD VDD sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XQP2 VHN VH q1 VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* XQV holds VS low until VH has come within about 0.15 V of a low supply,
+* because the comparator reads good against a VH that has not come up yet.
+* The pull-up conducts only while TRIP is high, so the clamp holds itself from
+* the first millivolts of a ramp however slow it is. Gated by the clear hold,
+* it let go at 0.35 V on a 100 ms ramp at slow, where the hold reads done at
+* once.
+XQP1 VHN TN VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XQN VHN VH VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-* Two small devices in series, as a wide one leaked nanoamperes out of VS at
-* fast and 70 C and moved the threshold 40 mV.
-XQV1 VS VHN qv VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XQV2 qv VHN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Two devices in series, as a wide single one leaked nanoamperes out of VS
+* at fast and 70 C and moved the threshold 40 mV.
+XQV1 VS VHN qv VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XQV2 qv VHN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 10 fF from VDD takes VHN up with the ramp, as the pull-up carries only
 * picoamperes at 0.3 V and slow.
 XQC VDD VHN cap_cmim w=2.6u l=2.6u
