@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases
 through it at the worst corner. A second review of the plan added two more
 cases (S1, S2), and a review of the first assembled macro added N1 to N9. A
 review of the corners and held states added C1 to C7, a review of the plan's
-answer D1 to D3, and a review of the rebuilt detector E1 and E2.
+answer D1 to D3, and a review of the rebuilt detector and its crossing runs
+E1 to E3.
 Each finding below has the run that covers it. "Schematic" means the run
 exists on the transistor-level schematic. Nothing here is run on an extracted
 layout yet, because there is no layout.
@@ -289,6 +290,16 @@ layout yet, because there is no layout.
      - A one-off ``sag`` to 0.45 V held 20 ms at slow (schematic, recorded
        in the design failures); ``collapse``, ``dip_long``, ``dip_short``
        and ``ripple`` at every corner.
+   * - E3
+     - On a 100 ms ramp at slow the detector read the supply good from
+       0.22 V, before its reference had started, and RESET_N rose at 0.37 V
+       (``make sweeps`` on commit b2f64b2).
+     - critical
+     - The hold-valid clamp's pull-up is gated by TRIP inverted instead of
+       the clear hold, which reads done at once at such a supply, so the
+       clamp holds VS low until VH has come within about 0.15 V of the
+       supply.
+     - Own row ``ramp_100ms_low`` at every corner (``ramp_100ms``).
 
 Runs
 ----

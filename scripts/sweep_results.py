@@ -17,8 +17,7 @@ RUNS = ["divider_block", "timer_block", "copy_loop", "copy_step", "leakage", "br
 
 # The sweeps' own benches have no rows. Their figures are held to the rows
 # of the CI benches that they stretch.
-BORROWED = {"hold_1s.vh_drift_mv": "hold_drift", "ramp_100ms.duration_ms": "ramp_release_long",
-            "ramp_100ms.low_pct": "ramp_low_long"}
+BORROWED = {"hold_1s.vh_drift_mv": "hold_drift", "ramp_100ms.duration_ms": "ramp_release_long"}
 
 LINE = re.compile(r"^(\w+) (\S+(?: \w+=\S+)*)( mismatch)?: (.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

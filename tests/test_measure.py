@@ -222,6 +222,19 @@ def test_brownout_needs_the_settled_detector(tmp_path):
         measure.figures("brownout_short", str(tmp_path), 1.2)
 
 
+def dip_source(t, vdd, bottom, edges):
+    """The source at t for a dip to bottom whose edges (10 ns each) start and end at edges."""
+    if t < edges[0]:
+        return vdd
+    if t < edges[1]:
+        return vdd - (vdd - bottom) * (t - edges[0]) / 10e-9
+    if t < edges[2]:
+        return bottom
+    if t < edges[3]:
+        return bottom + (vdd - bottom) * (t - edges[2]) / 10e-9
+    return vdd
+
+
 def dip_wave(vdd, start, assert_after, release_after):
     """Released from the start; a 20 us dip to 0.6 V with 10 ns edges at start."""
     edges = [start, start + 10e-9, start + 20.01e-6, start + 20.02e-6]
@@ -232,16 +245,7 @@ def dip_wave(vdd, start, assert_after, release_after):
                               recover + 250e-6 - 1e-9, recover + 250e-6]))
     source, reset, clear, node, trip = [], [], [], [], []
     for t in time:
-        if t < start:
-            v = vdd
-        elif t < edges[1]:
-            v = vdd - (vdd - 0.6) * (t - start) / 10e-9
-        elif t < edges[2]:
-            v = 0.6
-        elif t < edges[3]:
-            v = 0.6 + (vdd - 0.6) * (t - edges[2]) / 10e-9
-        else:
-            v = vdd
+        v = dip_source(t, vdd, 0.6, edges)
         source.append(v)
         low = start + assert_after <= t < recover + release_after
         reset.append(0.0 if low else v)
@@ -416,13 +420,6 @@ def test_ramp_100ms_without_release_fails(tmp_path):
         measure.figures("ramp_100ms", str(tmp_path), 1.2)
 
 
-def test_ramp_100ms_garbled_wave_fails(tmp_path):
-    os.makedirs(tmp_path / "ramp_100ms")
-    shutil.copyfile(os.path.join(CASES, "garbled_wave.txt"), tmp_path / "ramp_100ms" / "wave.txt")
-    with pytest.raises(measure.MeasureError, match="not a number"):
-        measure.figures("ramp_100ms", str(tmp_path), 1.2)
-
-
 @pytest.mark.parametrize("order", [1, -1])
 def test_ripple_takes_the_lowest_share(tmp_path, order):
     supply = [1.2, 1.2] + [1.1, 0.7, 1.2, 0.72][::order]
@@ -565,11 +562,12 @@ def test_sag_needs_trip(tmp_path):
         measure.figures("sag", str(tmp_path), 1.2)
 
 
-def test_sag_garbled_wave_fails(tmp_path):
-    os.makedirs(tmp_path / "sag")
-    shutil.copyfile(os.path.join(CASES, "garbled_wave.txt"), tmp_path / "sag" / "wave.txt")
+@pytest.mark.parametrize("bench", ["sag", "ramp_100ms"])
+def test_garbled_bench_wave_fails(tmp_path, bench):
+    os.makedirs(tmp_path / bench)
+    shutil.copyfile(os.path.join(CASES, "garbled_wave.txt"), tmp_path / bench / "wave.txt")
     with pytest.raises(measure.MeasureError, match="not a number"):
-        measure.figures("sag", str(tmp_path), 1.2)
+        measure.figures(bench, str(tmp_path), 1.2)
 
 
 def collapse_wave(vdd, low_after=None, release_after=None, start=1e-3):
@@ -588,16 +586,7 @@ def collapse_wave(vdd, low_after=None, release_after=None, start=1e-3):
     time = sorted(set([index * 2e-6 for index in range(2500)] + marks))
     source, reset = [], []
     for t in time:
-        if t < start:
-            v = vdd
-        elif t < edges[1]:
-            v = vdd - (vdd - 0.3) * (t - start) / 10e-9
-        elif t < edges[2]:
-            v = 0.3
-        elif t < edges[3]:
-            v = 0.3 + (vdd - 0.3) * (t - edges[2]) / 10e-9
-        else:
-            v = vdd
+        v = dip_source(t, vdd, 0.3, edges)
         source.append(v)
         low = low_after is not None and recover + low_after <= t and (
             release_after is None or t < recover + release_after)
