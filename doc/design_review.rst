@@ -100,7 +100,7 @@ layout yet, because there is no layout.
      - The inverter pair after VS gives only 1 to 4 mV of hysteresis at VDD.
      - minor
      - In the rebuilt detector TRIP switches a piece of the divider in,
-       0.45 of a segment.
+       0.55 of a segment.
      - ``brownout_short`` prints ``rise_v`` and ``hysteresis_mv`` (own rows
        ``bod_hysteresis`` and ``bod_rising_threshold``).
    * - S1
@@ -275,8 +275,8 @@ layout yet, because there is no layout.
        39 mV with 1.1 switched segments, and the rising threshold at slow
        plus three sigma came near 1.035 V.
      - minor
-     - 0.45 segment switched (10.5 mV at rest at tt); the fall and rise add
-       13 to 17 mV through the held gate's droop and the decision's lag.
+     - 0.55 segment switched (12.8 mV at rest at tt); the fall and rise add
+       11 to 13 mV through the held gate's droop and the decision's lag.
      - Own rows ``bod_hysteresis`` and ``bod_rising_threshold`` at every
        corner (``brownout_short``).
    * - E2

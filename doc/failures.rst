@@ -356,7 +356,10 @@ and the decision lags the supply by about 4 us each way. With 0.6 segment
 (14 mV at rest) the full run of the rebuilt detector read 26.7, 28.7 and
 23.7 mV. Halving the comparator's tail to 10 nA for the quiescent current at
 fast (below) lengthened the lag, and the next full run read 29.8, 32.4 and
-25.8 mV. Fix: 0.45 segment, 10.5 mV at rest at tt.
+25.8 mV, and 0.45 segment (10.5 mV at rest at tt) 26.2, 28.3 and 22.6 mV.
+With the comparator's tail back at 20 nA (see the release on a 100 ms ramp,
+below) 0.45 segment read 23.0, 24.2 and 20.5 mV in ``brownout_short``, too
+near the floor at fast. Fix: 0.55 segment, 12.8 mV at rest at tt.
 
 Quiescent current at fast
 -------------------------
@@ -367,7 +370,9 @@ at tt). The divider takes about 100 nA there and the tails that come from
 NB grow with the generator's current at fast. Fix: the comparator's tail
 is one n1 unit (10 nA) and the copy's two (20 nA). The next full run read
 979 nA at fast and 224 nA at tt. The comparator then lags the supply more,
-so the dip's assertion at slow went from 6.7 to 9.6 us (limit 20 us).
+so the dip's assertion at slow went from 6.7 to 9.6 us (limit 20 us). The
+comparator's tail went back to 20 nA with the hold-valid clamp's change
+(below), and ``iq`` at fast read 994 nA.
 
 Detector reference
 ------------------
@@ -465,7 +470,19 @@ quickly to show it. Attempts:
    has come within about 0.15 V of the supply, which at slow was 0.54 V,
    where the comparator reads the supply bad on its own. RESET_N stayed at
    0 V over the whole 50 ms, and ``brownout_short`` at tt and slow read the
-   same thresholds to within 1 mV. Adopted; the clamp's pull-down devices
-   on VS are two 1 um devices in series.
+   same thresholds to within 1 mV. The clamp's pull-down devices on VS
+   were two 1 um devices in series.
+3. The full run of that circuit then failed ``dip_timing_early`` at tt:
+   the 3 us dip to 0.6 V at 90% of the timing no longer tripped the
+   detector, because the wider clamp devices slowed VS, and RESET_N rose
+   at the end of the dip, 0.18 ms before the undisturbed release. Back at
+   0.3 um, the clamp lost VS to the comparator at 0.35 V on the slow ramp
+   again. Adopted: 1 um clamp devices and the comparator's tail back at
+   20 nA (two n1 units). ``dip_timing`` then released no case early at tt,
+   slow and fast, the ramp's first 50 ms at slow kept RESET_N at 0 V, and
+   ``iq`` at fast read 994 nA.
 
-The 100 ms ramp at tt, slow and fast is now a bench that CI runs.
+The 100 ms ramp at tt, slow and fast is now a bench that CI runs. That a
+dip ending before the detector trips can let RESET_N up at the supply's
+recovery edge, when the latch has not been set, is not understood yet and
+stands in the open items.

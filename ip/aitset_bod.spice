@@ -22,30 +22,34 @@ XHOLD VDD VSS VR NB NG3H VH VH aitset_bodhold
 XQP1 VHN TN VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XQN VHN VH VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
 * Two devices in series, as a wide single one leaked nanoamperes out of VS
-* at fast and 70 C and moved the threshold 40 mV.
+* at fast and 70 C and moved the threshold 40 mV. At 0.3 um they lost VS to
+* the comparator at 0.35 V on a slow ramp at slow.
 XQV1 VS VHN qv VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XQV2 qv VHN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 10 fF from VDD takes VHN up with the ramp, as the pull-up carries only
 * picoamperes at 0.3 V and slow.
 XQC VDD VHN cap_cmim w=2.6u l=2.6u
 
-* divider, 37.95 segments of 0.5/190 um rhigh (about 20 Mohm), drawn as segments
-* The threshold is VH x 37.5/28 while good and VH x 37.95/28 while tripped,
+* divider, 38.05 segments of 0.5/190 um rhigh (about 20 Mohm), drawn as segments
+* The threshold is VH x 37.5/28 while good and VH x 38.05/28 while tripped,
 * whatever rhigh's corner and temperature. Falling at 1 V/ms over 0 to 70 C
-* (brownout_short): ss 0.956 to 0.963 V, tt 0.876 to 0.882 V, ff 0.784 to
-* 0.821 V, so process moves it -90 to +85 mV and temperature 37 mV at most.
+* (brownout_short): ss 0.956 to 0.964 V, tt 0.877 to 0.880 V, ff 0.785 to
+* 0.812 V, so process moves it -90 to +85 mV and temperature 28 mV at most.
 XT1 VDD t1 VSS rhigh w=0.5u l=1805u
-XTH t1 VDIV VSS rhigh w=0.5u l=86u
+XTH t1 VDIV VSS rhigh w=0.5u l=105u
 XB VDIV VSS VSS rhigh w=0.5u l=5320u
 
-* hysteresis, 0.45 segment shorted while TRIP is low
-* 10.5 mV at rest at tt. A 1 V/ms fall and rise add 13 to 17 mV: the held
-* gate droops 2 to 9 mV over the fall, and the decision lags the supply by
-* about 5 us each way.
+* hysteresis, 0.55 segment shorted while TRIP is low
+* 12.8 mV at rest at tt. A 1 V/ms fall and rise add 11 to 13 mV: the held
+* gate droops 2 to 9 mV over the fall, and the decision lags the supply by a
+* few microseconds each way.
 XHY t1 TRIP VDIV VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * comparator, mirrored to a full-swing output VS, high while VDIV > VH
+* 20 nA tail, so that a 3 us dip to 0.6 V still trips the detector with
+* the clamp's drains on VS
 XCT1 ct NB VSS VSS aitset_n1
+XCT2 ct NB VSS VSS aitset_n1
 XC1 p1 VDIV ct VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XC2 p2 VH ct VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XC3 p1 p1 VDD VDD sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
