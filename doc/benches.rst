@@ -184,7 +184,7 @@ CPU time
 --------
 
 The CPU time of each macro bench at each corner in the CI run named in the
-README (commit f38e64a), summed over its passes and runs by
+README (commit fc2f043), summed over its passes and runs by
 ``scripts/cpu_table.py`` from the command logs that ``benches/windowed.py``
 writes; the 30 mismatch samples of a corner make one row. Each pass reports
 the CPU time of its own ngspice run, so the five cases that ``dip_timing``
@@ -193,12 +193,11 @@ runs side by side are counted once each. The deck benches (``device_sweep``,
 ``leakage``) print no CPU time and take seconds. The fault run of
 ``power_up_short`` at the three corners comes on top.
 
-In that run the spec check took 1,196 s of wall time, 20 minutes, on 8
-cores, the planted fault 39 s more, and the whole of ``.ci/run`` 20 minutes
-53 seconds. The runs of ``make sweeps`` shared the machine's cores for much
-of it. The 6,974 s of CPU stay under the 9,000 s that lets a 2-core machine
-finish inside CI's 120 minutes. ``brownout`` with its 93 runs took 38% of
-it. The macro has 403 transistors now against 563 in the CI run of ce245ba
+In that run the spec check took 919 s of wall time, 15 minutes, on 8 cores,
+the planted fault 31 s more, and the whole of ``.ci/run`` 16 minutes. The
+6,805 s of CPU stay under the 9,000 s that lets a 2-core machine finish
+inside CI's 120 minutes. ``brownout`` with its 93 runs took 38% of it. The
+macro has 406 transistors now against 563 in the CI run of ce245ba
 (12,737 s): the nine switched stage-3 units are one unit of nine fingers,
 and the detector's reference and copy replace the old stack of 32 devices.
 
@@ -213,33 +212,33 @@ and the detector's reference and copy replace the old stack of 32 devices.
    * - ``brownout``
      - fast
      - 1
-     - 3
-     - 16
+     - 2
+     - 15
    * - ``brownout``
      - fast, mismatch
      - 30
-     - 98
-     - 647
+     - 92
+     - 590
    * - ``brownout``
      - slow
      - 1
      - 5
-     - 31
+     - 23
    * - ``brownout``
      - slow, mismatch
      - 30
-     - 152
-     - 914
+     - 147
+     - 869
    * - ``brownout``
      - tt
      - 1
-     - 4
-     - 38
+     - 6
+     - 36
    * - ``brownout``
      - tt, mismatch
      - 30
-     - 155
-     - 994
+     - 153
+     - 935
    * - ``brownout_short``
      - fast
      - 1
@@ -248,33 +247,33 @@ and the detector's reference and copy replace the old stack of 32 devices.
    * - ``brownout_short``
      - fast_temp_0
      - 1
-     - 7
-     - 45
+     - 5
+     - 31
    * - ``brownout_short``
      - fast_temp_27
      - 1
      - 4
-     - 33
+     - 29
    * - ``brownout_short``
      - fast_temp_70
      - 1
      - 4
-     - 32
+     - 31
    * - ``brownout_short``
      - slow
      - 1
-     - 5
-     - 53
+     - 7
+     - 59
    * - ``brownout_short``
      - slow_temp_0
      - 1
-     - 5
-     - 50
+     - 7
+     - 53
    * - ``brownout_short``
      - slow_temp_27
      - 1
-     - 4
-     - 40
+     - 5
+     - 44
    * - ``brownout_short``
      - slow_temp_70
      - 1
@@ -283,210 +282,225 @@ and the detector's reference and copy replace the old stack of 32 devices.
    * - ``brownout_short``
      - tt
      - 1
-     - 4
-     - 49
+     - 7
+     - 56
    * - ``brownout_short``
      - tt_temp_0
      - 1
      - 6
-     - 56
+     - 45
    * - ``brownout_short``
      - tt_temp_27
      - 1
-     - 4
-     - 46
+     - 7
+     - 50
    * - ``brownout_short``
      - tt_temp_70
      - 1
-     - 3
-     - 38
+     - 4
+     - 43
    * - ``collapse``
      - fast
      - 1
-     - 8
-     - 63
+     - 9
+     - 74
    * - ``collapse``
      - slow
      - 1
-     - 13
-     - 93
+     - 10
+     - 77
    * - ``collapse``
+     - tt
+     - 1
+     - 14
+     - 93
+   * - ``dip_long``
+     - fast
+     - 1
+     - 9
+     - 79
+   * - ``dip_long``
+     - slow
+     - 1
+     - 12
+     - 64
+   * - ``dip_long``
      - tt
      - 1
      - 11
      - 92
-   * - ``dip_long``
+   * - ``dip_short``
      - fast
      - 1
      - 8
-     - 66
-   * - ``dip_long``
-     - slow
-     - 1
-     - 15
-     - 93
-   * - ``dip_long``
-     - tt
-     - 1
-     - 10
-     - 86
-   * - ``dip_short``
-     - fast
-     - 1
-     - 7
-     - 64
+     - 58
    * - ``dip_short``
      - slow
      - 1
-     - 13
-     - 91
+     - 12
+     - 75
    * - ``dip_short``
      - tt
      - 1
-     - 10
-     - 72
+     - 12
+     - 82
    * - ``dip_timing``
      - fast
      - 1
-     - 17
-     - 141
+     - 25
+     - 157
    * - ``dip_timing``
      - slow
      - 1
-     - 34
-     - 194
+     - 31
+     - 187
    * - ``dip_timing``
      - tt
      - 1
-     - 29
-     - 170
+     - 32
+     - 186
    * - ``hold``
      - fast
      - 1
      - 4
-     - 42
+     - 41
    * - ``hold``
      - slow
-     - 1
-     - 6
-     - 55
-   * - ``hold``
-     - tt
-     - 1
-     - 4
-     - 35
-   * - ``iq``
-     - fast
-     - 1
-     - 3
-     - 30
-   * - ``iq``
-     - tt
      - 1
      - 5
-     - 47
-   * - ``power_up_long``
+     - 44
+   * - ``hold``
+     - tt
+     - 1
+     - 7
+     - 62
+   * - ``iq``
      - fast
      - 1
      - 2
-     - 19
+     - 25
+   * - ``iq``
+     - tt
+     - 1
+     - 5
+     - 41
+   * - ``power_up_long``
+     - fast
+     - 1
+     - 3
+     - 20
    * - ``power_up_long``
      - slow
      - 1
-     - 6
-     - 35
+     - 5
+     - 31
    * - ``power_up_long``
      - tt
      - 1
-     - 4
-     - 31
+     - 8
+     - 50
    * - ``power_up_long``
      - tt, mismatch
      - 30
-     - 168
-     - 1078
+     - 192
+     - 1080
    * - ``power_up_short``
      - fast
      - 1
-     - 3
-     - 25
+     - 2
+     - 18
    * - ``power_up_short``
+     - slow
+     - 1
+     - 5
+     - 26
+   * - ``power_up_short``
+     - tt
+     - 1
+     - 3
+     - 21
+   * - ``ramp_100ms``
+     - fast
+     - 1
+     - 4
+     - 31
+   * - ``ramp_100ms``
      - slow
      - 1
      - 6
-     - 42
-   * - ``power_up_short``
+     - 38
+   * - ``ramp_100ms``
      - tt
-     - 1
-     - 3
-     - 28
-   * - ``ramp_slow_long``
-     - fast
-     - 1
-     - 7
-     - 89
-   * - ``ramp_slow_long``
-     - slow
-     - 1
-     - 10
-     - 78
-   * - ``ramp_slow_long``
-     - tt
-     - 1
-     - 10
-     - 79
-   * - ``ramp_slow_short``
-     - fast
      - 1
      - 5
+     - 29
+   * - ``ramp_slow_long``
+     - fast
+     - 1
+     - 6
      - 43
+   * - ``ramp_slow_long``
+     - slow
+     - 1
+     - 11
+     - 102
+   * - ``ramp_slow_long``
+     - tt
+     - 1
+     - 10
+     - 56
+   * - ``ramp_slow_short``
+     - fast
+     - 1
+     - 3
+     - 37
    * - ``ramp_slow_short``
      - slow
      - 1
-     - 9
-     - 75
+     - 6
+     - 59
    * - ``ramp_slow_short``
      - tt
      - 1
      - 7
-     - 59
+     - 47
    * - ``ripple``
      - fast
      - 1
      - 4
-     - 151
+     - 132
    * - ``ripple``
      - slow
      - 1
-     - 8
-     - 136
+     - 5
+     - 116
    * - ``ripple``
      - tt
      - 1
-     - 5
-     - 138
+     - 7
+     - 131
    * - ``sag``
      - fast
      - 1
-     - 7
-     - 54
+     - 8
+     - 62
    * - ``sag``
      - slow
      - 1
      - 9
-     - 62
+     - 57
    * - ``sag``
      - tt
      - 1
-     - 7
-     - 71
+     - 9
+     - 86
    * - ``step_check``
      - tt
      - 1
-     - 9
-     - 83
+     - 13
+     - 105
 
-Total: 6974 s of CPU over 171 runs.
+Total: 6805 s of CPU over 174 runs.
 
 In the CI run of commit a1da57e, before passes started from the earlier
 pass's state, the spec check took 103 minutes and its logs summed to 62,354 s

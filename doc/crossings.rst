@@ -410,6 +410,123 @@ Run: ``signoff sim sweeps/crossings.toml power_up_long --corner slow,fast
 
 The CPU column holds the nominal run and the 30 seeds of each corner.
 
+The detector after b2f64b2
+--------------------------
+
+The tables above are of commit b2f64b2's circuit. The detector changed
+after it: the copy lost its blocking device, the hold-valid clamp holds
+itself while TRIP is high (the 100 ms ramp at slow, below), and the nine
+switched stage-3 units became one unit of nine fingers. ``make sweeps`` ran
+again on commit 55d9727, with the parts ``macro``, ``blocks``, ``hold`` and
+``mismatch``, and ``ramp_100ms`` ran at the CI corners on the same circuit.
+After 55d9727 the comparator's tail went from 10 to 20 nA and the switched
+piece of the divider from 0.45 to 0.55 segment; the sweep has not been run
+on that final circuit (commit fc2f043), whose CI corners the README holds.
+
+The detector's benches at the crossings, schematic, commit 55d9727 (the
+``brownout_short`` columns cover its runs at 0, 27 and 70 C at each
+crossing; margin and overshoot are ``copy_loop`` and ``copy_step``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ``brownout`` (V)
+     - falling, 0 to 70 C (V)
+     - rising, highest (V)
+     - hysteresis (mV)
+     - ``sag`` (V)
+     - ``collapse`` (ms)
+     - margin (deg)
+     - overshoot (mV)
+   * - ``ss_cold_bcs``
+     - 0.965
+     - 0.957 to 0.965
+     - 0.990
+     - 24.2 to 25.1
+     - 0.972
+     - 1.21
+     - 80.8
+     - 0.0000
+   * - ``ff_hot_wcs``
+     - 0.833
+     - 0.781 to 0.833
+     - 0.859
+     - 25.9 to 29.3
+     - 0.843
+     - 2.34
+     - 86.2
+     - 0.0002
+   * - ``ss_hot_high``
+     - 0.956
+     - 0.956 to 0.963
+     - 0.991
+     - 26.0 to 27.6
+     - 0.964
+     - 1.57
+     - 80.6
+     - 0.0001
+   * - ``ff_cold_low``
+     - 0.782
+     - 0.782 to 0.827
+     - 0.852
+     - 24.6 to 27.1
+     - 0.791
+     - 1.98
+     - 78.8
+     - 0.0002
+   * - ``sf_cold_low``
+     - 0.843
+     - 0.837 to 0.843
+     - 0.871
+     - 26.8 to 28.2
+     - 0.852
+     - 1.87
+     - 79.5
+     - 0.0000
+   * - ``sf_hot_high``
+     - 0.837
+     - 0.837 to 0.843
+     - 0.871
+     - 26.8 to 28.2
+     - 0.846
+     - 1.61
+     - 80.5
+     - 0.0001
+   * - ``fs_cold_low``
+     - 0.907
+     - 0.907 to 0.930
+     - 0.953
+     - 23.9 to 25.4
+     - 0.915
+     - 1.91
+     - 81.0
+     - 0.0000
+   * - ``fs_hot_high``
+     - 0.930
+     - 0.907 to 0.930
+     - 0.953
+     - 23.9 to 25.5
+     - 0.937
+     - 1.63
+     - 80.1
+     - 0.0002
+
+Every row held at every crossing: thresholds 0.75 to 1.02 V, rising at most
+1.035 V, hysteresis 20 to 30 mV, the sag within 10 mV of the 1 V/ms fall
+with RESET_N low to the end, the collapse followed by a full short
+duration, and the copy loop at 79 to 86 degrees without overshoot. The
+lowest threshold is 0.781 V, at ``ff_hot_wcs`` run at 0 C.
+
+At the CI corners on the same circuit: the 1 s hold drifted 0.33 uV at slow
+and 0.66 uV at fast with RESET_N at 100% of VDD at the end; the long-range
+duration over 30 seeds spanned 14.03 to 34.98 ms at slow (sigma 5.19 ms) and
+7.39 to 13.49 ms at fast (sigma 1.58 ms), inside 4 to 40 ms; and on the
+100 ms ramp RESET_N stayed at most 2.1%, 1.3% and 2.8% of VDD at tt, slow
+and fast until the source passed 0.75 V, with the release at 1.098 V at tt,
+at the end of the ramp at slow (1.080 V), and at 0.981 V at fast, 7.5 ms
+before the source reached 1.08 V. These runs took 5,115 s of CPU.
+
 Misses and open cases
 ---------------------
 
@@ -423,9 +540,10 @@ the copy loop and its step. The misses are:
    * - Case
      - Figure
      - Limit
-   * - ``ramp_100ms`` at slow
-     - RESET_N up to 48% of VDD with the supply at 0.37 to 0.52 V
-     - at most 10% (``ramp_low_long``, stated for the 10 ms ramp)
+   * - ``ramp_100ms`` at slow (b2f64b2)
+     - RESET_N up to 48% of VDD with the supply at 0.37 to 0.52 V; mended
+       by the clamp (1.3% on 55d9727), and now the row ``ramp_100ms_low``
+     - at most 10%
    * - ``ramp_100ms`` at fast
      - release 8.0 ms before the source passes 1.08 V, at 0.974 V
      - at least 0 ms (``ramp_release_long``, stated for the 10 ms ramp)
@@ -439,7 +557,9 @@ The power-up benches (``power_up_long``, ``power_up_short``), the slow-ramp
 benches and the dip benches were not run at the crossings, because the
 crossings take each block's shortest bench. The detector's own block bench
 and its temperature sweep (``bod_block``, ``bod_temperature_sweep``) are
-still open items and are not part of ``make sweeps``.
+not part of ``make sweeps``; the threshold over temperature runs in CI
+(``brownout_short`` at 0, 27 and 70 C), and the old block bench stays an
+open item.
 
 CPU time
 --------

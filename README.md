@@ -47,68 +47,71 @@ deep for TRIP to rise and restarts the clear hold after it.
 ## Results
 
 Schematic figures, from the `signoff run signoff/aitset.toml` that `.ci/run`
-made on a fresh clone of commit f38e64a on 2026-12-26, with an empty HOME on
+made on a fresh clone of commit fc2f043 on 2026-12-26, with an empty HOME on
 8 cores. Its verdict was SIGNOFF OPEN: the one row that failed,
 `model_agreement`, is on the open list, `signoff/pending`, and the planted
-fault was caught. `.ci/run` ended '95 passed, 0 failed' after 20 minutes 53
-seconds, and the spec check took 6,974 s of CPU (the benches page has each
-bench's share). Nothing here is signed off, and nothing is from an extracted
-layout, because there is no layout yet.
+fault was caught. `.ci/run` ended '105 passed, 0 failed' after 16 minutes,
+and the spec check took 6,805 s of CPU (the benches page has each bench's
+share). Nothing here is signed off, and nothing is from an extracted layout,
+because there is no layout yet.
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
 | function_typical | 4 to 40 ms at tt | 15.00 ms | | | yes |
-| long_duration | 4 to 40 ms | 15.00 ms | 19.35 ms | 9.48 ms | yes |
-| long_duration_mismatch | 4 to 40 ms, 30 seeds at tt | 10.86 to 23.39 ms | | | yes |
-| short_duration | 0.4 to 4 ms | 1.826 ms | 2.535 ms | 1.138 ms | yes |
+| long_duration | 4 to 40 ms | 15.00 ms | 19.36 ms | 9.48 ms | yes |
+| long_duration_mismatch | 4 to 40 ms, 30 seeds at tt | 11.05 to 21.57 ms | | | yes |
+| short_duration | 0.4 to 4 ms | 1.831 ms | 2.545 ms | 1.144 ms | yes |
 | ramp_low_long | at most 10% | 1.89% | 0.85% | 2.77% | yes |
-| ramp_low_short | at most 10% | 1.91% | 0.86% | 2.78% | yes |
-| ramp_release_long | at least 0 ms after 1.08 V | 13.61 ms | 18.34 ms | 8.27 ms | yes |
+| ramp_low_short | at most 10% | 1.91% | 0.86% | 2.77% | yes |
+| ramp_release_long | at least 0 ms after 1.08 V | 13.61 ms | 18.35 ms | 8.22 ms | yes |
 | startup_fast_ramp | at least 0.9 | 1.000 | 1.000 | 1.000 | yes |
 | startup_slow_ramp | at least 0.9 | 1.001 | 1.001 | 1.001 | yes |
-| bod_threshold | 0.75 to 1.02 V | 0.876 V | 0.963 V | 0.821 V | yes |
-| bod_threshold_mismatch | 0.75 to 1.02 V, 30 seeds at each corner | 0.847 to 0.899 V | 0.929 to 0.986 V | 0.797 to 0.850 V | yes |
-| dip_assert_long | at most 20 us | 5.09 us | 9.57 us | 1.83 us | yes |
-| dip_assert_short | at most 20 us | 5.09 us | 9.58 us | 1.83 us | yes |
-| dip_duration_long | 4 to 40 ms | 14.97 ms | 19.26 ms | 9.48 ms | yes |
-| dip_duration_short | 0.4 to 4 ms | 1.800 ms | 2.446 ms | 1.146 ms | yes |
-| supply_rejection | at least 90% | 97.3% | 96.3% | 98.1% | yes |
+| bod_threshold | 0.75 to 1.02 V | 0.877 V | 0.964 V | 0.812 V | yes |
+| bod_threshold_mismatch | 0.75 to 1.02 V, 30 seeds at each corner | 0.856 to 0.902 V | 0.939 to 0.991 V | 0.798 to 0.835 V | yes |
+| dip_assert_long | at most 20 us | 3.60 us | 7.41 us | 1.59 us | yes |
+| dip_assert_short | at most 20 us | 3.60 us | 6.90 us | 1.59 us | yes |
+| dip_duration_long | 4 to 40 ms | 14.96 ms | 19.23 ms | 9.48 ms | yes |
+| dip_duration_short | 0.4 to 4 ms | 1.791 ms | 2.427 ms | 1.142 ms | yes |
+| supply_rejection | at least 90% | 97.3% | 96.3% | 95.1% | yes |
 | node_leakage | at most 10 pA at fast | | | 2.29 pA | yes |
-| iq | at most 500 nA at tt | 224 nA | | | yes |
+| iq | at most 500 nA at tt | 234 nA | | | yes |
 | model_agreement | at most 15% | | | | no: no model yet |
-| iq_fast (stretch) | at most 1000 nA at fast | | | 979 nA | yes |
-| long_longest, long_shortest (stretch) | at most 40 ms, at least 4 ms | | 19.35 ms | 9.48 ms | yes |
-| step_agreement (own) | at most 2% at tt | 0.016% | | | yes |
-| qualification_long (own) | at least 10 us | 37.2 us | 55.4 us | 23.4 us | yes |
-| qualification_short (own) | at least 10 us | 37.2 us | 55.3 us | 23.3 us | yes |
-| power_up_low_long (own) | at most 10% | 0.80% | 1.08% | 2.08% | yes |
-| power_up_low_short (own) | at most 10% | 0.81% | 1.08% | 2.08% | yes |
-| bod_threshold_short (own) | 0.75 to 1.02 V | 0.876 V | 0.963 V | 0.821 V | yes |
-| hold_drift (own) | at most 5 mV | 3.4e-05 mV | 8.8e-05 mV | 1.3e-03 mV | yes |
-| sag_threshold (own) | 0.75 to 1.02 V | 0.884 V | 0.972 V | 0.828 V | yes |
+| iq_fast (stretch) | at most 1000 nA at fast | | | 994 nA | yes |
+| long_longest, long_shortest (stretch) | at most 40 ms, at least 4 ms | | 19.36 ms | 9.48 ms | yes |
+| step_agreement (own) | at most 2% at tt | 0.004% | | | yes |
+| qualification_long (own) | at least 10 us | 37.2 us | 55.3 us | 23.4 us | yes |
+| qualification_short (own) | at least 10 us | 37.1 us | 55.3 us | 23.3 us | yes |
+| power_up_low_long (own) | at most 10% | 0.81% | 1.10% | 2.08% | yes |
+| power_up_low_short (own) | at most 10% | 0.81% | 1.10% | 2.08% | yes |
+| bod_threshold_short (own) | 0.75 to 1.02 V | 0.877 V | 0.964 V | 0.812 V | yes |
+| hold_drift (own) | at most 5 mV | 3.5e-04 mV | 2.3e-05 mV | 8.2e-04 mV | yes |
+| sag_threshold (own) | 0.75 to 1.02 V | 0.884 V | 0.971 V | 0.819 V | yes |
 | sag_low (own) | at most 10% | 9e-06% | 6e-07% | 3e-04% | yes |
-| collapse_duration (own) | at least 0.4 ms | 1.799 ms | 2.442 ms | 1.146 ms | yes |
+| collapse_duration (own) | at least 0.4 ms | 1.791 ms | 2.425 ms | 1.142 ms | yes |
+| ramp_100ms_low (own) | at most 10% | 2.08% | 1.30% | 2.77% | yes |
 | copy_loop_margin (own) | at least 60 deg | 79.6 deg | 82.6 deg | 82.5 deg | yes |
 | copy_step_overshoot (own) | at most 2 mV | 0 mV | 0 mV | 0.0001 mV | yes |
+| copy_step_undershoot (own) | at most 2 mV | 0.0001 mV | 0.0002 mV | 0.0001 mV | yes |
 | bod_startup_fast_ramp (own) | at least 0.9 | 1.000 | 1.000 | 1.000 | yes |
 | bod_startup_slow_ramp (own) | at least 0.9 | 1.000 | 1.000 | 1.000 | yes |
-| bod_hysteresis (own) | 20 to 30 mV | 26.2 mV | 28.3 mV | 22.6 mV | yes |
-| bod_rising_threshold (own) | at most 1.035 V | 0.902 V | 0.991 V | 0.843 V | yes |
-| bod_threshold_temperature (own) | 0.75 to 1.02 V at 0, 27 and 70 C | 0.875 to 0.882 V | 0.956 to 0.963 V | 0.784 to 0.821 V | yes |
-| bod_rising_temperature (own) | at most 1.035 V at 0, 27 and 70 C | 0.902 to 0.907 V | 0.982 to 0.991 V | 0.808 to 0.843 V | yes |
+| bod_hysteresis (own) | 20 to 30 mV | 25.5 mV | 27.0 mV | 22.7 mV | yes |
+| bod_rising_threshold (own) | at most 1.035 V | 0.902 V | 0.991 V | 0.835 V | yes |
+| bod_threshold_temperature (own) | 0.75 to 1.02 V at 0, 27 and 70 C | 0.877 to 0.880 V | 0.956 to 0.964 V | 0.785 to 0.812 V | yes |
+| bod_rising_temperature (own) | at most 1.035 V at 0, 27 and 70 C | 0.902 to 0.905 V | 0.981 to 0.991 V | 0.808 to 0.835 V | yes |
 | dip_timing_early (own) | at most 0.01 ms | 0 ms | 0 ms | 0 ms | yes |
-| dip_timing_redo (own) | at least 0.4 ms | 1.800 ms | 2.445 ms | 1.146 ms | yes |
+| dip_timing_redo (own) | at least 0.4 ms | 1.791 ms | 2.426 ms | 1.142 ms | yes |
 
-The lowest threshold over the temperature rows is at fast and 0 C, 0.784 V,
-34 mV above the floor. Mismatch is run at the corners' own temperatures, so
-no seed has been run there.
+The lowest threshold over the temperature rows is at fast and 0 C, 0.785 V,
+35 mV above the floor. Mismatch is run at the corners' own temperatures, so
+no seed has been run there. On a 100 ms ramp at fast the release comes at
+0.98 V, before the supply reaches 1.08 V (see the crossings page).
 
 ![Long-range power-up at tt](doc/power_up_long_tt.png)
 
 The plot is `make sim`'s run of `power_up_long` at tt on commit f38e64a
 (schematic): the release comes 15.00 ms after the source passes 1.08 V, and
 37.2 us after the trigger's output switched, which is the qualification
-delay.
+delay. The CI run of fc2f043 gave the same duration to 0.01 ms.
 
 ## Use
 
