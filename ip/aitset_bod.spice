@@ -16,14 +16,12 @@ XHOLD VDD VSS VR NB NG3H VH VH aitset_bodhold
 * XQV holds VS low until VH has come within about 0.15 V of a low supply,
 * because the comparator reads good against a VH that has not come up yet.
 * The pull-up conducts only while TRIP is high, so the clamp holds itself from
-* the first millivolts of a ramp however slow it is. Gated by the clear hold,
-* it let go at 0.35 V on a 100 ms ramp at slow, where the hold reads done at
-* once.
+* the first millivolts of a ramp however slow it is; the clear hold cannot
+* gate it, as the hold reads done at once below about 0.5 V.
 XQP1 VHN TN VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XQN VHN VH VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-* Two devices in series, as a wide single one leaked nanoamperes out of VS
-* at fast and 70 C and moved the threshold 40 mV. At 0.3 um they lost VS to
-* the comparator at 0.35 V on a slow ramp at slow.
+* Two 1 um devices in series: a single one leaks nanoamperes out of VS at
+* fast and 70 C, and narrower ones lose VS to the comparator below 0.5 V.
 XQV1 VS VHN qv VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XQV2 qv VHN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 10 fF from VDD takes VHN up with the ramp, as the pull-up carries only
@@ -46,8 +44,7 @@ XB VDIV VSS VSS rhigh w=0.5u l=5320u
 XHY t1 TRIP VDIV VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * comparator, mirrored to a full-swing output VS, high while VDIV > VH
-* 20 nA tail, so that a 3 us dip to 0.6 V still trips the detector with
-* the clamp's drains on VS
+* 20 nA tail, so that a 3 us dip to 0.6 V trips the detector
 XCT1 ct NB VSS VSS aitset_n1
 XCT2 ct NB VSS VSS aitset_n1
 XC1 p1 VDIV ct VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -26,10 +26,9 @@ XDG2 G G VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XSG G NG3H VSS VSS aitset_n3 wf=0.6e-6 fingers=2
 
 * copy, half of the diode
-* No blocking device: in a dip below VH, MC conducts back into the supply
-* and VH sinks towards the dip's level, which trips the detector anyway. A
-* blocking PMOS cost 0.13 V of headroom, so VH drooped towards the divider's
-* tap with the supply held near 0.45 V.
+* No blocking device, so the copy holds VH within about 50 mV of a supply
+* held low. In a dip below VH, MC conducts back into the supply and VH sinks
+* towards the dip's level, which trips the detector anyway.
 XMC VH G VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * hold, 1.4 pF against 100 pA, the copy's standing current
