@@ -156,25 +156,26 @@ def release_time(wave, vdd, start):
     return crossing(signal(wave, "time"), signal(wave, "reset_n"), 0.5 * vdd, True, start, "RESET_N")
 
 
-def generator_ratio(wave, instant, reference=None):
-    """Generator current at instant over its value at reference, by default the end of the run."""
-    time = signal(wave, "time")
-    drop = [supply - gate for supply, gate in zip(signal(wave, "vddm"), signal(wave, "nb"))]
-    settled = drop[-1] if reference is None else value_at(time, drop, reference)
+def settled_share(time, values, instant, reference, what):
+    """values at instant over their value at reference, by default the end of the run."""
+    settled = values[-1] if reference is None else value_at(time, values, reference)
     if settled <= 0:
-        raise MeasureError("the generator carries no current at its reference time")
-    return value_at(time, drop, instant) / settled
+        raise MeasureError(f"{what} at its reference time")
+    return value_at(time, values, instant) / settled
+
+
+def generator_ratio(wave, instant, reference=None):
+    """Generator current (the drop across its resistor) at instant over its value at reference."""
+    drop = [supply - gate for supply, gate in zip(signal(wave, "vddm"), signal(wave, "nb"))]
+    return settled_share(signal(wave, "time"), drop, instant, reference, "the generator carries no current")
 
 
 def reference_ratio(wave, instant, reference=None):
-    """The detector's reference VR at instant over its value at reference, by default the end of the run.
+    """The detector's reference VR at instant over its value at reference.
 
     VR sits near 0.65 V once its bias runs and sinks towards VSS while the bias is starved."""
-    time, level = signal(wave, "time"), signal(wave, "vr")
-    settled = level[-1] if reference is None else value_at(time, level, reference)
-    if settled <= 0:
-        raise MeasureError("the detector's reference reads no voltage at its reference time")
-    return value_at(time, level, instant) / settled
+    return settled_share(signal(wave, "time"), signal(wave, "vr"), instant, reference,
+                         "the detector's reference reads no voltage")
 
 
 def power_up(waves, vdd, long_range=True):

@@ -115,6 +115,11 @@ Macro benches
        threshold. TRIP is watched from the fall on. The long range also
        prints the generator's current and the detector's VR 1 ms after the
        ramp, against their values before the fall.
+   * - ``ramp_100ms``
+     - 0 V to the corner's supply in 100 ms, long range, until the release.
+       The highest RESET_N until the source passes 0.75 V, the lowest
+       threshold that the limits allow (own row ``ramp_100ms_low``), the
+       supply at the release and the release's time after 1.08 V.
    * - ``brownout``
      - Long range. 100 us ramp, held to at least 0.98 ms (the clear has ended
        by then), down to 0.5 V at 1 V/ms; the run ends once TRIP has risen

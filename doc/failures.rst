@@ -2,7 +2,14 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix. The
-figures come from the runs named in each entry, on the schematic.
+figures come from the runs named in each entry, on the schematic. The full
+runs that the detector's entries name are ``signoff run`` of the models
+configuration made while designing, not by CI: the first on commit b2f64b2,
+the next on the circuit of commit 2d7107c with 0.6 segment of hysteresis,
+and the one after the clamp's change on commit 55d9727. The detector's
+reference and copy loop were first designed in block benches outside the
+project, whose decks are not kept; the project's ``copy_loop`` and
+``copy_step`` came from them.
 
 Stage-3 unit bulk tied to its source
 ------------------------------------
@@ -326,7 +333,8 @@ it empties the clear hold and holds the comparator's output low.
 Comparator output drained at fast
 ---------------------------------
 
-In the rebuilt detector's first build, ``brownout_short`` at fast read
+In the rebuilt detector's first build (a ``signoff sim`` run before commit
+b2f64b2), ``brownout_short`` at fast read
 0.849 V falling, 44 mV above VH x 1.34. The hold-valid clamp that pulls the
 comparator output VS low was a 4 um wide minimum-length NMOS, which leaks a
 few nanoamperes at ff and 70 C, against the 5 to 10 nA that the comparator

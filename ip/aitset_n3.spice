@@ -2,9 +2,9 @@
 
 * 100 pA typical
 * 24 minimum-length devices in series sit 0.1 V above the off-current at ff and
-* 70 C, and 0.94 um2 of gate matches the unit to about 10%. A wider unit (wf)
-* stands for that many units in parallel, drawn as fingers of one stack, with
-* the same gate area and so the same matching at a ninth of the devices.
+* 70 C, and 0.94 um2 of gate matches the unit to about 10%. One instance of
+* wf = n x 0.3 um in n fingers stands for n units in parallel, drawn as
+* fingers of one stack: the same gate area and about the same matching.
 .subckt aitset_n3 d g s b wf=0.3e-6 fingers=1
 XM1 d g a1 b sg13_lv_nmos w={wf} l=0.13u ng={fingers} as={0.34*wf*1e-6} ad={0.34*wf*1e-6} ps={2*wf+0.68e-6} pd={2*wf+0.68e-6}
 XM2 a1 g a2 b sg13_lv_nmos w={wf} l=0.13u ng={fingers} as={0.34*wf*1e-6} ad={0.34*wf*1e-6} ps={2*wf+0.68e-6} pd={2*wf+0.68e-6}
