@@ -6,10 +6,20 @@ XB vdd 0 nb aitset_bias
 XD vdd 0 nb range tnode pb ng3h aitset_divider
 RRANGE vdd range 1k
 
-* off-current, gate at VDD, TNODE swept
+* off-current, gate at VDD. After the recovery, from 320 us, TNODE steps down
+* from VDD to 0.4 V in steps of 10 mV, one every 10 us, each with a 1 us
+* edge, and each step is read 1 us before the next edge. A transient, not a
+* DC sweep: the sweep re-solved the whole deck at every point and, through
+* the trigger and the bias loop, converged only through ngspice's fallbacks
+* or not at all. The steps are a ramp of 10 mV per 10 us plus a sawtooth
+* that repeats every 10 us, both piecewise linear so that the simulator
+* knows every corner; a smooth formula in a B source with floor() crawled
+* at ss, 0 C and 1.08 V.
 VCLRNOFF clrnoff 0 dc {vdd}
 ROFF clrnoff gateoff 1k
-VTEST tnodetest 0 dc {vdd}
+VRAMP tstep mid pwl(0 {vdd} 320u {vdd} {320u + (vdd - 0.4)*1m} 0.4)
+VSAW mid 0 pwl(0 0 1u -9m 10u 0) r=0 td=320u
+VTEST tstep tnodetest 0
 XOFF vdd 0 tnodetest gateoff aitset_timer
 
 * recovery, TNODE held at 0 V until CLRN falls with a 10 ns edge at 10 us
@@ -28,25 +38,38 @@ XS vdd 0 tnode good clr nb pb ng3h reset_n aitset_schmitt
 CWIRE reset_n 0 200f
 
 .control
-save v(vdd) v(tnode) v(clrn) i(vtest)
-op
-let vnom = v(vdd)
-set vnom = $&vnom
-
-* off-current into TNODE, largest magnitude
-dc vtest 0.4 $vnom 0.01
-let ioff = abs(i(vtest))
-let off_pa = vecmax(ioff)*1e12
-echo "off_pa = $&off_pa"
+save v(vdd) v(tnode) v(clrn) v(tnodetest) i(vtest)
+* 92 steps reach 0.4 V from the highest supply of the specification, 1.32 V
+* largest step 0.5 us: each 1 us edge gets at least two points
+tran 0.1u 1241u 0 0.5u
+let vnom = v(vdd)[0]
+let steps = floor((vnom - 0.4)/0.01 + 0.5)
 
 * recovery to within 20 mV of VDD
-tran 0.1u 300u 0 0.5u
-let vnom = $vnom
 let half = vnom/2
 let target = vnom - 0.02
 meas tran tgate when v(clrn)=$&half fall=1
 meas tran tdone when v(tnode)=$&target rise=1
 let recover_us = (tdone - tgate)*1e6
 echo "recover_us = $&recover_us"
+
+* off-current into TNODE over the steps, largest magnitude
+let off = 0
+let k = 0
+while k <= steps
+  let ts = 320u + k*10u - 1u
+  meas tran ik find i(vtest) at=$&ts
+  if abs(ik) > off
+    let off = abs(ik)
+  end
+  let k = k + 1
+end
+let off_pa = off*1e12
+echo "off_pa = $&off_pa"
+* the first and the last step read, to show the sweep's span
+let tfirst = 319u
+let tlast = 320u + steps*10u - 1u
+meas tran from_v find v(tnodetest) at=$&tfirst
+meas tran to_v find v(tnodetest) at=$&tlast
 .endc
 .end

@@ -13,7 +13,8 @@ import cpu_table  # noqa: E402
 
 CONFIG = "sweeps/crossings.toml"
 RUNS = ["divider_block", "timer_block", "copy_loop", "copy_step", "leakage", "brownout", "brownout_short", "sag",
-        "collapse", "hold_1s", "ramp_100ms", "power_up_long_mismatch"]
+        "collapse", "power_up_long", "power_up_short", "ramp_slow_long", "ramp_slow_short", "hold", "dip_long",
+        "dip_short", "dip_timing", "iq", "ripple", "hold_1s", "ramp_100ms", "power_up_long_mismatch"]
 
 # The sweeps' own benches have no rows. Their figures are held to the rows
 # of the CI benches that they stretch.

@@ -10,10 +10,10 @@ OUT=build/sweeps
 JOBS=${SWEEP_JOBS:-2}
 CROSSINGS=ss_cold_bcs,ff_hot_wcs,ss_hot_high,ff_cold_low,sf_cold_low,sf_hot_high,fs_cold_low,fs_hot_high
 BLOCK_BENCHES="divider_block copy_loop copy_step"
-# Last, because their DC sweeps converge only through ngspice's transient
-# fallback at most crossings, and one corner can take signoff's 30 minutes.
 SWEEP_BENCHES="leakage timer_block"
-MACRO_BENCHES="brownout brownout_short sag collapse"
+# every macro bench of CI but the step check, which holds the simulator's
+# step at tt
+MACRO_BENCHES="brownout brownout_short sag collapse power_up_long power_up_short ramp_slow_long ramp_slow_short hold dip_long dip_short dip_timing iq ripple"
 
 parts=("$@")
 [ ${#parts[@]} -eq 0 ] && parts=(ramp hold blocks macro mismatch sweeps)
