@@ -4,8 +4,9 @@
 We first time an undisturbed power-up, then repeat it with one dip placed at a
 share of that duration. A dip that trips the detector must be followed by the
 whole duration again. One that does not trip it must leave the release where it
-was. The undisturbed run comes first, then the five cases side by side, each
-in a folder of its own. Each case starts from the undisturbed run's node
+was. The undisturbed run comes first, then the cases side by side, each
+in a folder of its own: the five of CI, or with the argument "edge" the four
+short dips around the detector's response time that make sweeps runs. Each case starts from the undisturbed run's node
 voltages at its last time point at least LEAD before the dip.
 
 The timing runs in the short range. A dip reaches the trigger through TNODE,
@@ -32,6 +33,19 @@ CASES = {
     "dip04_90": (0.4e-6, 0.7, 0.9),
 }
 TRIPPING = ["dip20_60", "dip20_90"]
+# "python3 benches/dip_timing.py edge", which only make sweeps runs: dips to
+# 0.6 V around the detector's response time (1.6 to 7.4 us in dip_short), so
+# that at each corner some end just before the detector trips and RESET_N
+# must stay low through the supply's 10 ns recovery edge
+EDGE_CASES = {
+    "dip05_90": (0.5e-6, 0.6, 0.9),
+    "dip1_90": (1e-6, 0.6, 0.9),
+    "dip2_90": (2e-6, 0.6, 0.9),
+    "dip1_60": (1e-6, 0.6, 0.6),
+}
+# RESET_N's highest share of VDD is read from the dip's start until this long
+# after the supply is back
+GLITCH_WINDOW = 50e-6
 EDGE = 10e-9
 # the end of every run: the redo after a dip at 90% of the slow timing ends near 5.5 ms
 STOP = 10e-3
@@ -82,7 +96,10 @@ def run(folder, name, vdd, dip=None, saved=None):
     return measure.read_wave(os.path.join(place, "wave.txt")), segments
 
 
-def main():
+def main(argv):
+    if argv[1:] not in ([], ["edge"]):
+        raise measure.MeasureError(f"no case set named {' '.join(argv[1:])} (edge, or none)")
+    cases, tripping = (EDGE_CASES, []) if argv[1:] == ["edge"] else (CASES, TRIPPING)
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     base, segments = run(folder, "base", vdd)
@@ -92,19 +109,20 @@ def main():
     duration = released - start
     print(f"base_ms = {duration * 1e3:.6g}")
 
-    # the five cases side by side, each one ngspice process on one thread, each
+    # the cases side by side, each one ngspice process on one thread, each
     # from the undisturbed run's last time point at least LEAD before its dip
-    starts = {name: start + share * duration for name, (_, _, share) in CASES.items()}
+    starts = {name: start + share * duration for name, (_, _, share) in cases.items()}
     base_folder = os.path.join(folder, "base")
-    with ThreadPoolExecutor(len(CASES)) as pool:
+    with ThreadPoolExecutor(len(cases)) as pool:
         futures = {name: pool.submit(run, folder, name, vdd, (starts[name], width, bottom),
                                      (starts[name] - LEAD, segments, base_folder))
-                   for name, (width, bottom, _) in CASES.items()}
+                   for name, (width, bottom, _) in cases.items()}
         results = {name: future.result() for name, future in futures.items()}
     windowed.remove(raw for _, _, raw, _ in segments)
     early = []
     redo = []
-    for name, (width, bottom, share) in CASES.items():
+    peaks = []
+    for name, (width, bottom, share) in cases.items():
         dip_start = starts[name]
         wave, _ = results[name]
         after = measure.release_time(wave, vdd, dip_start)
@@ -115,17 +133,23 @@ def main():
         recovered = dip_start + 2 * EDGE + width
         early.append(released - after)
         print(f"{name}_release_ms = {(after - start) * 1e3:.6g}")
-        if name in TRIPPING:
+        share_of_supply = measure.ratio(wave["reset_n"], wave["vddm"])
+        peaks.append(measure.extreme(wave["time"], share_of_supply, dip_start, recovered + GLITCH_WINDOW))
+        print(f"{name}_peak_pct = {100 * peaks[-1]:.6g}")
+        if name in tripping:
             redo.append(after - recovered)
 
     # zero unless some dip let RESET_N go before the undisturbed release
     print(f"early_ms = {max(0.0, max(early)) * 1e3:.6g}")
-    print(f"redo_ms = {min(redo) * 1e3:.6g}")
+    # RESET_N's highest share of VDD around any dip
+    print(f"peak_pct = {100 * max(peaks):.6g}")
+    if redo:
+        print(f"redo_ms = {min(redo) * 1e3:.6g}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv)
     except (measure.MeasureError, KeyError) as error:
         print(f"dip_timing: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Results table of make sweeps, from the logs of its signoff sim runs in build/sweeps."""
+"""Results of make sweeps as reStructuredText, from the logs of its signoff sim runs in build/sweeps.
+
+sweeps.sh writes its output to doc/sweep_results.rst, the page Sweep results.
+"""
 
 import csv
 import os
@@ -14,15 +17,20 @@ import cpu_table  # noqa: E402
 CONFIG = "sweeps/crossings.toml"
 RUNS = ["divider_block", "timer_block", "copy_loop", "copy_step", "leakage", "brownout", "brownout_short", "sag",
         "collapse", "power_up_long", "power_up_short", "ramp_slow_long", "ramp_slow_short", "hold", "dip_long",
-        "dip_short", "dip_timing", "iq", "ripple", "hold_1s", "ramp_100ms", "power_up_long_mismatch"]
+        "dip_short", "dip_timing", "iq", "ripple", "dip_edge", "hold_1s", "ramp_100ms", "power_up_long_mismatch"]
 
 # The sweeps' own benches have no rows. Their figures are held to the rows
 # of the CI benches that they stretch.
-BORROWED = {"hold_1s.vh_drift_mv": "hold_drift", "ramp_100ms.duration_ms": "ramp_release_long"}
+# A glitch of RESET_N around a dip is held to the 10% of VDD that RESET_N may
+# reach while the supply sags (sag_low).
+BORROWED = {"hold_1s.vh_drift_mv": "hold_drift", "ramp_100ms.duration_ms": "ramp_release_long",
+            "dip_edge.early_ms": "dip_timing_early", "dip_edge.peak_pct": "sag_low"}
 
 LINE = re.compile(r"^(\w+) (\S+(?: \w+=\S+)*)( mismatch)?: (.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^(\w+)=({NUMBER})(?:\.\.({NUMBER})\(sigma ({NUMBER})\))?$")
+# one value, or the range of values printed over a run's readings, with the
+# sigma when the range is over mismatch samples
+FIGURE = re.compile(rf"^(\w+)=({NUMBER})(?:\.\.({NUMBER})(?:\(sigma ({NUMBER})\))?)?$")
 
 
 def read_config(path, seen=None):
@@ -128,10 +136,23 @@ def sample_values(folder, name, figure_rows):
     return found
 
 
+def table(header, rows):
+    """An RST list-table."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def heading(text, mark):
+    return [text, mark * len(text), ""]
+
+
 def write_run(run, rows, folder, out):
     bench = run["bench"]
-    out.append(f"## {run['name']}\n")
-    out.append(f"Commit {run['commit'][:7]}, schematic: `{run['command']}`. "
+    out += heading(f"``{run['name']}``", "-")
+    out.append(f"Commit {run['commit'][:7]}, schematic: ``{run['command']}``. "
                f"{run['wall']:.0f} s of wall time, {run['cpu']:.0f} s of CPU.\n")
     mismatch = run["samples"] > 0
     keys = [(corner, flag) for corner in run["corners"] for flag in ([False, True] if mismatch else [False])]
@@ -143,8 +164,7 @@ def write_run(run, rows, folder, out):
             if figure not in names:
                 names.append(figure)
     missing = []
-    out.append("| Corner | " + " | ".join(names) + " | CPU (s) |")
-    out.append("|---" * (len(names) + 2) + "|")
+    body = []
     for corner, flag in keys:
         label = corner + (", mismatch" if flag else "")
         figures = run["lines"].get((corner, flag))
@@ -152,7 +172,7 @@ def write_run(run, rows, folder, out):
         cpu_text = f"{cpu[2]}" if cpu else ""
         if not figures:
             missing.append(label)
-            out.append(f"| {label} | " + " | ".join("no figures" for _ in names) + f" | {cpu_text} |")
+            body.append([label] + ["no figures" for _ in names] + [cpu_text])
             continue
         cells = []
         for figure in names:
@@ -160,21 +180,23 @@ def write_run(run, rows, folder, out):
                 cells.append("none")
                 continue
             least, greatest, sigma = figures[figure]
-            text = f"{least:.5g}" if least == greatest else f"{least:.5g} to {greatest:.5g} (sigma {sigma:.3g})"
+            text = f"{least:.5g}" if least == greatest else f"{least:.5g} to {greatest:.5g}"
+            if sigma is not None:
+                text += f" (sigma {sigma:.3g})"
             misses = [row["name"] for row in rows.get(f"{bench}.{figure}", [])
                       if not row.get("stretch") and (not row.get("corners") or row.get("borrowed"))
                       and not judge(row, least, greatest)]
             cells.append(text + (f" **miss: {', '.join(misses)}**" if misses else ""))
-        out.append(f"| {label} | " + " | ".join(cells) + f" | {cpu_text} |")
-    out.append("")
+        body.append([label] + cells + [cpu_text])
+    out += table(["Corner"] + [f"``{name}``" for name in names] + ["CPU (s)"], body)
     held = sorted({(row["name"], figure, limit_text(row), tuple(row.get("corners", [])), bool(row.get("borrowed")))
                    for figure in names for row in rows.get(f"{bench}.{figure}", []) if not row.get("stretch")})
     if held:
         out.append("Rows: " + "; ".join(
-            f"{name} ({figure}, {limit}" + (f", stated at {', '.join(corners)}" if corners else "")
+            f"``{name}`` (``{figure}``, {limit}" + (f", stated at {', '.join(corners)}" if corners else "")
             + (", borrowed" if borrowed else "") + ")" for name, figure, limit, corners, borrowed in held) + ".\n")
     for (row, corner), values in sorted(sample_values(folder, run["name"], rows).items()):
-        out.append(f"{row} at {corner}: {len(values)} samples, {min(values):.5g} to {max(values):.5g}, "
+        out.append(f"``{row}`` at {corner}: {len(values)} samples, {min(values):.5g} to {max(values):.5g}, "
                    f"mean {statistics.mean(values):.5g}, sigma {statistics.stdev(values):.3g}.\n")
     for fault in run["faults"]:
         out.append(f"Failed: {fault}\n")
@@ -187,7 +209,12 @@ def main(argv):
         return 2
     folder = argv[1]
     rows = limits(read_config(CONFIG))
-    out = ["# Sweep results\n"]
+    out = [".. Generated by scripts/sweep_results.py from the runs of make sweeps in",
+           "   build/sweeps. Do not edit: bash scripts/sweeps.sh table writes it again.", ""]
+    out += heading("Sweep results", "=")
+    out.append("The figures of every run of ``make sweeps``, one section a run, as the logs of its ``signoff sim`` "
+               "runs give them. A value that a row misses is marked, and a row stated at some corners only is shown "
+               "at the others without being judged. The page Crossings says what the runs are and what they show.\n")
     lacking = []
     total = 0.0
     for name in RUNS:
@@ -197,7 +224,7 @@ def main(argv):
             continue
         total += run["cpu"]
         lacking += [f"{name} at {label}: no figures" for label in write_run(run, rows, folder, out)]
-    out.append(f"Total: {total:.0f} s of CPU.\n")
+    out.append(f"All runs: {total:.0f} s of CPU.\n")
     if lacking:
         out.append("Runs without figures: " + "; ".join(lacking) + ".\n")
     print("\n".join(out))
