@@ -10,7 +10,9 @@ stops or shows a switching outside the windows gets a window there, and the
 deck is run again. A pass that stops inside a window gets a short stretch
 with a four times finer grid there. The result is the first pass that
 reaches its stop time with every switching of the watched nodes well inside
-a window.
+a window. A pass whose release latch flips with its set or clear input
+inactive counts as stopped where it flipped: no current drives such a flip,
+so the run went on from a diverged iterate.
 
 A deck names its watched nodes by writing switch.txt: the supply that they
 are read against in its first column, then the outputs of its regenerative
@@ -84,6 +86,17 @@ PULSE_SOURCE = re.compile(r"(^\s*[VvIi]\S*\s+\S+\s+\S+\s+PULSE\s*\()([^)\n]*)\)"
 TIMED_PARAM = re.compile(r"time\s*(?:>|gt)\s*\$&(\w+)", re.IGNORECASE)
 TIMED_LITERAL = re.compile(r"(time\s*>\s*)([0-9.]+(?:[eE][-+]?[0-9]+)?[a-zA-Z]*)", re.IGNORECASE)
 INCLUDE_IP = re.compile(r"^(\.include\s+)(ip/\S+)", re.IGNORECASE)
+
+
+# The release latch's node LQ rises only through SETN and falls only through
+# CLEARN. Where it flips with its input inactive no current drives it: the run
+# went on from a diverged Newton iterate (the toolnotes' latch flip), and the
+# pass counts as stopped there. It is judged where the supply is at least the
+# lowest dip of the benches, since a latch at a collapsed supply may hold
+# either state.
+LATCH = {"supply": "v(vddm)", "output": "v(xdut.xschmitt.lq)", "set": "v(xdut.xschmitt.setn)",
+         "clear": "v(xdut.xschmitt.clearn)"}
+LATCH_SUPPLY = 0.6
 
 
 class Stopped(measure.MeasureError):
@@ -190,6 +203,28 @@ def read_raw(path):
         raise measure.MeasureError(f"{path} is cut short")
     rows = [values[index * count:(index + 1) * count] for index in range(points)]
     return names, rows
+
+
+def unforced_flip(raw, offset):
+    """The first instant where the release latch flips with its input inactive, or None.
+
+    A raw file without the latch's nodes has nothing to judge."""
+    names, rows = read_raw(raw)
+    if not all(name in names for name in LATCH.values()):
+        return None
+    supply, output, setting, clearing = (names.index(LATCH[key]) for key in ("supply", "output", "set", "clear"))
+    for before, after in zip(rows, rows[1:]):
+        rail = min(before[supply], after[supply])
+        if rail < LATCH_SUPPLY:
+            continue
+        half = 0.5 * rail
+        rose = before[output] < half <= after[output]
+        fell = before[output] >= half > after[output]
+        # SETN and CLEARN act when low
+        if rose and min(before[setting], after[setting]) >= half or \
+                fell and min(before[clearing], after[clearing]) >= half:
+            return after[0] + offset
+    return None
 
 
 def circuit_nodes(raw):
@@ -548,6 +583,11 @@ def simulate(folder, name, template, scale=1.0, report=sys.stderr, start=None, k
         stopped, raw, seconds = run_ngspice(folder, name, current, f"p{number}", resume, nodes, klu)
         if raw is not None and nodes is None:
             nodes = circuit_nodes(raw)
+        flipped = unforced_flip(raw, resume[0] if resume else 0.0) if raw is not None else None
+        if flipped is not None and (stopped is None or flipped < stopped):
+            stopped = flipped
+        else:
+            flipped = None
         cpu = f"{seconds:.0f} s of CPU"
         begin = resume[0] if resume else 0.0
         if raw is not None:
@@ -587,15 +627,21 @@ def simulate(folder, name, template, scale=1.0, report=sys.stderr, start=None, k
                 klu = False
                 finer = finest_step(stopped, windows) / 4
                 if finer < FINEST_STEP * scale:
-                    raise Stopped(f"{name}: stopped at {stopped * 1e3:.6g} ms inside a window of "
+                    what = "flipped the release latch without its input" if flipped is not None else "stopped"
+                    raise Stopped(f"{name}: {what} at {stopped * 1e3:.6g} ms inside a window of "
                                   f"{finer * 4e9:.3g} ns forced points")
                 stretch = finer / (step / 4)
                 added.append((stopped - REFINE_BEFORE * scale * stretch, stopped + REFINE_AFTER * scale * stretch,
                               finer))
             else:
                 added.append((stopped - BEFORE_STOP, stopped + AFTER_STOP, step))
-        print(f"{name}: pass {number} {begun} " + (f"stopped at {stopped * 1e3:.6g} ms" if stopped is not None
-                                                    else "ran through") +
+        if flipped is not None:
+            ending = f"flipped the release latch without its input at {stopped * 1e3:.6g} ms"
+        elif stopped is not None:
+            ending = f"stopped at {stopped * 1e3:.6g} ms"
+        else:
+            ending = "ran through"
+        print(f"{name}: pass {number} {begun} {ending}" +
               f" ({cpu}), switchings outside the windows: {', '.join(f'{n} at {t * 1e3:.6g} ms' for t, n in missed)}",
               file=report)
         windows = merge(list(windows) + added)

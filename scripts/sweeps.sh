@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # make sweeps: the runs too long for CI, at the crossings and the CI corners.
-# Give part names (ramp hold blocks macro mismatch sweeps) to run some of
-# them, or "table" to rewrite the results from the runs already in build/sweeps.
+# Give part names (ramp hold blocks macro edge mismatch sweeps) to run some of
+# them, or "table" to rewrite doc/sweep_results.rst from the runs already in
+# build/sweeps.
 set -u
 cd "$(dirname "$0")/.."
 CONFIG=sweeps/crossings.toml
@@ -16,7 +17,7 @@ SWEEP_BENCHES="leakage timer_block"
 MACRO_BENCHES="brownout brownout_short sag collapse power_up_long power_up_short ramp_slow_long ramp_slow_short hold dip_long dip_short dip_timing iq ripple"
 
 parts=("$@")
-[ ${#parts[@]} -eq 0 ] && parts=(ramp hold blocks macro mismatch sweeps)
+[ ${#parts[@]} -eq 0 ] && parts=(ramp hold blocks macro edge mismatch sweeps)
 mkdir -p "$OUT"
 
 # one signoff sim, its output and its CPU kept under the run's name
@@ -43,14 +44,16 @@ for part in "${parts[@]}"; do
                 run "$bench" "$bench" --corner "$CROSSINGS" --samples 0
             done ;;
         hold) run hold_1s hold_1s --corner slow,fast --samples 0 ;;
+        edge) run dip_edge dip_edge --corner "tt,slow,fast,$CROSSINGS" --samples 0 ;;
         ramp) run ramp_100ms ramp_100ms --corner tt,slow,fast --samples 0 ;;
         mismatch) run power_up_long_mismatch power_up_long --corner slow,fast --samples 30 ;;
         table) ;;
-        *) echo "sweeps.sh: no part named $part (ramp, hold, blocks, macro, mismatch, sweeps, table)"; exit 2 ;;
+        *) echo "sweeps.sh: no part named $part (ramp, hold, blocks, macro, edge, mismatch, sweeps, table)"; exit 2 ;;
     esac
 done
 
-python3 scripts/sweep_results.py "$OUT" > "$OUT/results.md"
+# the page Sweep results is generated, and committed with this script
+python3 scripts/sweep_results.py "$OUT" > doc/sweep_results.rst
 status=$?
-cat "$OUT/results.md"
+cat doc/sweep_results.rst
 exit $status

@@ -1,5 +1,7 @@
+import io
 import os
 import stat
+import struct
 import sys
 
 import pytest
@@ -12,22 +14,29 @@ import windowed  # noqa: E402
 # within 0.5 us of it, and writes switch.txt with a switching at EVENT and at
 # SECOND. A deck of one run writes a raw file with a row every millisecond,
 # and a resumed run (with .ic lines) starts from the time that their heading
-# names. MODE changes what it does.
+# names. MODE changes what it does; in mode flip it never stops, and the release
+# latch in its raw file flips at EVENT without its set until the grid there is fine.
 FAKE = r"""#!{python}
 import os, re, struct, sys
 mode = os.environ.get("FAKE_MODE", "normal")
 event, second = float(os.environ.get("FAKE_EVENT", "15e-3")), 2e-3
 
 
-def write_raw(path, times):
+def write_raw(path, times, flip_at=None):
+    # with flip_at, the release latch's LQ goes high there while SETN stays high
     names = ["time", "v(a)", "v(x.m#gp)"]
+    if flip_at is not None:
+        names += ["v(vddm)", "v(xdut.xschmitt.lq)", "v(xdut.xschmitt.setn)", "v(xdut.xschmitt.clearn)"]
     head = ["Title: fake", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {{len(names)}}",
             f"No. Points: {{len(times)}}", "Variables:"]
     head += [f"\t{{index}}\t{{name}}\tvoltage" for index, name in enumerate(names)] + ["Binary:", ""]
     with open(path, "wb") as out:
         out.write("\n".join(head).encode())
         for t in times:
-            out.write(struct.pack("3d", t, 1.0 + t, 0.5))
+            row = [t, 1.0 + t, 0.5]
+            if flip_at is not None:
+                row += [1.2, 1.2 if t >= flip_at else 0.0, 1.2, 1.2]
+            out.write(struct.pack(f"{{len(row)}}d", *row))
 
 
 text = open(sys.argv[-1]).read()
@@ -53,8 +62,8 @@ if mode == "error":
     print("Error: unknown subckt: x1")
     sys.exit(0)
 stop = end
-if begin < event < end and (mode == "always_stops" or not near or mode == "needs_fine" and not fine
-                      or mode == "needs_finer" and not finer):
+if begin < event < end and mode != "flip" and (mode == "always_stops" or not near or mode == "needs_fine" and not fine
+                                             or mode == "needs_finer" and not finer):
     stop = event
 # what this run writes is in its own time, which starts at zero
 if stop < end:
@@ -63,7 +72,10 @@ if stop < end:
     print("Error: incomplete or empty netlist")
 if written and mode != "no_raw":
     count = int(round((stop - begin) / 1e-3))
-    write_raw(written.group(1), [n * 1e-3 for n in range(count + 1)] + [stop - begin])
+    # in mode flip the latch flips at the event, in the run's own time, until a fine grid is there
+    flip_at = event - begin if mode == "flip" and begin < event < stop and not fine else None
+    flip_at = flip_at if mode != "flip" or flip_at is not None else float("inf")
+    write_raw(written.group(1), [n * 1e-3 for n in range(count + 1)] + [stop - begin], flip_at)
 if mode != "no_switch":
     with open("switch.txt", "w") as out:
         out.write("time v(vddm) v(sout)\n")
@@ -405,3 +417,57 @@ def test_move_time_adds_the_offset(tmp_path):
     rows = [line.split() for line in path.read_text().splitlines()[1:]]
     assert [float(row[0]) for row in rows] == pytest.approx([2e-3, 3e-3])
     assert [row[1] for row in rows] == ["0.5", "0.6"]
+
+
+def write_latch_raw(path, rows):
+    """A raw file of the release latch's nodes: rows of (time, supply, LQ, SETN, CLEARN)."""
+    names = ["time"] + list(windowed.LATCH[key] for key in ("supply", "output", "set", "clear"))
+    head = ["Title: latch", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+            f"No. Points: {len(rows)}", "Variables:"]
+    head += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)] + ["Binary:", ""]
+    with open(path, "wb") as out:
+        out.write("\n".join(head).encode())
+        for row in rows:
+            out.write(struct.pack("5d", *row))
+
+
+def test_a_latch_flip_without_its_set_is_found(tmp_path):
+    path = str(tmp_path / "flip.raw")
+    write_latch_raw(path, [(0.0, 1.08, 0.0, 1.08, 1.08), (1e-6, 1.08, 0.0, 1.08, 1.08), (2e-6, 1.08, 0.9, 1.08, 1.08)])
+    assert windowed.unforced_flip(path, 1e-3) == pytest.approx(1e-3 + 2e-6)
+
+
+def test_a_latch_fall_without_its_clear_is_found(tmp_path):
+    path = str(tmp_path / "fall.raw")
+    write_latch_raw(path, [(0.0, 1.2, 1.2, 0.0, 1.2), (1e-6, 1.2, 0.1, 1.2, 1.2)])
+    assert windowed.unforced_flip(path, 0.0) == pytest.approx(1e-6)
+
+
+def test_a_set_or_a_clear_flips_the_latch(tmp_path):
+    path = str(tmp_path / "set.raw")
+    write_latch_raw(path, [(0.0, 1.2, 0.0, 1.2, 1.2), (1e-6, 1.2, 0.0, 0.1, 1.2), (2e-6, 1.2, 1.2, 0.0, 1.2),
+                           (3e-6, 1.2, 1.2, 1.2, 0.0), (4e-6, 1.2, 0.0, 1.2, 0.0)])
+    assert windowed.unforced_flip(path, 0.0) is None
+
+
+def test_a_latch_at_a_collapsed_supply_is_not_judged(tmp_path):
+    path = str(tmp_path / "low.raw")
+    write_latch_raw(path, [(0.0, 0.3, 0.0, 0.3, 0.3), (1e-6, 0.3, 0.3, 0.3, 0.3)])
+    assert windowed.unforced_flip(path, 0.0) is None
+
+
+def test_a_raw_file_without_the_latch_has_nothing_to_judge(fake_ngspice):
+    run, deck = fake_ngspice
+    segments = windowed.simulate(str(run), "deck", str(deck), report=open(os.devnull, "w"), keep=True)
+    assert windowed.unforced_flip(segments[-1][2], 0.0) is None
+
+
+def test_a_pass_whose_latch_flips_without_its_set_is_run_again(fake_ngspice, monkeypatch):
+    run, deck = fake_ngspice
+    monkeypatch.setenv("FAKE_MODE", "flip")
+    report = io.StringIO()
+    passes = windowed.simulate(str(run), "deck", str(deck), report=report)
+    # the flip is a stop: a window, then a finer grid, then a pass without it
+    assert passes == 3
+    assert report.getvalue().count("flipped the release latch without its input at 15 ms") == 2
+    assert any(abs(t - 15e-3 - windowed.POINT_STEP / 4) < 1e-12 for t in forced_points(run))
