@@ -88,15 +88,19 @@ TIMED_LITERAL = re.compile(r"(time\s*>\s*)([0-9.]+(?:[eE][-+]?[0-9]+)?[a-zA-Z]*)
 INCLUDE_IP = re.compile(r"^(\.include\s+)(ip/\S+)", re.IGNORECASE)
 
 
-# The release latch's node LQ rises only through SETN and falls only through
-# CLEARN. Where it flips with its input inactive no current drives it: the run
-# went on from a diverged Newton iterate (the toolnotes' latch flip), and the
-# pass counts as stopped there. It is judged where the supply is at least the
-# lowest dip of the benches, since a latch at a collapsed supply may hold
+# The release latch's node LQ rises only through the PMOS that SETN drives and
+# falls only once CLEARN has turned its PMOS on. Where it flips while that
+# input stays within LATCH_OFF of the supply, no current drives the flip: the
+# run went on from a diverged Newton iterate (the toolnotes' latch flip), and
+# the pass counts as stopped there. A real set may flip the latch with SETN
+# only part of the way down, so the input counts as active once it has left
+# the supply by more than LATCH_OFF. It is judged where the supply is at least
+# the lowest dip of the benches, since a latch at a collapsed supply may hold
 # either state.
 LATCH = {"supply": "v(vddm)", "output": "v(xdut.xschmitt.lq)", "set": "v(xdut.xschmitt.setn)",
          "clear": "v(xdut.xschmitt.clearn)"}
 LATCH_SUPPLY = 0.6
+LATCH_OFF = 0.1
 
 
 class Stopped(measure.MeasureError):
@@ -221,8 +225,9 @@ def unforced_flip(raw, offset):
         rose = before[output] < half <= after[output]
         fell = before[output] >= half > after[output]
         # SETN and CLEARN act when low
-        if rose and min(before[setting], after[setting]) >= half or \
-                fell and min(before[clearing], after[clearing]) >= half:
+        idle = rail - LATCH_OFF
+        if rose and min(before[setting], after[setting]) >= idle or \
+                fell and min(before[clearing], after[clearing]) >= idle:
             return after[0] + offset
     return None
 

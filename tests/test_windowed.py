@@ -450,6 +450,13 @@ def test_a_set_or_a_clear_flips_the_latch(tmp_path):
     assert windowed.unforced_flip(path, 0.0) is None
 
 
+def test_a_set_part_of_the_way_down_flips_the_latch(tmp_path):
+    # a real set at fast: LQ passed half of the supply with SETN at 0.56 V of 1.32 V
+    path = str(tmp_path / "part.raw")
+    write_latch_raw(path, [(0.0, 1.32, 0.0, 1.32, 1.32), (1e-9, 1.32, 0.43, 0.58, 1.32), (2e-9, 1.32, 0.71, 1.1, 1.32)])
+    assert windowed.unforced_flip(path, 0.0) is None
+
+
 def test_a_latch_at_a_collapsed_supply_is_not_judged(tmp_path):
     path = str(tmp_path / "low.raw")
     write_latch_raw(path, [(0.0, 0.3, 0.0, 0.3, 0.3), (1e-6, 0.3, 0.3, 0.3, 0.3)])
