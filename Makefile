@@ -14,7 +14,7 @@ sim:
 test:
 	bash scripts/test.sh
 
-# runs too long for CI, results in build/sweeps/results.md
+# runs too long for CI, results in doc/sweep_results.rst
 sweeps:
 	bash scripts/sweeps.sh
 

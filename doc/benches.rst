@@ -163,8 +163,11 @@ Macro benches
        120 mV peak-to-peak at 100 MHz and dips to 0.7 V for 100 ns once a
        microsecond for 20 us.
    * - ``leakage``
-     - DC sweep of TNODE from 0.3 to 1 times VDD with the clear switch off, in
-       the long range, fast corner only.
+     - Power-up in 10 us in the long range with the clear switch off, then
+       TNODE forced down from VDD to 0.3 times VDD in 70 steps of 20 us,
+       each read 1 us before the next step; fast corner only. A transient,
+       because a DC sweep through the trigger's fold did not converge (see
+       Design failures).
    * - ``dip_timing``
      - Undisturbed short-range power-up, then five runs with one dip each, at
        60% and 90% of the undisturbed duration. The script says why the

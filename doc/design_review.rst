@@ -54,7 +54,7 @@ layout yet, because there is no layout.
      - ``hold`` at every corner: the held gate's drift from 5 to 50 ms after
        the release (own row ``hold_drift``); ``brownout`` prints
        ``hold_droop_mv`` over the fall. ``make sweeps`` holds it for 1 s at
-       slow and fast (0.2 and 1.9 uV of drift, see the crossings page).
+       slow and fast (0.13 and 0.55 uV of drift, see the crossings page).
    * - R5
      - A dip during the timing flips the Schmitt before the detector fires, so
        the reset ends 2.2 ms early.
@@ -210,8 +210,8 @@ layout yet, because there is no layout.
        at ss with bcs resistors, 0.715 V at ff with wcs.
      - critical
      - As C1: rhigh cancels in the divider's ratio.
-     - ``make sweeps`` runs ``brownout``, ``brownout_short``, ``sag`` and
-       ``collapse`` at the crossings; ``doc/crossings.rst``.
+     - ``make sweeps`` runs the block benches and every macro bench but
+       the step check at the crossings; the crossings page.
    * - C3
      - A 20 us collapse to 0.3 V at slow leaves RESET_N high again as soon
        as the supply is back, with no duration.
@@ -239,8 +239,8 @@ layout yet, because there is no layout.
      - minor
      - C1; the datasheet will state the slowest ramp for which the release
        comes after 1.08 V.
-     - ``make sweeps`` runs a 100 ms ramp at tt, slow and fast;
-       ``doc/crossings.rst``.
+     - ``make sweeps`` runs a 100 ms ramp at tt, slow and fast; the
+       crossings page.
    * - C7
      - The spec check's CPU would not fit a 2-core machine in CI's 120
        minutes once the extracted runs come.
@@ -310,7 +310,7 @@ mismatch seeds for ``long_duration_mismatch`` (tt) and
 ``bod_threshold_mismatch`` (each corner), and ``brownout_short`` at 0, 27 and
 70 C at each corner. The crossings, the 1 s hold at slow and fast (R4) and
 the long-range mismatch at slow and fast belong to ``make sweeps``, recorded
-in ``doc/crossings.rst``. The detector's and trigger's old block benches,
+on the crossings page. The detector's and trigger's old block benches,
 which ran past signoff's 30 minutes, are not run, and stand in
 ``signoff/pending``. The one-off runs named in E2 and in the design failures
 were made once, outside CI, on the commits that they name.

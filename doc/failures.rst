@@ -491,6 +491,78 @@ quickly to show it. Attempts:
    ``iq`` at fast read 994 nA.
 
 The 100 ms ramp at tt, slow and fast is now a bench that CI runs. That a
-dip ending before the detector trips can let RESET_N up at the supply's
-recovery edge, when the latch has not been set, is not understood yet and
-stands in the open items.
+dip ending before the detector trips let RESET_N up at the supply's
+recovery edge, when the latch had not been set, was not understood then.
+The crossing runs later showed the same release without a set as a
+numerical flip of the latch after a dip (see the release latch flipped by
+the simulator, below); the run of that intermediate circuit was not kept,
+so which it was cannot be told now. On the final circuit ``dip_edge``,
+dips of 0.5 to 2 us around the detector's response time, released RESET_N
+early at none of the CI corners and crossings (``make sweeps`` on commit
+340edab).
+
+DC sweeps of the timing node
+----------------------------
+
+``leakage`` swept TNODE from 0.3 to 1 times VDD with ``dc``, and
+``timer_block`` swept the clear switch's drain from 0.4 V to VDD in a deck
+that also holds the bias, the divider and the trigger. At most crossings,
+and in ``signoff sim`` runs of commit b4c2294 at tt and slow too, no point
+after the first converged by Newton from its neighbour: each needed gmin or
+source stepping, ngspice fell back to a transient operating point, and at
+some point that failed as well (``leakage`` at tt stopped at 0.34 times VDD
+going up and at 0.65 going down, where the trigger on TNODE flips).
+``timer_block`` at ``ss_cold_bcs`` ran past 16 minutes of CPU. A loop of
+``op`` with ``alter`` went no further and ended in a crash of ngspice.
+
+The figure was not sound either. Started from the operating point with the
+supply already up, ``leakage`` at fast read 2.65 pA at TNODE = VDD, where
+the clear switch has no voltage across it. In that state the release
+latch's node LQ sat at 0.61 V, and a zero-volt source in series with the
+trigger's TNODE pin showed (at ``fs_cold_low``, 2.16 pA) that the current
+went into the trigger. From a power-up, with LQ at a rail, the same corners
+read 9 fA and 4 fA at the top of the sweep. Why the trigger's input draws
+picoamperes in that state was not followed further, because no operation of
+the macro puts LQ midway.
+
+Fix: both benches step the swept node in a transient: a piecewise-linear
+ramp plus a repeating sawtooth make steps of 0.01 VDD (``leakage``) or
+10 mV (``timer_block``) with 1 us edges, and each step is read 1 us before
+the next edge. A B source with ``floor()`` made the same steps but crawled
+at ``ss_cold_bcs`` (past 5 minutes of CPU for the first 330 us, against
+107 s for the whole piecewise-linear run). ``leakage`` now starts from a
+power-up in 10 us, because its operating point with the supply up did not
+converge at ``ss_cold_bcs`` even through the fallback. Both benches ran at
+tt, slow, fast and the eight crossings on commit 63b3426 with no fallback
+and no stop; ``leakage`` reads at most 1.20 pA at fast, at the bottom of the
+sweep, where the clear switch's off-current flows into TNODE.
+
+Release latch flipped by the simulator
+--------------------------------------
+
+``make sweeps`` on commit fb492eb found two early releases at the crossings:
+``dip_timing`` at ``fs_cold_low`` released 0.44 us after the end of its 3 us
+dip at 60% of the timing, and a first ``dip_edge`` at ``sf_cold_low``
+released 0.13 ms early after a 2 us dip. Neither was the circuit. In the
+``dip_timing`` case (rerun from its saved state with every node kept) the
+detector had not tripped in the dip; 0.4 us after the recovery, as TRIP
+began to rise, the release latch's node LQ went from 0 to 0.51 V in one step
+of 4.8 ns while SETN stayed at 1.08 V, QUAL at 0 V and CLEARN at 1.08 V.
+With SETN at the supply the PMOS that sets the latch is off, and LQ, held by
+2 x 2 um of MIM to ground, has no other path up: the run had gone on from a
+diverged Newton iterate (see the tool notes on why SG13G2 transients stop),
+inside a window of forced points, so the runner took the pass. The
+``dip_edge`` case was the same flip, 2 us into a pass that restarted from
+the state before a stop. The same check on an undisturbed power-up at fast
+found the latch flipping 73 ns before the real set in the first two passes,
+which moved no figure.
+
+Fix: ``benches/windowed.py`` treats a flip of LQ while SETN (for a rise) or
+CLEARN (for a fall) stays within 0.1 V of the supply as a stop at that
+instant, so the pass is refined there like any other stop; a real set at
+fast flipped the latch with SETN at 0.56 V of 1.32 V. The check applies
+where the supply is at least 0.6 V. ``dip_timing`` and ``dip_edge`` were run
+again at the crossings with it on commit 340edab: the 3 us dip at
+``fs_cold_low`` now trips the detector and is followed by the whole
+duration, the 2 us dip at ``sf_cold_low`` likewise, and no case releases
+early (see the crossings page).

@@ -119,7 +119,7 @@ delay. The CI run of fc2f043 gave the same duration to 0.01 ms.
 |---|---|
 | `make sim` | the typical long-range power-up; prints its figures and writes `doc/power_up_long_tt.png` (VDD, TNODE and RESET_N) |
 | `make test` | the unit tests, then `signoff run` on every configuration in `signoff/`, then the open items |
-| `make sweeps` | the runs too long for CI: block and macro benches at the crossings of the ranges, a 1 s hold, a 100 ms ramp and the long-range mismatch at slow and fast, with their table in `build/sweeps/results.md` (see the crossings page of the docs) |
+| `make sweeps` | the runs too long for CI: the block benches and every macro bench but the step check at the eight crossings of the ranges, a 1 s hold, a 100 ms ramp and the long-range mismatch at slow and fast; writes the page `doc/sweep_results.rst`, and the crossings page of the docs says what they show |
 
 The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
 pytest, NumPy and Matplotlib (`requirements.txt`), and `signoff`, the sign-off
