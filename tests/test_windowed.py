@@ -1,3 +1,4 @@
+import inspect
 import io
 import os
 import stat
@@ -9,6 +10,17 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
 import windowed  # noqa: E402
+
+def write_raw_file(path, names, rows):
+    """An ngspice binary raw file of one real plot."""
+    head = ["Title: fake", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+            f"No. Points: {len(rows)}", "Variables:"]
+    head += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)] + ["Binary:", ""]
+    with open(path, "wb") as out:
+        out.write("\n".join(head).encode())
+        for row in rows:
+            out.write(struct.pack(f"{len(row)}d", *row))
+
 
 # A stand-in for ngspice: it stops at EVENT unless window.spice forces a point
 # within 0.5 us of it, and writes switch.txt with a switching at EVENT and at
@@ -22,21 +34,16 @@ mode = os.environ.get("FAKE_MODE", "normal")
 event, second = float(os.environ.get("FAKE_EVENT", "15e-3")), 2e-3
 
 
+{raw_writer}
+
 def write_raw(path, times, flip_at=None):
     # with flip_at, the release latch's LQ goes high there while SETN stays high
     names = ["time", "v(a)", "v(x.m#gp)"]
     if flip_at is not None:
         names += ["v(vddm)", "v(xdut.xschmitt.lq)", "v(xdut.xschmitt.setn)", "v(xdut.xschmitt.clearn)"]
-    head = ["Title: fake", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {{len(names)}}",
-            f"No. Points: {{len(times)}}", "Variables:"]
-    head += [f"\t{{index}}\t{{name}}\tvoltage" for index, name in enumerate(names)] + ["Binary:", ""]
-    with open(path, "wb") as out:
-        out.write("\n".join(head).encode())
-        for t in times:
-            row = [t, 1.0 + t, 0.5]
-            if flip_at is not None:
-                row += [1.2, 1.2 if t >= flip_at else 0.0, 1.2, 1.2]
-            out.write(struct.pack(f"{{len(row)}}d", *row))
+    rows = [[t, 1.0 + t, 0.5] + ([1.2, 1.2 if t >= flip_at else 0.0, 1.2, 1.2] if flip_at is not None else [])
+            for t in times]
+    write_raw_file(path, names, rows)
 
 
 text = open(sys.argv[-1]).read()
@@ -111,7 +118,8 @@ def fake_ngspice(tmp_path, monkeypatch):
     folder = tmp_path / "bin"
     folder.mkdir()
     script = folder / "ngspice"
-    script.write_text(FAKE.format(python=sys.executable, fine=windowed.POINT_STEP / 4))
+    script.write_text(FAKE.format(python=sys.executable, fine=windowed.POINT_STEP / 4,
+                                  raw_writer=inspect.getsource(write_raw_file)))
     script.chmod(script.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("SIGNOFF_HEADER", "/header.spice")
@@ -421,14 +429,7 @@ def test_move_time_adds_the_offset(tmp_path):
 
 def write_latch_raw(path, rows):
     """A raw file of the release latch's nodes: rows of (time, supply, LQ, SETN, CLEARN)."""
-    names = ["time"] + list(windowed.LATCH[key] for key in ("supply", "output", "set", "clear"))
-    head = ["Title: latch", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
-            f"No. Points: {len(rows)}", "Variables:"]
-    head += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)] + ["Binary:", ""]
-    with open(path, "wb") as out:
-        out.write("\n".join(head).encode())
-        for row in rows:
-            out.write(struct.pack("5d", *row))
+    write_raw_file(path, ["time"] + [windowed.LATCH[key] for key in ("supply", "output", "set", "clear")], rows)
 
 
 def test_a_latch_flip_without_its_set_is_found(tmp_path):
