@@ -57,7 +57,9 @@ MARGIN = 5e-6
 # a stop marks its event exactly, so its window is shorter
 BEFORE_STOP = 5e-6
 AFTER_STOP = 25e-6
-MAX_PASSES = 16
+# collapse at tt took 14 passes before the latch check, and with its first
+# form ran out of 16 in a CI run
+MAX_PASSES = 24
 
 # A stop inside a window gets a four times finer grid from this long before it
 # to this long after. A stop inside that grid gets one finer again over a
@@ -89,16 +91,18 @@ INCLUDE_IP = re.compile(r"^(\.include\s+)(ip/\S+)", re.IGNORECASE)
 
 
 # The release latch's node LQ rises only through the PMOS that SETN drives and
-# falls only once CLEARN has turned its PMOS on. Where it flips while that
-# input stays within LATCH_OFF of the supply, no current drives the flip: the
-# run went on from a diverged Newton iterate (the toolnotes' latch flip), and
-# the pass counts as stopped there. A real set may flip the latch with SETN
-# only part of the way down, so the input counts as active once it has left
-# the supply by more than LATCH_OFF. It is judged where the supply is at least
-# the lowest dip of the benches, since a latch at a collapsed supply may hold
-# either state.
+# falls only once CLEARN has turned its PMOS on. Where it flips while its set
+# path is idle, no current drives the flip: the run went on from a diverged
+# Newton iterate (the toolnotes' latch flip), and the pass counts as stopped
+# there. The set path is idle while SETN stays within LATCH_OFF of the supply
+# and QUAL within LATCH_OFF of ground, and the clear path while CLEARN stays
+# near the supply and CLR near ground. A flip a few tens of nanoseconds ahead
+# of a real set, with QUAL already rising, passes: it moves the release by as
+# much, and refining it cost a pass or two at every release. It is judged
+# where the supply is at least the lowest dip of the benches, since a latch
+# at a collapsed supply may hold either state.
 LATCH = {"supply": "v(vddm)", "output": "v(xdut.xschmitt.lq)", "set": "v(xdut.xschmitt.setn)",
-         "clear": "v(xdut.xschmitt.clearn)"}
+         "qual": "v(xdut.xschmitt.qual)", "clear": "v(xdut.xschmitt.clearn)", "clr": "v(xdut.clr)"}
 LATCH_SUPPLY = 0.6
 LATCH_OFF = 0.1
 
@@ -210,24 +214,27 @@ def read_raw(path):
 
 
 def unforced_flip(raw, offset):
-    """The first instant where the release latch flips with its input inactive, or None.
+    """The first instant where the release latch flips with its set or clear path idle, or None.
 
     A raw file without the latch's nodes has nothing to judge."""
     names, rows = read_raw(raw)
     if not all(name in names for name in LATCH.values()):
         return None
-    supply, output, setting, clearing = (names.index(LATCH[key]) for key in ("supply", "output", "set", "clear"))
+    at = {key: names.index(name) for key, name in LATCH.items()}
     for before, after in zip(rows, rows[1:]):
-        rail = min(before[supply], after[supply])
+        rail = min(before[at["supply"]], after[at["supply"]])
         if rail < LATCH_SUPPLY:
             continue
         half = 0.5 * rail
-        rose = before[output] < half <= after[output]
-        fell = before[output] >= half > after[output]
-        # SETN and CLEARN act when low
-        idle = rail - LATCH_OFF
-        if rose and min(before[setting], after[setting]) >= idle or \
-                fell and min(before[clearing], after[clearing]) >= idle:
+
+        def idle(high, low):
+            # the active-low input at the supply and the node that drives it at ground
+            return min(before[at[high]], after[at[high]]) >= rail - LATCH_OFF and \
+                max(before[at[low]], after[at[low]]) <= LATCH_OFF
+
+        rose = before[at["output"]] < half <= after[at["output"]]
+        fell = before[at["output"]] >= half > after[at["output"]]
+        if rose and idle("set", "qual") or fell and idle("clear", "clr"):
             return after[0] + offset
     return None
 

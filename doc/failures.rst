@@ -557,12 +557,26 @@ the state before a stop. The same check on an undisturbed power-up at fast
 found the latch flipping 73 ns before the real set in the first two passes,
 which moved no figure.
 
-Fix: ``benches/windowed.py`` treats a flip of LQ while SETN (for a rise) or
-CLEARN (for a fall) stays within 0.1 V of the supply as a stop at that
-instant, so the pass is refined there like any other stop; a real set at
-fast flipped the latch with SETN at 0.56 V of 1.32 V. The check applies
-where the supply is at least 0.6 V. ``dip_timing`` and ``dip_edge`` were run
-again at the crossings with it on commit 340edab: the 3 us dip at
+Fix: ``benches/windowed.py`` treats a flip of LQ while its set path is idle
+(SETN within 0.1 V of the supply and QUAL within 0.1 V of ground, for a
+rise) or its clear path is idle (CLEARN near the supply and CLR near ground,
+for a fall) as a stop at that instant, so the pass is refined there like
+any other stop. The check applies where the supply is at least 0.6 V.
+
+Its first form judged SETN alone (a real set at fast flips the latch with
+SETN at 0.56 V of 1.32 V). That form also caught flips just ahead of real
+sets, such as the one 73 ns ahead at fast with QUAL already at 0.26 V, and
+each cost a pass or two: in the CI run of commit 53619d7 the spec check
+took 7,964 s of CPU against 6,805 s before, 1,525 s of it in the 243 passes
+that ended in a flip, and ``collapse`` at tt ran out of the runner's 16
+passes, so the row ``collapse_duration`` had no value at tt. A flip with
+QUAL already rising moves the release by no more than the set that follows
+it, so the check now lets it pass, and the runner may take 24 passes. ``dip_timing`` and ``dip_edge`` at the
+crossings ran on commit 340edab with the first form: the 3 us dip at
 ``fs_cold_low`` now trips the detector and is followed by the whole
 duration, the 2 us dip at ``sf_cold_low`` likewise, and no case releases
-early (see the crossings page).
+early (see the crossings page). With the final form, ``dip_timing`` at
+``fs_cold_low``, ``dip_edge`` at ``sf_cold_low`` and ``collapse`` at tt
+(``signoff sim`` runs of the working tree after commit 3170522) gave the
+same figures to within 1 us, still with flips caught and refined, and
+``collapse`` at tt ran through in 15 passes.

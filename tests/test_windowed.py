@@ -40,9 +40,10 @@ def write_raw(path, times, flip_at=None):
     # with flip_at, the release latch's LQ goes high there while SETN stays high
     names = ["time", "v(a)", "v(x.m#gp)"]
     if flip_at is not None:
-        names += ["v(vddm)", "v(xdut.xschmitt.lq)", "v(xdut.xschmitt.setn)", "v(xdut.xschmitt.clearn)"]
-    rows = [[t, 1.0 + t, 0.5] + ([1.2, 1.2 if t >= flip_at else 0.0, 1.2, 1.2] if flip_at is not None else [])
-            for t in times]
+        names += ["v(vddm)", "v(xdut.xschmitt.lq)", "v(xdut.xschmitt.setn)", "v(xdut.xschmitt.clearn)",
+                  "v(xdut.xschmitt.qual)", "v(xdut.clr)"]
+    rows = [[t, 1.0 + t, 0.5] + ([1.2, 1.2 if t >= flip_at else 0.0, 1.2, 1.2, 0.0, 0.0] if flip_at is not None
+                                 else []) for t in times]
     write_raw_file(path, names, rows)
 
 
@@ -428,8 +429,11 @@ def test_move_time_adds_the_offset(tmp_path):
 
 
 def write_latch_raw(path, rows):
-    """A raw file of the release latch's nodes: rows of (time, supply, LQ, SETN, CLEARN)."""
-    write_raw_file(path, ["time"] + [windowed.LATCH[key] for key in ("supply", "output", "set", "clear")], rows)
+    """A raw file of the release latch's nodes: rows of (time, supply, LQ, SETN, CLEARN), with QUAL
+    and CLR at ground unless a row gives them after CLEARN."""
+    keys = ("supply", "output", "set", "clear", "qual", "clr")
+    write_raw_file(path, ["time"] + [windowed.LATCH[key] for key in keys],
+                   [tuple(row) + (0.0, 0.0)[len(row) - 5:] for row in rows])
 
 
 def test_a_latch_flip_without_its_set_is_found(tmp_path):
@@ -448,6 +452,19 @@ def test_a_set_or_a_clear_flips_the_latch(tmp_path):
     path = str(tmp_path / "set.raw")
     write_latch_raw(path, [(0.0, 1.2, 0.0, 1.2, 1.2), (1e-6, 1.2, 0.0, 0.1, 1.2), (2e-6, 1.2, 1.2, 0.0, 1.2),
                            (3e-6, 1.2, 1.2, 1.2, 0.0), (4e-6, 1.2, 0.0, 1.2, 0.0)])
+    assert windowed.unforced_flip(path, 0.0) is None
+
+
+def test_a_flip_just_ahead_of_a_real_set_passes(tmp_path):
+    # at fast the latch flipped 73 ns before the set with QUAL at 0.26 V and SETN still at the supply
+    path = str(tmp_path / "ahead.raw")
+    write_latch_raw(path, [(0.0, 1.32, 0.0, 1.32, 1.32, 0.26, 0.0), (1e-9, 1.32, 1.3, 1.32, 1.32, 0.29, 0.0)])
+    assert windowed.unforced_flip(path, 0.0) is None
+
+
+def test_a_fall_while_the_clear_is_rising_passes(tmp_path):
+    path = str(tmp_path / "clearing.raw")
+    write_latch_raw(path, [(0.0, 1.2, 1.2, 1.2, 1.2, 0.0, 0.3), (1e-9, 1.2, 0.1, 1.2, 1.2, 0.0, 0.4)])
     assert windowed.unforced_flip(path, 0.0) is None
 
 
