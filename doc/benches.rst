@@ -192,7 +192,7 @@ CPU time
 --------
 
 The CPU time of each macro bench at each corner in the CI run named in the
-README (commit fc2f043), summed over its passes and runs by
+README (commit 9f2b449), summed over its passes and runs by
 ``scripts/cpu_table.py`` from the command logs that ``benches/windowed.py``
 writes; the 30 mismatch samples of a corner make one row. Each pass reports
 the CPU time of its own ngspice run, so the five cases that ``dip_timing``
@@ -201,13 +201,22 @@ runs side by side are counted once each. The deck benches (``device_sweep``,
 ``leakage``) print no CPU time and take seconds. The fault run of
 ``power_up_short`` at the three corners comes on top.
 
-In that run the spec check took 919 s of wall time, 15 minutes, on 8 cores,
-the planted fault 31 s more, and the whole of ``.ci/run`` 16 minutes. The
-6,805 s of CPU stay under the 9,000 s that lets a 2-core machine finish
-inside CI's 120 minutes. ``brownout`` with its 93 runs took 38% of it. The
-macro has 406 transistors now against 563 in the CI run of ce245ba
-(12,737 s): the nine switched stage-3 units are one unit of nine fingers,
-and the detector's reference and copy replace the old stack of 32 devices.
+In that run the spec check took 1,056 s of wall time, 18 minutes, on 8
+cores, the planted fault 32 s more, and the whole of ``.ci/run`` 18
+minutes. The 8,022 s of CPU stay under the 9,000 s that lets a 2-core
+machine finish inside CI's 120 minutes, with 978 s left. ``brownout`` with
+its 93 runs took 35% of it. The CI run of fc2f043, on the same circuit,
+took 6,805 s. Part of the rise is the runner's latch check (see the design
+failures), whose stops added passes: ``ramp_slow_short`` took 22 passes
+against 16, ``brownout_short`` 75 against 66. The rest is a higher CPU time
+a pass where the pass count stayed the same (``power_up_long`` with its 30
+seeds, 1,654 s in 210 passes against 1,181 s in 208); a ``signoff sim`` of
+``power_up_short`` at tt alone on the machine afterwards took 26 s in 3
+passes, against 21 s in 3 passes in the run of fc2f043, whose passes were
+not recorded one by one, so the cause of that part was not found. The macro
+has 406 transistors now against 563 in the CI run of ce245ba (12,737 s):
+the nine switched stage-3 units are one unit of nine fingers, and the
+detector's reference and copy replace the old stack of 32 devices.
 
 .. list-table::
    :header-rows: 1
@@ -221,212 +230,212 @@ and the detector's reference and copy replace the old stack of 32 devices.
      - fast
      - 1
      - 2
-     - 15
+     - 16
    * - ``brownout``
      - fast, mismatch
      - 30
      - 92
-     - 590
+     - 676
    * - ``brownout``
      - slow
      - 1
      - 5
-     - 23
+     - 28
    * - ``brownout``
      - slow, mismatch
      - 30
      - 147
-     - 869
+     - 909
    * - ``brownout``
      - tt
      - 1
      - 6
-     - 36
+     - 41
    * - ``brownout``
      - tt, mismatch
      - 30
-     - 153
-     - 935
+     - 159
+     - 1107
    * - ``brownout_short``
      - fast
      - 1
-     - 4
-     - 34
+     - 6
+     - 60
    * - ``brownout_short``
      - fast_temp_0
      - 1
-     - 5
-     - 31
+     - 6
+     - 37
    * - ``brownout_short``
      - fast_temp_27
      - 1
-     - 4
-     - 29
+     - 8
+     - 54
    * - ``brownout_short``
      - fast_temp_70
      - 1
-     - 4
-     - 31
+     - 6
+     - 54
    * - ``brownout_short``
      - slow
      - 1
      - 7
-     - 59
+     - 62
    * - ``brownout_short``
      - slow_temp_0
      - 1
      - 7
-     - 53
+     - 58
    * - ``brownout_short``
      - slow_temp_27
      - 1
      - 5
-     - 44
+     - 47
    * - ``brownout_short``
      - slow_temp_70
      - 1
      - 6
-     - 48
+     - 49
    * - ``brownout_short``
      - tt
      - 1
      - 7
-     - 56
+     - 60
    * - ``brownout_short``
      - tt_temp_0
      - 1
      - 6
-     - 45
+     - 47
    * - ``brownout_short``
      - tt_temp_27
      - 1
      - 7
-     - 50
+     - 51
    * - ``brownout_short``
      - tt_temp_70
      - 1
      - 4
-     - 43
+     - 41
    * - ``collapse``
      - fast
      - 1
      - 9
-     - 74
+     - 73
    * - ``collapse``
      - slow
      - 1
      - 10
-     - 77
+     - 81
    * - ``collapse``
      - tt
      - 1
-     - 14
-     - 93
+     - 15
+     - 101
    * - ``dip_long``
      - fast
      - 1
      - 9
-     - 79
+     - 77
    * - ``dip_long``
      - slow
      - 1
      - 12
-     - 64
+     - 67
    * - ``dip_long``
      - tt
      - 1
      - 11
-     - 92
+     - 99
    * - ``dip_short``
      - fast
      - 1
      - 8
-     - 58
+     - 59
    * - ``dip_short``
      - slow
      - 1
      - 12
-     - 75
+     - 82
    * - ``dip_short``
      - tt
      - 1
      - 12
-     - 82
+     - 84
    * - ``dip_timing``
      - fast
      - 1
      - 25
-     - 157
+     - 174
    * - ``dip_timing``
      - slow
      - 1
      - 31
-     - 187
+     - 205
    * - ``dip_timing``
      - tt
      - 1
      - 32
-     - 186
+     - 199
    * - ``hold``
      - fast
      - 1
      - 4
-     - 41
+     - 39
    * - ``hold``
      - slow
      - 1
      - 5
-     - 44
+     - 42
    * - ``hold``
      - tt
      - 1
      - 7
-     - 62
+     - 63
    * - ``iq``
      - fast
      - 1
-     - 2
-     - 25
+     - 3
+     - 29
    * - ``iq``
      - tt
      - 1
      - 5
-     - 41
+     - 44
    * - ``power_up_long``
      - fast
      - 1
      - 3
-     - 20
+     - 23
    * - ``power_up_long``
      - slow
      - 1
      - 5
-     - 31
+     - 38
    * - ``power_up_long``
      - tt
      - 1
      - 8
-     - 50
+     - 62
    * - ``power_up_long``
      - tt, mismatch
      - 30
-     - 192
-     - 1080
+     - 194
+     - 1531
    * - ``power_up_short``
      - fast
      - 1
      - 2
-     - 18
+     - 21
    * - ``power_up_short``
      - slow
      - 1
      - 5
-     - 26
+     - 33
    * - ``power_up_short``
      - tt
      - 1
      - 3
-     - 21
+     - 25
    * - ``ramp_100ms``
      - fast
      - 1
@@ -436,79 +445,77 @@ and the detector's reference and copy replace the old stack of 32 devices.
      - slow
      - 1
      - 6
-     - 38
+     - 41
    * - ``ramp_100ms``
      - tt
      - 1
      - 5
-     - 29
+     - 31
    * - ``ramp_slow_long``
      - fast
      - 1
-     - 6
-     - 43
+     - 8
+     - 79
    * - ``ramp_slow_long``
      - slow
      - 1
      - 11
-     - 102
+     - 126
    * - ``ramp_slow_long``
      - tt
      - 1
-     - 10
-     - 56
+     - 11
+     - 99
    * - ``ramp_slow_short``
      - fast
-     - 1
-     - 3
-     - 37
-   * - ``ramp_slow_short``
-     - slow
      - 1
      - 6
      - 59
    * - ``ramp_slow_short``
-     - tt
+     - slow
      - 1
      - 7
-     - 47
+     - 90
+   * - ``ramp_slow_short``
+     - tt
+     - 1
+     - 9
+     - 70
    * - ``ripple``
      - fast
      - 1
      - 4
-     - 132
+     - 146
    * - ``ripple``
      - slow
      - 1
      - 5
-     - 116
+     - 119
    * - ``ripple``
      - tt
      - 1
      - 7
-     - 131
+     - 147
    * - ``sag``
      - fast
      - 1
-     - 8
-     - 62
+     - 9
+     - 82
    * - ``sag``
      - slow
      - 1
      - 9
-     - 57
+     - 58
    * - ``sag``
      - tt
      - 1
      - 9
-     - 86
+     - 85
    * - ``step_check``
      - tt
      - 1
      - 13
-     - 105
-
-Total: 6805 s of CPU over 174 runs.
+     - 111
 
 In the CI run of commit a1da57e, before passes started from the earlier
 pass's state, the spec check took 103 minutes and its logs summed to 62,354 s

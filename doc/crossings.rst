@@ -76,16 +76,20 @@ sweeps run hold their figures to rows of CI benches: the 1 s hold to
 The final circuit
 -----------------
 
-The runs recorded here are of the circuit of commit fc2f043, whose CI
-corners the README holds: the commits that ran them (63b3426, fb492eb and
-340edab) changed only comments in ``ip/``, and benches, scripts and docs.
+The runs recorded here are of the circuit of commit fc2f043, unchanged
+since (the README holds its CI corners from the CI run of 9f2b449): the
+commits that ran them (63b3426, fb492eb and 340edab) changed only comments
+in ``ip/``, and benches, scripts and docs.
 ``make sweeps`` ran on 63b3426 with the parts ``sweeps``, ``blocks``,
 ``ramp``, ``hold`` and ``mismatch`` at three simulations at a time and
 ``macro`` at five, on 8 cores. ``hold``, ``dip_long``, ``dip_short``,
 ``iq`` and ``ripple`` of the ``macro`` part started after commit fb492eb,
 which changed only the sweeps' own files. ``dip_timing`` at the crossings
-and ``dip_edge`` were run again on 340edab, after the runner's new latch
-check (see Dips, below); the other macro runs were made without that check.
+and ``dip_edge`` were run again on 340edab, with the first form of the
+runner's new latch check (see Dips, below); the other macro runs were made
+without that check. The check's final form (commit 9f2b449) judges fewer
+flips; spot reruns with it of ``dip_timing`` at ``fs_cold_low`` and
+``dip_edge`` at ``sf_cold_low`` gave the same figures to within 1 us.
 
 Block benches
 ~~~~~~~~~~~~~

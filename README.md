@@ -47,11 +47,11 @@ deep for TRIP to rise and restarts the clear hold after it.
 ## Results
 
 Schematic figures, from the `signoff run signoff/aitset.toml` that `.ci/run`
-made on a fresh clone of commit fc2f043 on 2026-12-26, with an empty HOME on
+made on a fresh clone of commit 9f2b449 on 2026-12-26, with an empty HOME on
 8 cores. Its verdict was SIGNOFF OPEN: the one row that failed,
 `model_agreement`, is on the open list, `signoff/pending`, and the planted
-fault was caught. `.ci/run` ended '105 passed, 0 failed' after 16 minutes,
-and the spec check took 6,805 s of CPU (the benches page has each bench's
+fault was caught. `.ci/run` ended '114 passed, 0 failed' after 18 minutes,
+and the spec check took 8,022 s of CPU (the benches page has each bench's
 share). Nothing here is signed off, and nothing is from an extracted layout,
 because there is no layout yet.
 
@@ -73,7 +73,7 @@ because there is no layout yet.
 | dip_duration_long | 4 to 40 ms | 14.96 ms | 19.23 ms | 9.48 ms | yes |
 | dip_duration_short | 0.4 to 4 ms | 1.791 ms | 2.427 ms | 1.142 ms | yes |
 | supply_rejection | at least 90% | 97.3% | 96.3% | 95.1% | yes |
-| node_leakage | at most 10 pA at fast | | | 2.29 pA | yes |
+| node_leakage | at most 10 pA at fast | | | 1.20 pA | yes |
 | iq | at most 500 nA at tt | 234 nA | | | yes |
 | model_agreement | at most 15% | | | | no: no model yet |
 | iq_fast (stretch) | at most 1000 nA at fast | | | 994 nA | yes |
@@ -104,14 +104,18 @@ because there is no layout yet.
 The lowest threshold over the temperature rows is at fast and 0 C, 0.785 V,
 35 mV above the floor. Mismatch is run at the corners' own temperatures, so
 no seed has been run there. On a 100 ms ramp at fast the release comes at
-0.98 V, before the supply reaches 1.08 V (see the crossings page).
+0.97 V, before the supply reaches 1.08 V. `make sweeps` ran the block
+benches and every macro bench but the step check at eight crossings of the
+specification's ranges on the same circuit: every row judged there is met,
+with the lowest threshold 0.782 V (ff, 1.32 V, wcs resistors, run at 0 C);
+the crossings page of the docs has the runs and what they show.
 
 ![Long-range power-up at tt](doc/power_up_long_tt.png)
 
 The plot is `make sim`'s run of `power_up_long` at tt on commit f38e64a
 (schematic): the release comes 15.00 ms after the source passes 1.08 V, and
 37.2 us after the trigger's output switched, which is the qualification
-delay. The CI run of fc2f043 gave the same duration to 0.01 ms.
+delay. The CI run of 9f2b449 gave the same duration to 0.01 ms.
 
 ## Use
 
