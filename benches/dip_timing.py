@@ -4,10 +4,11 @@
 We first time an undisturbed power-up, then repeat it with one dip placed at a
 share of that duration. A dip that trips the detector must be followed by the
 whole duration again. One that does not trip it must leave the release where it
-was. The undisturbed run comes first, then the cases side by side, each
-in a folder of its own: the five of CI, or with the argument "edge" the four
-short dips around the detector's response time that make sweeps runs. Each case starts from the undisturbed run's node
-voltages at its last time point at least LEAD before the dip.
+was. The undisturbed run comes first, then the cases side by side, each in a
+folder of its own: the five of CI, or with the argument "edge" the four short
+dips around the detector's response time that make sweeps runs. Each case
+starts from the undisturbed run's node voltages at its last time point at
+least LEAD before the dip.
 
 The timing runs in the short range. A dip reaches the trigger through TNODE,
 which hangs from VDD on the timing capacitor and follows the dip whatever the

@@ -10,9 +10,9 @@ stops or shows a switching outside the windows gets a window there, and the
 deck is run again. A pass that stops inside a window gets a short stretch
 with a four times finer grid there. The result is the first pass that
 reaches its stop time with every switching of the watched nodes well inside
-a window. A pass whose release latch flips with its set or clear input
-inactive counts as stopped where it flipped: no current drives such a flip,
-so the run went on from a diverged iterate.
+a window. A pass whose release latch flips while its set or clear path is
+idle counts as stopped where it flipped: no current drives such a flip, so
+the run went on from a diverged iterate.
 
 A deck names its watched nodes by writing switch.txt: the supply that they
 are read against in its first column, then the outputs of its regenerative
@@ -222,19 +222,19 @@ def unforced_flip(raw, offset):
         return None
     at = {key: names.index(name) for key, name in LATCH.items()}
     for before, after in zip(rows, rows[1:]):
-        rail = min(before[at["supply"]], after[at["supply"]])
+        # each node's lowest and highest value over the step
+        low = {key: min(before[index], after[index]) for key, index in at.items()}
+        high = {key: max(before[index], after[index]) for key, index in at.items()}
+        rail = low["supply"]
         if rail < LATCH_SUPPLY:
             continue
         half = 0.5 * rail
-
-        def idle(high, low):
-            # the active-low input at the supply and the node that drives it at ground
-            return min(before[at[high]], after[at[high]]) >= rail - LATCH_OFF and \
-                max(before[at[low]], after[at[low]]) <= LATCH_OFF
-
         rose = before[at["output"]] < half <= after[at["output"]]
         fell = before[at["output"]] >= half > after[at["output"]]
-        if rose and idle("set", "qual") or fell and idle("clear", "clr"):
+        # an idle path: its active-low input at the supply and the node that drives it at ground
+        set_idle = low["set"] >= rail - LATCH_OFF and high["qual"] <= LATCH_OFF
+        clear_idle = low["clear"] >= rail - LATCH_OFF and high["clr"] <= LATCH_OFF
+        if rose and set_idle or fell and clear_idle:
             return after[0] + offset
     return None
 

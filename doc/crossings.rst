@@ -180,9 +180,10 @@ Supply current and ripple
   1,616 nA. There the clear hold ends about 0.38 V below VDD, and the hold
   detector's PMOS XDP, whose gate is the hold, stays on against its
   long pull-down: a zero-volt source in series with XDP read 1.09 uA in a
-  one-off rerun of the bench's last pass. The same path carries much of the
-  994 nA at fast. No row is missed, and the item stands in the open list
-  (``hold_detector_current``) until the detector is mended.
+  one-off rerun of the last pass of that run (commit fb492eb). The same path
+  likely carries much of the 994 nA at fast. No row is missed there, so it
+  is not in ``signoff/pending``; the design failures hold it as a mend
+  still to design.
 
 Long runs at the CI corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -196,7 +197,7 @@ Long runs at the CI corners
   comes at 1.099 V at tt, at the ramp's end at slow, and at 0.972 V at fast,
   8.2 ms before the source reaches 1.08 V: a timed reset cannot know where
   a ramp ends, and the datasheet must state the slowest ramp that releases
-  above 1.08 V (the open item ``ramp_100ms_fast``).
+  above 1.08 V.
 - Long-range mismatch, 30 seeds at slow and at fast: 13.3 to 30.7 ms at
   slow and 7.29 to 12.74 ms at fast, inside the 4 to 40 ms of
   ``long_duration_mismatch``, with every seed's other figures inside their
@@ -207,10 +208,11 @@ Misses and open cases
 
 Every row is met at every crossing where it is judged. The only value that
 the Sweep results page marks is the 100 ms ramp's release at fast, held to
-``ramp_release_long`` for comparison (the open item ``ramp_100ms_fast``).
-Open, and in ``signoff/pending``: the hold detector's current at
-``ff_hot_wcs``. The detector's and the trigger's old block benches
-(``bod_block``, ``schmitt_block``) are not part of ``make sweeps``.
+``ramp_release_long`` for comparison; the datasheet, not built yet, must
+state that limit (its item in ``signoff/pending``). Still to mend, with no
+row missed: the hold detector's current at ``ff_hot_wcs`` (above). The
+detector's and the trigger's old block benches (``bod_block``,
+``schmitt_block``) are not part of ``make sweeps``.
 
 Earlier circuits
 ----------------

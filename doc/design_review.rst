@@ -71,7 +71,8 @@ layout yet, because there is no layout.
      - The filter is sized at the dip's supply: 8 us at most at slow and 0.6 V,
        0.5 us at least at fast and 0.7 V.
      - ``dip_long`` and ``dip_short`` print ``trip_us`` at slow; ``ripple`` at
-       fast. The slow and cold crossing belongs to ``make sweeps``.
+       fast. ``make sweeps`` runs both dip benches at the crossings, the slow
+       and cold one included (4.9 us at most, the crossings page).
    * - R7
      - At slow the supply ends at exactly 1.08 V, so the macro pin never
        crosses 1.08 V and five durations cannot be measured.

@@ -580,3 +580,19 @@ early (see the crossings page). With the final form, ``dip_timing`` at
 (``signoff sim`` runs of the working tree after commit 3170522) gave the
 same figures to within 1 us, still with flips caught and refined, and
 ``collapse`` at tt ran through in 15 passes.
+
+Hold detector's current at ff, 1.32 V, 70 C and wcs resistors
+-------------------------------------------------------------
+
+``iq`` at ``ff_hot_wcs`` (``make sweeps``, commit fb492eb) read 1,616 nA,
+against 188 to 330 nA at the other crossings and 994 nA at fast. Cause: the
+clear hold H charges through its diode XHB to about 0.38 V below VDD there
+(0.33 V at fast), so the hold detector's PMOS XDP (0.3/0.13 um, gate H)
+keeps conducting into its 0.15/8 um pull-down, and HD sits at 0.28 V. A
+zero-volt source in series with XDP read 1.09 uA (a one-off rerun of that
+run's last pass). No row holds ``iq`` at that crossing, and ``iq_fast``
+(1,000 nA at fast) is met. Fix: not designed yet. A pull-up on H once the
+hold is done would turn XDP off but, with its source at VDD, drain H into a
+dip; a current-limited source for XDP, biased like the hold's charger,
+would cap the current but slow HD's rise after a trip, which the dip and
+collapse benches would have to show harmless.

@@ -104,9 +104,10 @@ because there is no layout yet.
 The lowest threshold over the temperature rows is at fast and 0 C, 0.785 V,
 35 mV above the floor. Mismatch is run at the corners' own temperatures, so
 no seed has been run there. On a 100 ms ramp at fast the release comes at
-0.97 V, before the supply reaches 1.08 V. `make sweeps` ran the block
-benches and every macro bench but the step check at eight crossings of the
-specification's ranges on the same circuit: every row judged there is met,
+0.972 V, before the supply reaches 1.08 V (`ramp_100ms` in the same CI run).
+`make sweeps` ran the block benches and every macro bench but the step
+check at eight crossings of the specification's ranges on the same circuit
+(schematic, commits 63b3426 to 340edab): every row judged there is met,
 with the lowest threshold 0.782 V (ff, 1.32 V, wcs resistors, run at 0 C);
 the crossings page of the docs has the runs and what they show.
 
