@@ -93,7 +93,7 @@ INCLUDE_IP = re.compile(r"^(\.include\s+)(ip/\S+)", re.IGNORECASE)
 # The release latch's node LQ rises only through the PMOS that SETN drives and
 # falls only once CLEARN has turned its PMOS on. Where it flips while its set
 # path is idle, no current drives the flip: the run went on from a diverged
-# Newton iterate (the toolnotes' latch flip), and the pass counts as stopped
+# Newton iterate (see the module's docstring), and the pass counts as stopped
 # there. The set path is idle while SETN stays within LATCH_OFF of the supply
 # and QUAL within LATCH_OFF of ground, and the clear path while CLEARN stays
 # near the supply and CLR near ground. A flip a few tens of nanoseconds ahead

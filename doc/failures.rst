@@ -550,7 +550,7 @@ began to rise, the release latch's node LQ went from 0 to 0.51 V in one step
 of 4.8 ns while SETN stayed at 1.08 V, QUAL at 0 V and CLEARN at 1.08 V.
 With SETN at the supply the PMOS that sets the latch is off, and LQ, held by
 2 x 2 um of MIM to ground, has no other path up: the run had gone on from a
-diverged Newton iterate (see the tool notes on why SG13G2 transients stop),
+diverged Newton iterate (see whole-macro transient stops, above),
 inside a window of forced points, so the runner took the pass. The
 ``dip_edge`` case was the same flip, 2 us into a pass that restarted from
 the state before a stop. The same check on an undisturbed power-up at fast
