@@ -192,7 +192,7 @@ CPU time
 --------
 
 The CPU time of each macro bench at each corner in the CI run named in the
-README (commit 9f2b449), summed over its passes and runs by
+README (commit d8336d2), summed over its passes and runs by
 ``scripts/cpu_table.py`` from the command logs that ``benches/windowed.py``
 writes; the 30 mismatch samples of a corner make one row. Each pass reports
 the CPU time of its own ngspice run, so the five cases that ``dip_timing``
@@ -201,22 +201,19 @@ runs side by side are counted once each. The deck benches (``device_sweep``,
 ``leakage``) print no CPU time and take seconds. The fault run of
 ``power_up_short`` at the three corners comes on top.
 
-In that run the spec check took 1,056 s of wall time, 18 minutes, on 8
-cores, the planted fault 32 s more, and the whole of ``.ci/run`` 18
-minutes. The 8,022 s of CPU stay under the 9,000 s that lets a 2-core
-machine finish inside CI's 120 minutes, with 978 s left. ``brownout`` with
-its 93 runs took 35% of it. The CI run of fc2f043, on the same circuit,
-took 6,805 s. Part of the rise is the runner's latch check (see the design
-failures), whose stops added passes: ``ramp_slow_short`` took 22 passes
-against 16, ``brownout_short`` 75 against 66. The rest is a higher CPU time
-a pass where the pass count stayed the same (``power_up_long`` with its 30
-seeds, 1,654 s in 210 passes against 1,181 s in 208); a ``signoff sim`` of
-``power_up_short`` at tt alone on the machine afterwards took 26 s in 3
-passes, against 21 s in 3 passes in the run of fc2f043, whose passes were
-not recorded one by one, so the cause of that part was not found. The macro
-has 406 transistors now against 563 in the CI run of ce245ba (12,737 s):
-the nine switched stage-3 units are one unit of nine fingers, and the
-detector's reference and copy replace the old stack of 32 devices.
+In that run the spec check took 897 s of wall time, 15 minutes, on 8 cores,
+the planted fault 32 s more, and the whole of ``.ci/run`` 16 minutes. The
+6,715 s of CPU stay under the 9,000 s that lets a 2-core machine finish
+inside CI's 120 minutes. ``brownout`` with its 93 runs took 35% of it. The
+same CPU time moves from run to run on this machine: the CI run of 9f2b449,
+with the same figures and exactly the same passes, took 8,022 s, and that of
+1d6c048 7,411 s, so a budget should keep room for about a fifth more than
+one run shows. The runner's latch check (see the design failures) added
+passes against the CI run of fc2f043 on the same circuit
+(``ramp_slow_short`` 22 against 16, ``brownout_short`` 75 against 66). The
+macro has 406 transistors now against 563 in the CI run of ce245ba
+(12,737 s): the nine switched stage-3 units are one unit of nine fingers,
+and the detector's reference and copy replace the old stack of 32 devices.
 
 .. list-table::
    :header-rows: 1
@@ -230,37 +227,37 @@ detector's reference and copy replace the old stack of 32 devices.
      - fast
      - 1
      - 2
-     - 16
+     - 13
    * - ``brownout``
      - fast, mismatch
      - 30
      - 92
-     - 676
+     - 582
    * - ``brownout``
      - slow
      - 1
      - 5
-     - 28
+     - 23
    * - ``brownout``
      - slow, mismatch
      - 30
      - 147
-     - 909
+     - 839
    * - ``brownout``
      - tt
      - 1
      - 6
-     - 41
+     - 34
    * - ``brownout``
      - tt, mismatch
      - 30
      - 159
-     - 1107
+     - 876
    * - ``brownout_short``
      - fast
      - 1
      - 6
-     - 60
+     - 53
    * - ``brownout_short``
      - fast_temp_0
      - 1
@@ -270,37 +267,37 @@ detector's reference and copy replace the old stack of 32 devices.
      - fast_temp_27
      - 1
      - 8
-     - 54
+     - 59
    * - ``brownout_short``
      - fast_temp_70
      - 1
      - 6
-     - 54
+     - 57
    * - ``brownout_short``
      - slow
      - 1
      - 7
-     - 62
+     - 53
    * - ``brownout_short``
      - slow_temp_0
      - 1
      - 7
-     - 58
+     - 61
    * - ``brownout_short``
      - slow_temp_27
      - 1
      - 5
-     - 47
+     - 49
    * - ``brownout_short``
      - slow_temp_70
      - 1
      - 6
-     - 49
+     - 52
    * - ``brownout_short``
      - tt
      - 1
      - 7
-     - 60
+     - 52
    * - ``brownout_short``
      - tt_temp_0
      - 1
@@ -310,212 +307,212 @@ detector's reference and copy replace the old stack of 32 devices.
      - tt_temp_27
      - 1
      - 7
-     - 51
+     - 58
    * - ``brownout_short``
      - tt_temp_70
      - 1
      - 4
-     - 41
+     - 46
    * - ``collapse``
      - fast
      - 1
      - 9
-     - 73
+     - 63
    * - ``collapse``
      - slow
      - 1
      - 10
-     - 81
+     - 73
    * - ``collapse``
      - tt
      - 1
      - 15
-     - 101
+     - 89
    * - ``dip_long``
      - fast
      - 1
      - 9
-     - 77
+     - 70
    * - ``dip_long``
      - slow
      - 1
      - 12
-     - 67
+     - 59
    * - ``dip_long``
      - tt
      - 1
      - 11
-     - 99
+     - 87
    * - ``dip_short``
      - fast
      - 1
      - 8
-     - 59
+     - 58
    * - ``dip_short``
      - slow
      - 1
      - 12
-     - 82
+     - 74
    * - ``dip_short``
      - tt
      - 1
      - 12
-     - 84
+     - 74
    * - ``dip_timing``
      - fast
      - 1
      - 25
-     - 174
+     - 141
    * - ``dip_timing``
      - slow
      - 1
      - 31
-     - 205
+     - 166
    * - ``dip_timing``
      - tt
      - 1
      - 32
-     - 199
+     - 164
    * - ``hold``
      - fast
      - 1
      - 4
-     - 39
+     - 35
    * - ``hold``
      - slow
      - 1
      - 5
-     - 42
+     - 40
    * - ``hold``
      - tt
      - 1
      - 7
-     - 63
+     - 59
    * - ``iq``
      - fast
      - 1
      - 3
-     - 29
+     - 26
    * - ``iq``
      - tt
      - 1
      - 5
-     - 44
+     - 40
    * - ``power_up_long``
      - fast
      - 1
      - 3
-     - 23
+     - 20
    * - ``power_up_long``
      - slow
      - 1
      - 5
-     - 38
+     - 30
    * - ``power_up_long``
      - tt
      - 1
      - 8
-     - 62
+     - 48
    * - ``power_up_long``
      - tt, mismatch
      - 30
      - 194
-     - 1531
+     - 1097
    * - ``power_up_short``
      - fast
      - 1
      - 2
-     - 21
+     - 18
    * - ``power_up_short``
      - slow
      - 1
      - 5
-     - 33
+     - 27
    * - ``power_up_short``
      - tt
      - 1
      - 3
-     - 25
+     - 20
    * - ``ramp_100ms``
      - fast
      - 1
      - 4
-     - 31
+     - 29
    * - ``ramp_100ms``
      - slow
      - 1
      - 6
-     - 41
+     - 35
    * - ``ramp_100ms``
      - tt
      - 1
      - 5
-     - 31
+     - 29
    * - ``ramp_slow_long``
      - fast
      - 1
      - 8
-     - 79
+     - 58
    * - ``ramp_slow_long``
      - slow
      - 1
      - 11
-     - 126
+     - 96
    * - ``ramp_slow_long``
      - tt
      - 1
      - 11
-     - 99
+     - 70
    * - ``ramp_slow_short``
      - fast
      - 1
      - 6
-     - 59
+     - 46
    * - ``ramp_slow_short``
      - slow
      - 1
      - 7
-     - 90
+     - 77
    * - ``ramp_slow_short``
      - tt
      - 1
      - 9
-     - 70
+     - 54
    * - ``ripple``
      - fast
      - 1
      - 4
-     - 146
+     - 130
    * - ``ripple``
      - slow
      - 1
      - 5
-     - 119
+     - 107
    * - ``ripple``
      - tt
      - 1
      - 7
-     - 147
+     - 122
    * - ``sag``
      - fast
      - 1
      - 9
-     - 82
+     - 73
    * - ``sag``
      - slow
      - 1
      - 9
-     - 58
+     - 51
    * - ``sag``
      - tt
      - 1
      - 9
-     - 85
+     - 76
    * - ``step_check``
      - tt
      - 1
      - 13
-     - 111
+     - 93
 
 In the CI run of commit a1da57e, before passes started from the earlier
 pass's state, the spec check took 103 minutes and its logs summed to 62,354 s

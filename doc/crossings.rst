@@ -77,7 +77,7 @@ The final circuit
 -----------------
 
 The runs recorded here are of the circuit of commit fc2f043, unchanged
-since (the README holds its CI corners from the CI run of 9f2b449): the
+since (the README holds its CI corners from the CI run of d8336d2): the
 commits that ran them (63b3426, fb492eb and 340edab) changed only comments
 in ``ip/``, and benches, scripts and docs.
 ``make sweeps`` ran on 63b3426 with the parts ``sweeps``, ``blocks``,

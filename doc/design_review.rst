@@ -191,7 +191,7 @@ layout yet, because there is no layout.
        a short-range power-up, and
        the 50 ms hold is a bench of its own at the three corners.
      - ``doc/benches.rst`` lists the CPU time of each bench; the whole of
-       ``.ci/run`` took 18 minutes on commit 9f2b449.
+       ``.ci/run`` took 16 minutes on commit d8336d2.
    * - N9
      - The clear hold lasted about 2 ms at slow against 150 to 500 us.
      - minor

@@ -47,11 +47,11 @@ deep for TRIP to rise and restarts the clear hold after it.
 ## Results
 
 Schematic figures, from the `signoff run signoff/aitset.toml` that `.ci/run`
-made on a fresh clone of commit 9f2b449 on 2026-12-26, with an empty HOME on
+made on a fresh clone of commit d8336d2 on 2026-12-26, with an empty HOME on
 8 cores. Its verdict was SIGNOFF OPEN: the one row that failed,
 `model_agreement`, is on the open list, `signoff/pending`, and the planted
-fault was caught. `.ci/run` ended '114 passed, 0 failed' after 18 minutes,
-and the spec check took 8,022 s of CPU (the benches page has each bench's
+fault was caught. `.ci/run` ended '114 passed, 0 failed' after 16 minutes,
+and the spec check took 6,715 s of CPU (the benches page has each bench's
 share). Nothing here is signed off, and nothing is from an extracted layout,
 because there is no layout yet.
 
@@ -116,7 +116,7 @@ the crossings page of the docs has the runs and what they show.
 The plot is `make sim`'s run of `power_up_long` at tt on commit f38e64a
 (schematic): the release comes 15.00 ms after the source passes 1.08 V, and
 37.2 us after the trigger's output switched, which is the qualification
-delay. The CI run of 9f2b449 gave the same duration to 0.01 ms.
+delay. The CI run of d8336d2 gave the same duration to 0.01 ms.
 
 ## Use
 
