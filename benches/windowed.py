@@ -111,6 +111,24 @@ class Stopped(measure.MeasureError):
     pass
 
 
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+# an inner node of the macro, v(xdut.xschmitt.lq) or xdut.xschmitt.lq in a save line
+INNER = re.compile(r"\b(xdut)((?:\.[A-Za-z0-9_]+){2,})", re.IGNORECASE)
+
+
+def netlist_cells():
+    """The subcircuits that signoff's netlist defines, and whether it holds an extracted (flat) macro."""
+    with open(os.environ["SIGNOFF_NETLIST"]) as handle:
+        text = handle.read()
+    names = {name.lower() for name in SUBCKT.findall(text)}
+    return names, "aitset_por" in names and "extracted by" in text.lower()
+
+
+def flat_names(text):
+    """Inner node paths as they are in an extracted macro: xdut.xschmitt.lq is xdut.xschmitt_lq."""
+    return INNER.sub(lambda match: match.group(1) + "." + match.group(2)[1:].replace(".", "_"), text)
+
+
 def compose(template, scale=1.0):
     """Deck text for this corner: header, cells, forced points, the template's circuit."""
     with open(template) as handle:
@@ -119,9 +137,18 @@ def compose(template, scale=1.0):
             f".include {os.environ['SIGNOFF_HEADER']}",
             f".include {os.environ['SIGNOFF_NETLIST']}",
             ".include window.spice"]
+    defined, flat = netlist_cells()
     body = []
     for line in lines[1:]:
+        # signoff's netlist carries the macro once it is drawn
+        included = INCLUDE_IP.match(line)
+        if included:
+            with open(os.path.join(ROOT, included.group(2))) as handle:
+                if {name.lower() for name in SUBCKT.findall(handle.read())} <= defined:
+                    continue
         line = INCLUDE_IP.sub(lambda match: match.group(1) + os.path.join(ROOT, match.group(2)), line)
+        if flat:
+            line = flat_names(line)
         if scale != 1.0:
             match = TRAN.match(line)
             if match:
@@ -218,9 +245,13 @@ def unforced_flip(raw, offset):
 
     A raw file without the latch's nodes has nothing to judge."""
     names, rows = read_raw(raw)
-    if not all(name in names for name in LATCH.values()):
+    names = [name.lower() for name in names]
+    latch = {key: name.lower() for key, name in LATCH.items()}
+    if not all(name in names for name in latch.values()):
+        latch = {key: flat_names(name) for key, name in latch.items()}
+    if not all(name in names for name in latch.values()):
         return None
-    at = {key: names.index(name) for key, name in LATCH.items()}
+    at = {key: names.index(name) for key, name in latch.items()}
     for before, after in zip(rows, rows[1:]):
         # each node's lowest and highest value over the step
         low = {key: min(before[index], after[index]) for key, index in at.items()}

@@ -596,3 +596,58 @@ hold is done would turn XDP off but, with its source at VDD, drain H into a
 dip; a current-limited source for XDP, biased like the hold's charger,
 would cap the current but slow HD's rise after a trip, which the dip and
 collapse benches would have to show harmless.
+
+Wide-line spaces that the kit's deck passed
+-------------------------------------------
+
+The first assembly of the drawn macro was clean in the kit's DRC, but
+``scripts/layout_rules.py`` found three spaces under the specification's
+wide-line rules. Two were in the detector's row of n1 units: contact pads of
+0.31 um on 2 um diffusions, 0.2 um apart over 2 um of run, where a line wider
+than 0.3 um needs 0.22 um. The third was 0.3 um between the Metal5 plates of
+the clear hold's and CLRN's capacitors, each wider than 10 um over more than
+10 um of run, where 0.6 um is needed. The drawing primitive now makes a
+contact pad taller than 1 um 0.26 um wide, and the two capacitors moved
+0.3 um apart. The trigger had the same pads on its output stage and narrows
+them itself.
+
+Wiring capacitance left in the schematics
+-----------------------------------------
+
+The blocks carried estimated wire loads as ideal capacitors (1 to 5 fF a
+node), which LVS refuses, so they came out once the macro was drawn. The
+extraction gives more on the bias lines than the estimates: 41 fF on PB
+against 5 fF, 29 fF on the stage-3 gate and 25 fF on TNODE, 1.5% of the
+timing capacitor. The long power-up at tt moved from 15.00 ms (schematic) to
+15.29 ms on Magic's whole extraction.
+
+CPU time of the whole extraction
+--------------------------------
+
+Magic's netlist of the drawn macro has 692 transistors against the
+schematic's 406, and 157 rhigh segments against 13 resistors. Each finger of
+a multi-finger device is a device of its own, the dummies are there, and the
+serpentines have a node between each pair of segments. A pass of ``power_up_long`` at tt
+took 16 s of CPU against 6 s on the schematic, so the spec check would have
+run to about 17,000 s of CPU, far past the 9,000 s that a 2-core machine can
+afford. ``scripts/reduce_extracted.py`` merges the fingers back into
+multi-finger devices, drops the dummies and joins the segments in groups of
+ten (see the layout page). A pass then took 8.5 s, and the duration moved by
+0.03 ms.
+
+Hysteresis above 30 mV on the drawn macro
+-----------------------------------------
+
+On the extracted macro ``bod_hysteresis`` read 31.7 mV at tt, 33.6 mV at
+slow and 27.3 mV at fast (``signoff run`` of the models configuration on the
+working tree after commit 0467d96, with the drawn macro), against 24.6 mV at
+tt on the schematic. The falling threshold came 5.4 mV lower at tt, the
+rising one 1.7 mV higher. Of the 5.4 mV, about 0.8 mV is a lower held gate
+and 1.4 mV more droop of it over the fall. The rest is a slower decision:
+the comparator's output VS carries 8 fF of wiring against the 2 fF estimated,
+and with 10 nA to slew it the trip comes about 3 us later on a 1 V/ms fall.
+The fix is in the circuit: the hysteresis segment XTH went from 0.55 to 0.3
+of a segment (105 um to 57 um of rhigh), which takes 4 to 5 mV off the
+static part and leaves the falling threshold as it was. ``brownout_short``
+then read 25.5, 26.5 and 21.8 mV at tt, slow and fast (``signoff sim`` of
+the same tree with the change).

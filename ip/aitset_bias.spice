@@ -27,7 +27,4 @@ XD8 NB NB VSS VSS aitset_n1
 XD9 NB NB VSS VSS aitset_n1
 XD10 NB NB VSS VSS aitset_n1
 
-* wire load estimate, remove once drawn
-CW_NB NB VSS 5f
-
 .ends aitset_bias

@@ -28,19 +28,21 @@ XQV2 qv VHN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * picoamperes at 0.3 V and slow.
 XQC VDD VHN cap_cmim w=2.6u l=2.6u
 
-* divider, 38.05 segments of 0.5/190 um rhigh (about 20 Mohm), drawn as segments
-* The threshold is VH x 37.5/28 while good and VH x 38.05/28 while tripped,
+* divider, 37.8 segments of 0.5/190 um rhigh (about 20 Mohm), drawn as segments
+* The threshold is VH x 37.5/28 while good and VH x 37.8/28 while tripped,
 * whatever rhigh's corner and temperature. Falling at 1 V/ms over 0 to 70 C
-* (brownout_short): ss 0.956 to 0.964 V, tt 0.877 to 0.880 V, ff 0.785 to
-* 0.812 V, so process moves it -90 to +85 mV and temperature 28 mV at most.
+* (brownout_short, schematic): ss 0.956 to 0.964 V, tt 0.877 to 0.880 V, ff
+* 0.785 to 0.812 V, so process moves it -90 to +85 mV and temperature 28 mV
+* at most.
 XT1 VDD t1 VSS rhigh w=0.5u l=1805u
-XTH t1 VDIV VSS rhigh w=0.5u l=105u
+XTH t1 VDIV VSS rhigh w=0.5u l=57u
 XB VDIV VSS VSS rhigh w=0.5u l=5320u
 
-* hysteresis, 0.55 segment shorted while TRIP is low
-* 12.8 mV at rest at tt. A 1 V/ms fall and rise add 11 to 13 mV: the held
-* gate droops 2 to 9 mV over the fall, and the decision lags the supply by a
-* few microseconds each way.
+* hysteresis, 0.3 segment shorted while TRIP is low
+* 7 mV at rest at tt. A 1 V/ms fall and rise add 15 to 20 mV on the drawn
+* macro: the held gate droops 2 to 11 mV over the fall, and the decision lags
+* the supply by several microseconds each way, as VS carries 8 fF of wiring.
+* The segment was 0.55 until the layout's wiring moved the total above 30 mV.
 XHY t1 TRIP VDIV VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * comparator, mirrored to a full-swing output VS, high while VDIV > VH
@@ -142,23 +144,5 @@ XG1P g1 VSN VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 XG2P GOOD CLR g1 VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XG1N GOOD VSN VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XG2N GOOD CLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* wire load estimates, remove once drawn
-CW_VS VS VSS 2f
-CW_VSN VSN VSS 1f
-CW_TRIP TRIP VSS 2f
-CW_H H VSS 1f
-CW_HD HD VSS 1f
-CW_HE HE VSS 1f
-CW_TN TN VSS 1f
-CW_VHN VHN VSS 1f
-CW_PL PL VDD 2f
-CW_F F VSS 1f
-CW_VDIV VDIV VSS 2f
-CW_P1 p1 VDD 1f
-CW_P2 p2 VDD 1f
-CW_N1 n1 VSS 1f
-CW_CT ct VSS 1f
-CW_PFN PFN VSS 1f
 
 .ends aitset_bod

@@ -35,10 +35,4 @@ XMC VH G VDD VDD sg13_lv_pmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XCH VH VSS cap_cmim w=30.5u l=30.5u
 XSH VH NG3H VSS VSS aitset_n3
 
-* wire load estimates, remove once drawn
-CW_G G VSS 2f
-CW_X X VDD 1f
-CW_TAIL tail VSS 1f
-CW_VH VH VSS 2f
-
 .ends aitset_bodhold

@@ -60,14 +60,4 @@ XIP stn st VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0
 XIN stn st VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMS VSS stn p VDD sg13_lv_pmos w=0.3u l=0.5u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* wire load estimates, remove once drawn
-CW_P p VDD 3f
-CW_G g VSS 3f
-CW_H h VSS 2f
-CW_X x VSS 2f
-CW_K k VSS 1f
-CW_ST st VSS 1f
-CW_STN stn VSS 1f
-CW_VR VR VSS 3f
-
 .ends aitset_bodref

@@ -51,10 +51,4 @@ XDH NG3H NG3H VSS VSS aitset_n3
 XMB1 SR RANGE VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMB2 SR RANGE VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* wire load estimates, remove once drawn
-CW_PB PB VDD 5f
-CW_NG3 NG3 VSS 5f
-CW_NG3H NG3H VSS 3f
-CW_SR SR VSS 3f
-
 .ends aitset_divider

@@ -99,22 +99,4 @@ XO5 RESET_N DRIVEN drive VDD sg13_lv_pmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.6
 XO3 RESET_N CLR VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XO4 RESET_N DRIVEN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wire load estimates, remove once drawn
-CW_SHIFT SHIFT VSS 1f
-CW_FEED feed VSS 2f
-CW_SOUT SOUT VSS 2f
-CW_PSTACK pstack VSS 1f
-CW_NSTACK nstack VSS 1f
-CW_HEAD head VSS 1f
-CW_SOUTN SOUTN VSS 1f
-CW_DELAYN DELAYN VSS 1f
-CW_QUAL QUAL VSS 1f
-CW_SETN SETN VSS 1f
-CW_LQ LQ VSS 1f
-CW_LQN LQN VSS 1f
-CW_DRIVEN DRIVEN VSS 2f
-CW_PB PB VDD 3f
-CW_CLR CLR VSS 3f
-CW_GOOD GOOD VSS 2f
-
 .ends aitset_schmitt

@@ -10,7 +10,4 @@ XC VDD TNODE cap_cmim w=33.6u l=33.6u
 * 76 us at slow, inside the 150 us shortest clear hold.
 XS TNODE CLRN VDD VDD sg13_lv_pmos w=0.15u l=90u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* wire load estimate, remove once drawn
-CW_CLRN CLRN VSS 3f
-
 .ends aitset_timer

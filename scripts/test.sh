@@ -17,6 +17,23 @@ fi
 passed=$((passed + ${tests_passed:-0}))
 failed=$((failed + ${tests_failed:-0}))
 
+# the drawn macro and its extraction, which the configurations read
+if make extracted 2>&1 | tee build/layout.log; [ "${PIPESTATUS[0]}" -eq 0 ]; then
+    passed=$((passed + 1))
+else
+    echo "make extracted failed"
+    failed=$((failed + 1))
+fi
+
+# LU.b and the wide-metal spacing rules, measured by the project's own script
+if python3 scripts/layout_rules.py build/layout/aitset_por.gds aitset_por 2>&1 | tee build/layout_rules.log; \
+        [ "${PIPESTATUS[0]}" -eq 0 ]; then
+    passed=$((passed + 1))
+else
+    echo "layout_rules.py found violations or could not read the layout"
+    failed=$((failed + 1))
+fi
+
 for config in signoff/*.toml; do
     case "$config" in *.limits.toml) continue ;; esac
     name=$(basename "$config" .toml)

@@ -339,14 +339,52 @@ def test_switchings_needs_a_watched_node():
 
 
 def test_compose_scales_the_steps_and_places_the_includes(monkeypatch, tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt aitset_n1 d g s b\n.ends aitset_n1\n")
     monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
-    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.include ip/aitset_por.spice\n.control\ntran 10u 42m 0 10u\n.endc\n.end\n")
     lines = windowed.compose(str(deck), 0.5).splitlines()
-    assert lines[:4] == ["title", ".include /h.spice", ".include /n.spice", ".include window.spice"]
+    assert lines[:4] == ["title", ".include /h.spice", f".include {netlist}", ".include window.spice"]
     assert lines[4] == ".include " + os.path.join(windowed.ROOT, "ip/aitset_por.spice")
     assert lines[6] == "tran 5e-06 42m 0 5e-06"
+
+
+EXTRACTED = "* aitset_por, extracted by Magic\n.subckt aitset_por VDD VSS RANGE RESET_N\n.ends aitset_por\n"
+
+
+def test_compose_takes_an_extracted_macro_from_the_netlist(monkeypatch, tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(EXTRACTED)
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include ip/aitset_por.spice\nXDUT vddm 0 range reset_n aitset_por\n"
+                    ".control\nsave xdut.xschmitt.lq xdut.clr\ntran 10u 42m 0 10u\n"
+                    "wrdata a.txt v(xdut.xbod.trip) v(reset_n)\n.endc\n.end\n")
+    text = windowed.compose(str(deck))
+    assert "aitset_por.spice" not in text
+    assert "save xdut.xschmitt_lq xdut.clr" in text
+    assert "v(xdut.xbod_trip) v(reset_n)" in text
+
+
+def test_compose_keeps_inner_paths_of_a_schematic_macro(monkeypatch, tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt aitset_schmitt a b\n.ends aitset_schmitt\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include ip/aitset_por.spice\n.control\nsave xdut.xschmitt.lq\n"
+                    "tran 10u 42m 0 10u\n.endc\n.end\n")
+    text = windowed.compose(str(deck))
+    assert "ip/aitset_por.spice" in text
+    assert "save xdut.xschmitt.lq" in text
+
+
+def test_flat_names_join_the_inner_path():
+    assert windowed.flat_names("v(xdut.xbod.xhold.vh)") == "v(xdut.xbod_xhold_vh)"
+    assert windowed.flat_names("v(xdut.clr) v(reset_n)") == "v(xdut.clr) v(reset_n)"
 
 
 def test_measure_time_reads_suffixes():
