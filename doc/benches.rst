@@ -6,6 +6,17 @@ the corners of the specification, and ``benches/measure.py`` takes the figures
 of the macro benches from the waveforms that each deck writes. It fails when
 an event it needs is missing.
 
+The macro benches simulate the drawn macro: ``aitset_por`` is taken from
+the netlist that ``make extracted`` writes, Magic's extraction with its wiring
+capacitance after ``scripts/reduce_extracted.py`` (see the layout page). A
+deck still names ``ip/aitset_por.spice`` and inner nodes as in the schematic
+(``v(xdut.xschmitt.lq)``), and ``benches/windowed.py`` drops the include and
+writes the extracted netlist's flat names (``v(xdut.xschmitt_lq)``). The
+block benches (``device_sweep``, ``divider_block``, ``timer_block``,
+``copy_loop``, ``copy_step`` and ``leakage``) simulate the leaf schematics,
+because they drive or break nodes inside the macro (TNODE, the copy loop's
+VHS) that the drawn macro does not bring out.
+
 Common to the macro benches: the supply comes from an ideal source through
 1 Ohm (the ripple bench adds 2 nH), RANGE is strapped through 1 kOhm (to the
 source in the long range, to ground in the short range), and RESET_N drives

@@ -8,9 +8,9 @@ cell, ``aitset_por``, and three block cells under it: the mirror core
 (``aitset_bod``) and the trigger (``aitset_schmitt``). The script draws the
 kit's PCells where one serves (rhigh segments and cmim) and its own shapes for
 the transistors, because LVS does not merge series MOS and every mirror unit
-is a stack of gates on one diffusion. ``make layout`` then extracts the cell
-with ``signoff extract`` and writes the smaller netlist that the macro benches
-simulate (see below).
+is a stack of gates on one diffusion. ``make extracted`` then extracts the
+cell with ``signoff extract`` and writes the smaller netlist that the macro
+benches simulate (see below).
 
 .. image:: aitset_por_layout.png
 
@@ -45,7 +45,7 @@ edge and a VDD rail along its top edge on Metal3.
      - bottom edge at x = 132.3 um
 
 The area goal of 100 um by 100 um is missed by a factor of 2.5. The
-detector alone is 112 um by 100 um, half of it the divider's 7,230 um of rhigh
+detector alone is 112 um by 100 um, half of it the divider's 7,182 um of rhigh
 at a 0.7 um pitch, and the core's bias resistor takes 56 um by 41 um. The
 space above the core (about 95 um by 50 um) is empty, because the core's
 ports face right and the detector's face left.
@@ -93,12 +93,12 @@ within 20 um of a contacted substrate tie (LU.b), and the space beside a wide
 line on Metal1 to Metal5 and TopMetal2. The script found three places in the
 first assembly that the kit's deck passed (see the design failures).
 
+The kit's antenna and density rules are not run (signoff runs density only
+on cells marked as finished tiles, and antennas not at all).
+
 The macro benches of ``signoff/aitset.toml`` simulate the extraction after
-``scripts/reduce_extracted.py``. It merges parallel transistors of one length
-into one multi-finger device as in the schematic, drops the shorted dummies,
-and joins the rhigh serpentines' segments in groups of ten, moving the
-capacitance of the nodes inside a group to its two ends by their share of its
-resistance. Magic's netlist has 862 devices, 157 of them rhigh segments; the
-smaller one has 424 and keeps 99.6% of the wiring capacitance. On
-``power_up_long`` at tt the two gave 15.29 ms and 15.26 ms, and a pass of the
-smaller one took half the CPU time.
+``scripts/reduce_extracted.py``. It merges the parallel fingers of one width
+and length into one multi-finger device, as the schematic has them, and
+drops the dummies, whose terminals all sit on one net. Every other device,
+capacitor and parameter passes unchanged. Magic's netlist has 692
+transistors, the smaller one 394.

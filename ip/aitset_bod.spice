@@ -28,7 +28,7 @@ XQV2 qv VHN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * picoamperes at 0.3 V and slow.
 XQC VDD VHN cap_cmim w=2.6u l=2.6u
 
-* divider, 37.8 segments of 0.5/190 um rhigh (about 20 Mohm), drawn as segments
+* divider, 37.8 segments of 0.5/190 um rhigh (about 20 Mohm), drawn as 95 um segments
 * The threshold is VH x 37.5/28 while good and VH x 37.8/28 while tripped,
 * whatever rhigh's corner and temperature. Falling at 1 V/ms over 0 to 70 C
 * (brownout_short, schematic): ss 0.956 to 0.964 V, tt 0.877 to 0.880 V, ff

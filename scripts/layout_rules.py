@@ -62,13 +62,17 @@ def region(layout, cell, spec):
 
 
 def lu_b(layout, cell):
-    """N+ Activ outside NWell farther than 20 um from a contacted substrate tie."""
+    """N+ Activ outside NWell farther than 20 um from a substrate tie.
+
+    A tie is P+ Activ outside NWell with a contact under Metal1. Where that
+    metal goes is LVS's to judge, not this script's."""
     activ = region(layout, cell, ACTIV)
     psd = region(layout, cell, PSD)
     nwell = region(layout, cell, NWELL)
     cont = region(layout, cell, CONT)
+    metal1 = region(layout, cell, METAL["Metal1"])
     n_plus = (activ - psd) - nwell
-    ties = ((activ & psd) - nwell).interacting(cont)
+    ties = ((activ & psd) - nwell).interacting(cont & metal1)
     if n_plus.is_empty():
         return n_plus
     radius = int(round(LU_B_UM / layout.dbu))

@@ -3,18 +3,15 @@
 
     python3 scripts/reduce_extracted.py EXTRACTED REDUCED
 
-Parallel transistors of one length become one multi-finger device (ng), as in
-the schematic, and transistors with every terminal on one net (dummies) are
-dropped. Runs of rhigh segments joined only to each other are merged, at most
-GROUP segments to a resistor, and the wiring capacitance of the nodes inside a
-run moves to the run's two ends, shared by their resistance. Every other line
-passes unchanged, and a line that is not understood stops the script.
+Parallel fingers of one width and length become one multi-finger device (ng),
+as in the schematic, and transistors with every terminal on one net (dummies)
+are dropped. Every other line passes unchanged, and a line that is not
+understood stops the script.
 """
 
 import re
 import sys
 
-GROUP = 10
 SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 NUMBER = re.compile(r"^([0-9.]+(?:[eE][-+]?[0-9]+)?)([afpnum]?)$")
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
@@ -57,6 +54,8 @@ def parse(text):
 
 
 def merge_fingers(elements):
+    """Parallel fingers into one device; a finger turned the other way adds its
+    source area to the device's drain. Any other parameter must agree."""
     kept, groups = [], {}
     for element in elements:
         kind, name, nodes, model, params = element
@@ -66,106 +65,24 @@ def merge_fingers(elements):
         if len(set(nodes)) == 1:
             continue
         drain, gate, source, body = nodes
-        key = (tuple(sorted((drain, source))), gate, body, model, params["l"])
+        others = tuple(sorted((key, item) for key, item in params.items()
+                              if key not in ("ad", "as", "pd", "ps", "ng")))
+        key = (tuple(sorted((drain, source))), gate, body, model, others)
+        turned = key in groups and groups[key][2][0] != drain
         if key in groups:
-            group = groups[key]
-            group[4]["ng"] += int(params.get("ng", "1"))
-            for word in ("w", "ad", "as", "pd", "ps"):
-                group[4][word] += value(params[word])
+            group = groups[key][4]
+            group["ng"] += int(params.get("ng", "1"))
+            group["w"] += value(params["w"])
+            for area, other in (("ad", "as"), ("as", "ad"), ("pd", "ps"), ("ps", "pd")):
+                group[other if turned else area] += value(params[area])
         else:
-            merged = {word: value(params[word]) for word in ("w", "ad", "as", "pd", "ps")}
+            merged = dict(params)
+            for word in ("w", "ad", "as", "pd", "ps"):
+                merged[word] = value(params[word])
             merged["ng"] = int(params.get("ng", "1"))
-            merged["l"] = params["l"]
             groups[key] = ("X", name, nodes, model, merged)
             kept.append(groups[key])
     return kept
-
-
-def merge_resistors(elements, ports):
-    """Joins runs of rhigh segments through nodes that touch only two of them."""
-    touches = {}
-    for index, (kind, _, nodes, model, _) in enumerate(elements):
-        if kind != "C":
-            for position, node in enumerate(nodes):
-                touches.setdefault(node, []).append((index, position, model))
-    segments = {index for index, element in enumerate(elements)
-                if element[0] == "X" and element[3] == "rhigh"}
-
-    def inner(node):
-        found = touches.get(node, [])
-        return (node not in ports and len(found) == 2
-                and all(index in segments and position < 2 for index, position, _ in found))
-
-    used, runs = set(), []
-    for start in sorted(segments):
-        if start in used:
-            continue
-        # walk to one end of the run, then collect it in order
-        index, came = start, None
-        while True:
-            ends = [node for node in elements[index][2][:2] if node != came and inner(node)]
-            if not ends:
-                break
-            node = ends[0]
-            index = next(other for other, _, _ in touches[node] if other != index)
-            came = node
-            if index == start:
-                raise NetlistError("a ring of rhigh segments")
-        run, nodes, came = [], [], None
-        end = [node for node in elements[index][2][:2] if not inner(node)]
-        came = end[0] if end else elements[index][2][0]
-        nodes.append(came)
-        while True:
-            run.append(index)
-            used.add(index)
-            a, b = elements[index][2][:2]
-            node = b if a == came else a
-            nodes.append(node)
-            if not inner(node):
-                break
-            index = next(other for other, _, _ in touches[node] if other != index)
-            came = node
-        runs.append((run, nodes))
-
-    moved = {}
-    replaced = {}
-    for run, nodes in runs:
-        for first in range(0, len(run), GROUP):
-            part = run[first:first + GROUP]
-            head, tail = nodes[first], nodes[first + len(part)]
-            lengths = [value(elements[index][4]["l"]) for index in part]
-            total = sum(lengths)
-            reached = 0.0
-            for k, index in enumerate(part[:-1]):
-                reached += lengths[k]
-                # a node's wiring goes to the two ends, more to the nearer one
-                moved[nodes[first + k + 1]] = ((head, 1.0 - reached / total), (tail, reached / total))
-            params = dict(elements[part[0]][4])
-            params["l"] = f"{total * 1e6:.6g}u"
-            replaced[part[0]] = ("X", elements[part[0]][1], [head, tail] + elements[part[0]][2][2:],
-                                 "rhigh", params)
-            for index in part[1:]:
-                replaced[index] = None
-
-    result = []
-    capacitance = {}
-    for index, element in enumerate(elements):
-        if index in replaced:
-            if replaced[index] is not None:
-                result.append(replaced[index])
-            continue
-        if element[0] == "C":
-            a, b = element[2]
-            for ends_a in moved.get(a, ((a, 1.0),)):
-                for ends_b in moved.get(b, ((b, 1.0),)):
-                    pair = tuple(sorted((ends_a[0], ends_b[0])))
-                    if pair[0] != pair[1]:
-                        capacitance[pair] = capacitance.get(pair, 0.0) + element[4]["value"] * ends_a[1] * ends_b[1]
-            continue
-        result.append(element)
-    for count, (pair, farads) in enumerate(sorted(capacitance.items())):
-        result.append(("C", f"Cw{count}", list(pair), None, {"value": farads}))
-    return result
 
 
 def write(header, subckt, elements, ends):
@@ -186,9 +103,7 @@ def write(header, subckt, elements, ends):
 
 def reduce(text):
     header, subckt, elements, ends = parse(text)
-    ports = set(subckt.split()[2:])
     elements = merge_fingers(elements)
-    elements = merge_resistors(elements, ports)
     return write(header, subckt, elements, ends)
 
 

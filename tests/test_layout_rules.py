@@ -25,7 +25,7 @@ def write(tmp_path, shapes, name="top.gds"):
 
 def tie(x, y):
     return [(1, 0, x, y, x + 0.5, y + 0.5), (14, 0, x - 0.03, y - 0.03, x + 0.53, y + 0.53),
-            (6, 0, x + 0.17, y + 0.17, x + 0.33, y + 0.33)]
+            (6, 0, x + 0.17, y + 0.17, x + 0.33, y + 0.33), (8, 0, x + 0.12, y + 0.12, x + 0.38, y + 0.38)]
 
 
 def nmos(x, y):
@@ -67,6 +67,16 @@ def test_lu_b_far_from_tie(tmp_path):
 
 def test_lu_b_tie_without_contact(tmp_path):
     shapes = [shape for shape in tie(0, 0) if shape[0] != 6] + nmos(5, 0)
+    assert counts(write(tmp_path, shapes))["LU.b"] == 1
+
+
+def test_lu_b_tie_without_metal(tmp_path):
+    shapes = [shape for shape in tie(0, 0) if shape[0] != 8] + nmos(5, 0)
+    assert counts(write(tmp_path, shapes))["LU.b"] == 1
+
+
+def test_lu_b_p_plus_in_a_well_is_no_tie(tmp_path):
+    shapes = tie(0, 0) + [(31, 0, -1, -1, 1.5, 1.5)] + nmos(5, 0)
     assert counts(write(tmp_path, shapes))["LU.b"] == 1
 
 

@@ -46,43 +46,38 @@ def test_dummies_are_dropped():
     assert [item[1] for item in found if item[0] == "X"] == ["X1"]
 
 
-def test_resistor_run_merges_and_keeps_its_capacitance():
+def test_other_parameters_survive():
+    found = elements("X0 A g VSS VSS sg13_lv_nmos ad=27f pd=0.48u as=27f ps=0.48u w=0.3u l=0.13u pre_layout=0\n"
+                     "X1 A g VSS VSS sg13_lv_nmos ad=27f pd=0.48u as=27f ps=0.48u w=0.3u l=0.13u pre_layout=0\n")
+    assert found[0][4]["pre_layout"] == "0"
+    assert found[0][4]["ng"] == "2"
+
+
+def test_turned_finger_adds_to_the_right_side():
+    found = elements("X0 A g VSS VSS sg13_lv_nmos ad=10f pd=1u as=30f ps=3u w=0.3u l=0.13u\n"
+                     "X1 VSS g A VSS sg13_lv_nmos ad=30f pd=3u as=10f ps=1u w=0.3u l=0.13u\n")
+    merged = found[0][4]
+    assert found[0][2][0] == "A"
+    assert reduce_extracted.value(merged["ad"]) == pytest.approx(20e-15)
+    assert reduce_extracted.value(merged["as"]) == pytest.approx(60e-15)
+    assert reduce_extracted.value(merged["pd"]) == pytest.approx(2e-6)
+    assert reduce_extracted.value(merged["ps"]) == pytest.approx(6e-6)
+
+
+def test_fingers_that_differ_stay_apart():
+    found = elements("X0 A g VSS VSS sg13_lv_nmos ad=27f pd=0.48u as=27f ps=0.48u w=0.3u l=0.13u\n"
+                     "X1 A g VSS VSS sg13_lv_nmos ad=27f pd=0.48u as=27f ps=0.48u w=0.6u l=0.13u\n"
+                     "X2 A g VSS VSS sg13_lv_nmos ad=27f pd=0.48u as=27f ps=0.48u w=0.3u l=0.13u pre_layout=1\n")
+    assert len([item for item in found if item[0] == "X"]) == 3
+
+
+def test_resistors_and_capacitors_pass_unchanged():
     found = elements("X0 A n1 VSS rhigh l=10u w=0.5u b=0\n"
-                     "X1 n1 n2 VSS rhigh l=20u w=0.5u b=0\n"
-                     "X2 n2 B VSS rhigh l=10u w=0.5u b=0\n"
+                     "X1 n1 B VSS rhigh l=20u w=0.5u b=0\n"
                      "C0 n1 VSS 4f\n"
-                     "C1 n2 VDD 4f\n")
-    resistors = [item for item in found if item[0] == "X"]
-    assert len(resistors) == 1
-    assert sorted(resistors[0][2][:2]) == ["A", "B"]
-    assert resistors[0][4]["l"] == "40u"
-    total = capacitance(found)
-    # n1 lies a quarter of the way from A, n2 three quarters
-    assert total[("A", "VSS")] == pytest.approx(3e-15)
-    assert total[("B", "VSS")] == pytest.approx(1e-15)
-    assert total[("A", "VDD")] == pytest.approx(1e-15)
-    assert total[("B", "VDD")] == pytest.approx(3e-15)
-
-
-def test_long_run_is_cut_into_groups():
-    count = reduce_extracted.GROUP + 3
-    names = ["A"] + [f"n{k}" for k in range(1, count)] + ["B"]
-    text = "".join(f"X{k} {names[k]} {names[k + 1]} VSS rhigh l=10u w=0.5u b=0\n" for k in range(count))
-    resistors = [item for item in elements(text) if item[0] == "X"]
-    assert sorted(item[4]["l"] for item in resistors) == sorted([f"{10 * reduce_extracted.GROUP:g}u", "30u"])
-
-
-def test_a_tap_stays_a_node():
-    found = elements("X0 A t VSS rhigh l=10u w=0.5u b=0\n"
-                     "X1 t B VSS rhigh l=10u w=0.5u b=0\n"
-                     "X2 VSS t VSS VSS sg13_lv_nmos ad=27f pd=0.48u as=27f ps=0.48u w=0.3u l=0.13u\n")
-    assert len([item for item in found if item[0] == "X" and item[3] == "rhigh"]) == 2
-
-
-def test_ports_stay_nodes():
-    found = elements("X0 A VDD VSS rhigh l=10u w=0.5u b=0\n"
-                     "X1 VDD B VSS rhigh l=10u w=0.5u b=0\n")
-    assert len([item for item in found if item[0] == "X"]) == 2
+                     "R0 f 0 1e15\n")
+    assert [item[1] for item in found] == ["X0", "X1", "C0", "R0"]
+    assert found[2][4]["value"] == pytest.approx(4e-15)
 
 
 def test_unknown_line_fails(tmp_path):

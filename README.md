@@ -122,13 +122,16 @@ delay. The CI run of d8336d2 gave the same duration to 0.01 ms.
 
 | Command | What it does |
 |---|---|
+| `make layout` | draws the macro, `build/layout/aitset_por.gds` |
+| `make extracted` | the layout, its extraction by `signoff extract` and the smaller netlist that the macro benches simulate, `build/extracted/aitset_por_reduced.spice` |
 | `make sim` | the typical long-range power-up; prints its figures and writes `doc/power_up_long_tt.png` (VDD, TNODE and RESET_N) |
-| `make test` | the unit tests, then `signoff run` on every configuration in `signoff/`, then the open items |
+| `make test` | the unit tests, `make extracted`, the layout rules script, then `signoff run` on every configuration in `signoff/`, then the open items |
 | `make sweeps` | the runs too long for CI: the block benches and every macro bench but the step check at the eight crossings of the ranges, a 1 s hold, a 100 ms ramp and the long-range mismatch at slow and fast; writes the page `doc/sweep_results.rst`, and the crossings page of the docs says what they show |
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with
-pytest, NumPy and Matplotlib (`requirements.txt`), and `signoff`, the sign-off
-command installed on the design machines. `signoff` runs every bench at the
+The project needs ngspice, KLayout's Python module, Magic and netgen, the IHP
+SG13G2 kit under `$PDK_ROOT`, Python 3 with pytest, NumPy, Matplotlib and
+klayout (`requirements.txt`), and `signoff`, the sign-off command installed on
+the design machines. `signoff` runs every bench at the
 corners of `signoff/aitset.limits.toml` and holds each figure to its limit.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list in `signoff/pending`.
@@ -139,7 +142,9 @@ means that everything that failed is on the list in `signoff/pending`.
 |---|---|
 | `ip/` | one SPICE subcircuit a file: the three mirror units, the five blocks, the detector's reference (`aitset_bodref`) and held copy (`aitset_bodhold`), and the top `aitset_por` |
 | `benches/` | ngspice decks, `windowed.py` (forced time points for the macro decks), `measure.py` (the figures of the macro benches), `dip_timing.py` and `step_check.py` |
-| `signoff/` | the configuration, the locked limits and the open items |
+| `layout/` | `aitset_por.py`, the KLayout script that draws the macro |
+| `signoff/` | the configurations (the macro's rows, and the drawn macro's DRC, LVS and extracted power-up), the locked limits and the open items |
 | `sweeps/` | the configuration of `make sweeps`: the CI configuration with the crossing corners and the sweeps' own benches |
-| `tests/` | pytest for the measurement code and the forced-point runner, with inputs in `tests/cases/`; planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, benches and their CPU time, the crossing runs |
+| `scripts/` | `make test` and `make sweeps`, the layout rules (`layout_rules.py`), the netlist reduction (`reduce_extracted.py`), the CPU table and the plots |
+| `tests/` | pytest for the measurement code, the forced-point runner, the layout rules and the netlist reduction, with inputs in `tests/cases/`; planted faults in `tests/faults/` |
+| `doc/` | layout, design review, design failures, benches and their CPU time, the crossing runs |
