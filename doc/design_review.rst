@@ -5,11 +5,14 @@ The plan was reviewed before any circuit was drawn, by working concrete cases
 through it at the worst corner. A second review of the plan added two more
 cases (S1, S2), and a review of the first assembled macro added N1 to N9. A
 review of the corners and held states added C1 to C7, a review of the plan's
-answer D1 to D3, and a review of the rebuilt detector and its crossing runs
-E1 to E3.
+answer D1 to D3, a review of the rebuilt detector and its crossing runs
+E1 to E3, and a review of the drawn macro and its extraction L1 to L7.
 Each finding below has the run that covers it. "Schematic" means the run
-exists on the transistor-level schematic. Nothing here is run on an extracted
-layout yet, because there is no layout.
+exists on the transistor-level schematic, "extracted" that it runs on the
+drawn macro's extracted netlist. Since the macro was drawn, every macro bench
+of the models configuration simulates the extracted netlist; the block
+benches (``divider_block``, ``timer_block``, ``copy_loop``, ``copy_step``,
+``leakage``) still simulate the leaf schematics.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +38,7 @@ layout yet, because there is no layout.
      - critical
      - CLR is TRIP stretched by a clear hold. The switch and the latch follow
        CLR.
-     - ``dip_long`` and ``dip_short`` at every corner (schematic).
+     - ``dip_long`` and ``dip_short`` at every corner (extracted).
    * - R3
      - Process and temperature push the falling threshold to 1.05 V at slow and
        cold (the rising one then meets the 1.08 V supply) and to 0.70 V at fast.
@@ -43,7 +46,7 @@ layout yet, because there is no layout.
      - Both threshold devices near their zero-temperature-coefficient density,
        centred at 0.88 V, process added linearly.
      - ``brownout`` at every corner and with 30 seeds at each;
-       ``power_up_long`` at slow (schematic); ``brownout_short`` at 0, 27 and
+       ``power_up_long`` at slow (extracted); ``brownout_short`` at 0, 27 and
        70 C at each corner (own rows ``bod_threshold_temperature`` and
        ``bod_rising_temperature``).
    * - R4
@@ -61,7 +64,7 @@ layout yet, because there is no layout.
      - major
      - A set-reset latch after the Schmitt, set only while GOOD reads the
        supply good.
-     - ``dip_timing`` at every corner (schematic): dips of 0.4, 3 and 20 us at
+     - ``dip_timing`` at every corner (extracted): dips of 0.4, 3 and 20 us at
        60% and 90% of the short timing, which stands for both ranges (the
        script says why).
    * - R6
@@ -87,7 +90,7 @@ layout yet, because there is no layout.
      - major
      - The Schmitt's current is limited from the divider. ``iq`` averages over
        the 10 ms after a real power-up's release.
-     - ``iq`` at tt and fast (schematic).
+     - ``iq`` at tt and fast (extracted).
    * - R9
      - Nine NMOS units gated off at zero gate-source voltage on TNODE leak tens
        of pA at fast.
@@ -101,7 +104,7 @@ layout yet, because there is no layout.
      - The inverter pair after VS gives only 1 to 4 mV of hysteresis at VDD.
      - minor
      - In the rebuilt detector TRIP switches a piece of the divider in,
-       0.55 of a segment.
+       0.38 of a segment on the drawn macro (0.55 before, see E1).
      - ``brownout_short`` prints ``rise_v`` and ``hysteresis_mv`` (own rows
        ``bod_hysteresis`` and ``bod_rising_threshold``).
    * - S1
@@ -111,7 +114,7 @@ layout yet, because there is no layout.
      - major
      - GOOD is taken ahead of the filter, and SOUT sets the latch only after
        it has stayed active for longer than GOOD's slowest fall.
-     - ``dip_timing`` (schematic), its 0.4 us dip to 0.7 V and its 3 us dips.
+     - ``dip_timing`` (extracted), its 0.4 us dip to 0.7 V and its 3 us dips.
    * - S2
      - If the detector falsely reads good at low supply on a slow ramp, the
        slow-ramp row takes its window end from the same fault and passes.
@@ -120,7 +123,7 @@ layout yet, because there is no layout.
        after its release and a fall (lowered to 0.5 V at 1 V/ms, raised at
        1 V/ms) and end the ``low_pct`` window there.
      - ``ramp_slow_long`` and ``ramp_slow_short`` at every corner
-       (schematic), figure ``rise_v``.
+       (extracted), figure ``rise_v``.
 
    * - N1
      - Every whole-macro transient stopped with "timestep too small" at a
@@ -205,7 +208,7 @@ layout yet, because there is no layout.
      - The detector compares a rhigh fraction of VDD with a held copy of a
        reference of its own, biased without a resistor (below, D1).
      - Own rows ``sag_threshold`` and ``sag_low`` at every corner
-       (``sag``, schematic).
+       (``sag``, extracted).
    * - C2
      - The threshold leaves its window at the resistor crossings: 1.036 V
        at ss with bcs resistors, 0.715 V at ff with wcs.
@@ -248,7 +251,8 @@ layout yet, because there is no layout.
      - major
      - Devices and forced points that serve no figure are cut, and the
        CPU is held at 9,000 s.
-     - The CPU table on the benches page, from the CI run that it names.
+     - The CPU table on the benches page, from the CI run that it names,
+       on the extracted netlist after ``scripts/reduce_extracted.py``.
    * - D1
      - With the detector's current made supply-independent alone, the
        threshold still moves about 90 mV over process and 2 mV/K.
@@ -262,7 +266,9 @@ layout yet, because there is no layout.
      - A detector block bench cuts the CPU only until the macro is drawn as
        one cell.
      - major
-     - The CPU is cut in the circuit and the benches themselves.
+     - The CPU is cut in the circuit and the benches themselves. The drawn
+       macro's fingers are merged back into multi-finger devices before
+       simulation (L1).
      - The CPU table on the benches page.
    * - D3
      - A copy loop at 45 degrees still overshoots, and the one-way copy
@@ -277,7 +283,9 @@ layout yet, because there is no layout.
        plus three sigma came near 1.035 V.
      - minor
      - 0.55 segment switched (12.8 mV at rest at tt); the fall and rise add
-       11 to 13 mV through the held gate's droop and the decision's lag.
+       11 to 13 mV through the held gate's droop and the decision's lag. On
+       the drawn macro the wiring on VS added more lag, and the segment is
+       0.38 (the design failures).
      - Own rows ``bod_hysteresis`` and ``bod_rising_threshold`` at every
        corner (``brownout_short``).
    * - E2
@@ -301,17 +309,76 @@ layout yet, because there is no layout.
        clamp holds VS low until VH has come within about 0.15 V of the
        supply.
      - Own row ``ramp_100ms_low`` at every corner (``ramp_100ms``).
+   * - L1
+     - Magic's netlist of the drawn macro has 692 transistors against the
+       schematic's 406; a pass of ``power_up_long`` took 16 s of CPU against
+       6 s, so the spec check would run to about 17,000 s.
+     - critical
+     - ``scripts/reduce_extracted.py`` merges parallel fingers of equal
+       parameters into one multi-finger device and drops dummies.
+     - ``tests/test_reduce_extracted.py``; ``drawn_long_duration`` runs on
+       Magic's whole netlist at the three corners, beside the reduced one.
+   * - L2
+     - The reducer's first form rebuilt each device's parameters and left
+       out the kit's post-layout flag, so every transistor ran in
+       pre-layout mode with its estimated overlap and gate capacitance on
+       top of Magic's.
+     - critical
+     - Fingers merge only when every parameter but the areas, perimeters
+       and finger count is equal, and every parameter passes through.
+     - ``tests/test_reduce_extracted.py`` (the flag is kept, unequal
+       widths are not merged, a finger turned the other way adds its areas
+       to the other side).
+   * - L3
+     - Joining rhigh segments in groups of ten moved the divider's taps and
+       gave no CPU back.
+     - major
+     - Resistors pass unchanged.
+     - ``tests/test_reduce_extracted.py``.
+   * - L4
+     - ``scripts/layout_rules.py`` counted a tie's diffusion and contact
+       without Metal1 over it as a substrate tie, so LU.b could pass a
+       macro with unconnected ties.
+     - major
+     - A tie is P+ Activ outside NWell with a contact under Metal1.
+     - ``tests/test_layout_rules.py``: a tie without metal and P+ in a well
+       must fail.
+   * - L5
+     - No planted layout fault reached a row: both failed LVS only.
+     - major
+     - ``stage3_switch_unwired.patch`` takes stage 3's switched source to
+       VSS in schematic and layout alike, which LVS and DRC pass, so only
+       ``short_duration`` catches it.
+     - The faults of the models configuration, in each signoff run.
+   * - L6
+     - ``copy_loop_margin``, ``copy_step_overshoot``,
+       ``copy_step_undershoot`` and ``node_leakage`` run on leaf
+       schematics with no wiring capacitance, where the extraction has
+       8.4 fF on the held gate's driver G, 18.6 fF on X and 21.6 fF on VH.
+     - moderate
+     - Not fixed: their benches break the copy loop at VHS and drive TNODE,
+       which the drawn macro does not bring out.
+     - Open item ``block_rows_extracted``.
+   * - L7
+     - The bodies of the 157 rhigh segments float in Magic's netlist and
+       hold 1.35 pF of its capacitance.
+     - minor
+     - The kit's rhigh model carries the 0.68 pF to VSS itself; the
+       0.67 pF between neighbouring segments is left out (the layout page).
+     - Not simulated; an estimate on the layout page.
 
 Runs
 ----
 
-Every bench named above was run on the schematic by the signoff run that the
-README's results name, at the corners of its rows: tt, slow and fast, with 30
+Every bench named above runs in the signoff run that the README's results
+name, the macro benches on the extracted netlist and the block benches on
+the leaf schematics, at the corners of its rows: tt, slow and fast, with 30
 mismatch seeds for ``long_duration_mismatch`` (tt) and
 ``bod_threshold_mismatch`` (each corner), and ``brownout_short`` at 0, 27 and
 70 C at each corner. The crossings, the 1 s hold at slow and fast (R4) and
 the long-range mismatch at slow and fast belong to ``make sweeps``, recorded
-on the crossings page. The detector's and trigger's old block benches,
+on the crossings page: on the schematic, and for the detector's and the
+power-up's benches again on the extracted netlist. The detector's and trigger's old block benches,
 which ran past signoff's 30 minutes, are not run, and stand in
 ``signoff/pending``. The one-off runs named in E2 and in the design failures
 were made once, outside CI, on the commits that they name.

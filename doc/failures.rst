@@ -638,16 +638,41 @@ ten (see the layout page). A pass then took 8.5 s, and the duration moved by
 Hysteresis above 30 mV on the drawn macro
 -----------------------------------------
 
-On the extracted macro ``bod_hysteresis`` read 31.7 mV at tt, 33.6 mV at
-slow and 27.3 mV at fast (``signoff run`` of the models configuration on the
-working tree after commit 0467d96, with the drawn macro), against 24.6 mV at
-tt on the schematic. The falling threshold came 5.4 mV lower at tt, the
-rising one 1.7 mV higher. Of the 5.4 mV, about 0.8 mV is a lower held gate
-and 1.4 mV more droop of it over the fall. The rest is a slower decision:
-the comparator's output VS carries 8 fF of wiring against the 2 fF estimated,
-and with 10 nA to slew it the trip comes about 3 us later on a 1 V/ms fall.
-The fix is in the circuit: the hysteresis segment XTH went from 0.55 to 0.3
-of a segment (105 um to 57 um of rhigh), which takes 4 to 5 mV off the
-static part and leaves the falling threshold as it was. ``brownout_short``
-then read 25.5, 26.5 and 21.8 mV at tt, slow and fast (``signoff sim`` of
-the same tree with the change).
+On the extracted macro ``bod_hysteresis`` read 30.5 mV at tt, 32.5 mV at
+slow and 26.4 mV at fast (``signoff sim`` of ``brownout_short`` at the
+three corners on commit b430400 with the segment at 0.55, a copy of the
+tree made for the purpose), against 24.6 mV at tt on the schematic. The
+falling threshold moved by less than 5 mV; the rising one came about 6 mV
+higher. Part of it is a lower held gate and more droop of it over the fall,
+the rest a slower decision: the comparator's output VS carries 8 fF of
+wiring against the 2 fF estimated, and with 10 nA to slew it the trip comes
+microseconds later on a 1 V/ms fall.
+
+Attempt 1 took the hysteresis segment XTH from 0.55 to 0.3 of a segment
+(105 um to 57 um of rhigh). On the extraction as the reducer then wrote it
+(see below) this seemed to leave 4 mV of margin; on the corrected
+extraction it gave 24.3, 25.4 and 20.9 mV (``signoff sim`` of commit
+b430400), 0.9 mV above the floor at fast.
+
+Attempt 2, the fix: XTH is 0.38 of a segment, 72 um, drawn as two 36 um
+segments, which centres the three corners in the window. ``brownout_short``
+read 26.2, 27.6 and 22.6 mV at tt, slow and fast, and 22.6 to 27.6 mV over
+0, 27 and 70 C (``signoff sim`` of the working tree after b430400 with the
+change).
+
+The reducer dropped the post-layout flag
+----------------------------------------
+
+The first form of ``scripts/reduce_extracted.py`` wrote each merged device
+with the parameters it knew (w, l, ng and the areas) and left out the rest,
+the kit's ``pre_layout=0`` among them. Every transistor then ran in
+pre-layout mode, with the kit's estimate of the overlap and gate
+capacitance on top of what Magic had extracted, and the figures of the
+first runs on the drawn macro were taken on that netlist. It showed as a
+difference between the reduced and the whole netlist that the merging
+alone could not explain. Fix: the reducer now passes every parameter
+through and merges only fingers whose parameters, but for the areas,
+perimeters and finger count, are equal, with tests that the flag is kept
+and unequal widths are not merged. Resistors pass unchanged: joining the
+rhigh segments in groups of ten gave no CPU back and moved the divider's
+taps.

@@ -102,3 +102,14 @@ and length into one multi-finger device, as the schematic has them, and
 drops the dummies, whose terminals all sit on one net. Every other device,
 capacitor and parameter passes unchanged. Magic's netlist has 692
 transistors, the smaller one 394.
+
+Magic's netlist leaves the body of each of the 157 rhigh segments as a net
+of its own, tied to ground through 1e15 ohm. These nets carry 1.35 pF of
+Magic's wiring capacitance: 0.68 pF to VSS, which the kit's rhigh model
+already carries as its own area and edge capacitance to its body terminal
+(the extraction does not set its post-layout flag), and about 0.67 pF
+between the bodies of neighbouring segments, which no simulation here
+carries. Neighbouring segments of the divider are consecutive in the
+chain, about one fortieth of VDD apart, so a supply edge changes the voltage
+across that coupling by a fortieth of the edge, and it carries little
+current (an estimate, not simulated).

@@ -28,21 +28,22 @@ XQV2 qv VHN VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * picoamperes at 0.3 V and slow.
 XQC VDD VHN cap_cmim w=2.6u l=2.6u
 
-* divider, 37.8 segments of 0.5/190 um rhigh (about 20 Mohm), drawn as 95 um segments
-* The threshold is VH x 37.5/28 while good and VH x 37.8/28 while tripped,
+* divider, 37.9 segments of 0.5/190 um rhigh (about 20 Mohm), drawn as 95 um segments
+* The threshold is VH x 37.5/28 while good and VH x 37.88/28 while tripped,
 * whatever rhigh's corner and temperature. Falling at 1 V/ms over 0 to 70 C
 * (brownout_short, schematic): ss 0.956 to 0.964 V, tt 0.877 to 0.880 V, ff
 * 0.785 to 0.812 V, so process moves it -90 to +85 mV and temperature 28 mV
 * at most.
 XT1 VDD t1 VSS rhigh w=0.5u l=1805u
-XTH t1 VDIV VSS rhigh w=0.5u l=57u
+XTH t1 VDIV VSS rhigh w=0.5u l=72u
 XB VDIV VSS VSS rhigh w=0.5u l=5320u
 
-* hysteresis, 0.3 segment shorted while TRIP is low
-* 7 mV at rest at tt. A 1 V/ms fall and rise add 15 to 20 mV on the drawn
-* macro: the held gate droops 2 to 11 mV over the fall, and the decision lags
+* hysteresis, 0.38 segment (72 um) shorted while TRIP is low
+* 9 mV at rest at tt. A 1 V/ms fall and rise add 12 to 19 mV on the drawn
+* macro: the held gate droops 2 to 10 mV over the fall, and the decision lags
 * the supply by several microseconds each way, as VS carries 8 fF of wiring.
-* The segment was 0.55 until the layout's wiring moved the total above 30 mV.
+* 0.55 segment gave 26 to 33 mV on the drawn macro and 0.3 gave 21 to 25 mV,
+* so 0.38 centres the three corners in the 20 to 30 mV window.
 XHY t1 TRIP VDIV VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * comparator, mirrored to a full-swing output VS, high while VDIV > VH

@@ -938,7 +938,7 @@ def draw_bod(layout):
     # divider, XT1 as 19 segments, XTH as two, XB as 56
     # XTH is split into two segments so that the taps t1 and VDIV both land at
     # the bottom, next to the comparator.
-    xth = 28.5
+    xth = 36
     lengths = [95] * 19 + [xth] * 2 + [95] * 56
     # XTH's ends need 0.25 um more room from the SalBlock of the long segments beside it
     seg_x = [DIV_X + SEG_PITCH * i + 0.25 * (i > 18) + 0.25 * (i > 20)

@@ -17,7 +17,7 @@ The brown-out detector compares a rhigh fraction of VDD (28/37.5) with VH, a
 held copy of its own reference VR. VR is a long PMOS diode near its
 zero-temperature-coefficient point, biased by a resistorless reference, so
 the threshold does not follow the resistor or the supply, and a slow sag
-trips it where a fast fall does. While tripped, TRIP switches in 0.55 of a
+trips it where a fast fall does. While tripped, TRIP switches in 0.38 of a
 divider segment for hysteresis. A power-loss flag catches a collapse too
 deep for TRIP to rise and restarts the clear hold after it.
 
