@@ -668,9 +668,8 @@ with the parameters it knew (w, l, ng and the areas) and left out the rest,
 the kit's ``pre_layout=0`` among them. Every transistor then ran in
 pre-layout mode, with the kit's estimate of the overlap and gate
 capacitance on top of what Magic had extracted, and the figures of the
-first runs on the drawn macro were taken on that netlist. It showed as a
-difference between the reduced and the whole netlist that the merging
-alone could not explain. Fix: the reducer now passes every parameter
+first runs on the drawn macro were taken on that netlist. The review of
+the drawn macro found it (L2 on the design review page). Fix: the reducer now passes every parameter
 through and merges only fingers whose parameters, but for the areas,
 perimeters and finger count, are equal, with tests that the flag is kept
 and unequal widths are not merged. Resistors pass unchanged: joining the
