@@ -12,10 +12,11 @@ capacitance after ``scripts/reduce_extracted.py`` (see the layout page). A
 deck still names ``ip/aitset_por.spice`` and inner nodes as in the schematic
 (``v(xdut.xschmitt.lq)``), and ``benches/windowed.py`` drops the include and
 writes the extracted netlist's flat names (``v(xdut.xschmitt_lq)``). The
-block benches (``device_sweep``, ``divider_block``, ``timer_block``,
-``copy_loop``, ``copy_step`` and ``leakage``) simulate the leaf schematics,
-because they drive or break nodes inside the macro (TNODE, the copy loop's
-VHS) that the drawn macro does not bring out.
+block benches (``device_sweep``, ``divider_block``, ``timer_block`` and
+``leakage``) simulate the leaf schematics, because they drive nodes inside
+the macro, such as TNODE, that the drawn macro does not bring out. The copy
+loop's two benches break the loop inside the drawn macro instead (see
+below).
 
 Common to the macro benches: the supply comes from an ideal source through
 1 Ohm (the ripple bench adds 2 nH), RANGE is strapped through 1 kOhm (to the
@@ -186,18 +187,52 @@ Macro benches
    * - ``step_check``
      - ``power_up_long`` at tt at its largest step and at half of it.
 
-Two block benches hold the detector's copy loop at each corner, both fed
-by the detector's own reference and the real bias and divider.
-``copy_loop`` breaks the loop at the amplifier's VH input (1 GH to VH, 1 F
-to the test source), so the loop keeps its operating point with the hold's
-sink active, and prints the phase margin and crossover of the loop gain.
-``copy_step`` puts a 20 mV step with 1 us edges in series with VR, up and
-back down, and prints the held gate's overshoot.
-
 The detector's and the trigger's older block benches (``bod_block.sp``,
 ``schmitt_block.sp``) each ran past signoff's 30 minutes at tt with their
 25 ms and 45 ms timelines. No row uses them, so CI does not run them; they
 stay in the open items until they are cut to short runs.
+
+Copy loop on the drawn macro
+----------------------------
+
+Two benches hold the detector's copy loop at each corner, on the extracted
+netlist of the whole macro. The drawn macro ties the copy amplifier's VHS
+input to VH, so ``benches/copy_extracted.py`` first writes a copy of the
+netlist in its run folder in which each input device of the amplifier has
+its gate on a port of its own: VHS for the one on VH, and a second VR input
+for the one on VR. It finds the two by model, size and nets, exactly one
+sg13_lv_nmos of 2 um by 6 um with its gate on ``xbod_vh`` and one with its
+gate on ``xbod_vr``, sharing a source or drain net (the tail). Any other
+count, or a missing net, stops the bench before it simulates, with no
+figure.
+
+Both benches start from the same power-up, ``copy_settle.sp``, with the loop
+closed in the deck: the short-range power-up of the other macro benches,
+RANGE high at 5 ms, and 1 ms more, to 6 ms. RANGE goes high later than in
+the other benches because TNODE must have run down to ground first (see the
+design failures). The script checks the state at the end: RESET_N, GOOD
+and RANGE above 90% of the supply, CLR and TRIP below 10%, and VH within
+5 mV of VR.
+
+``copy_loop`` then breaks the loop at VHS as the leaf-schematic deck did
+(1 GH to VH, 1 F to the test source), so the loop keeps its operating point
+with the hold's sink active, and prints the phase margin and crossover of
+the loop gain (``copy_loop_extracted.sp``). The operating point starts from
+the settled run's last node voltages as node sets. The bench fails when
+ngspice needs gmin or source stepping or a transient operating point, when
+the state checks above fail at the operating point, or when VH there is more
+than 1 mV from its settled value. ``copy_step`` goes on from the settled
+state (``copy_step_extracted.sp``, at a largest step of 0.5 us) with a
+20 mV step with 1 us edges in series with VR at the amplifier, up at
+6.05 ms and back down at 6.45 ms, to 7.15 ms. The copy pulls VH down only
+through its 100 pA sink, so the falling step gets 700 us. The bench prints
+the held gate's overshoot and undershoot, and fails when VH has not
+followed either step to within 2 mV.
+
+The leaf-schematic decks ``copy_loop.sp`` and ``copy_step.sp`` stay as the
+benches ``copy_loop_block`` and ``copy_step_block``, fed by the detector's
+own reference and the real bias and divider. No row uses them, so CI does
+not run them. They take seconds, which suits work on the loop itself.
 
 CPU time
 --------
@@ -208,9 +243,10 @@ README (commit d8336d2), summed over its passes and runs by
 writes; the 30 mismatch samples of a corner make one row. Each pass reports
 the CPU time of its own ngspice run, so the five cases that ``dip_timing``
 runs side by side are counted once each. The deck benches (``device_sweep``,
-``divider_block``, ``timer_block``, ``copy_loop``, ``copy_step``,
-``leakage``) print no CPU time and take seconds. The fault run of
-``power_up_short`` at the three corners comes on top.
+``divider_block``, ``timer_block``, ``leakage``) print no CPU time and take
+seconds. The fault run of ``power_up_short`` at the three corners comes on
+top. ``copy_loop`` and ``copy_step`` ran on the leaf schematics in that run
+and are not in the table; their cost on the drawn macro is given after it.
 
 In that run the spec check took 897 s of wall time, 15 minutes, on 8 cores,
 the planted fault 32 s more, and the whole of ``.ci/run`` 16 minutes. The

@@ -10,9 +10,10 @@ E1 to E3, and a review of the drawn macro and its extraction L1 to L7.
 Each finding below has the run that covers it. "Schematic" means the run
 exists on the transistor-level schematic, "extracted" that it runs on the
 drawn macro's extracted netlist. Since the macro was drawn, every macro bench
-of the models configuration simulates the extracted netlist; the block
-benches (``divider_block``, ``timer_block``, ``copy_loop``, ``copy_step``,
-``leakage``) still simulate the leaf schematics.
+of the models configuration simulates the extracted netlist, and so do
+``copy_loop`` and ``copy_step``, which break the copy loop inside it. The
+other block benches (``divider_block``, ``timer_block``, ``leakage``) still
+simulate the leaf schematics.
 
 .. list-table::
    :header-rows: 1
@@ -356,9 +357,13 @@ benches (``divider_block``, ``timer_block``, ``copy_loop``, ``copy_step``,
        schematics with no wiring capacitance, where the extraction has
        8.4 fF on the held gate's driver G, 18.6 fF on X and 21.6 fF on VH.
      - moderate
-     - Not fixed: their benches break the copy loop at VHS and drive TNODE,
-       which the drawn macro does not bring out.
-     - Open item ``block_rows_extracted``.
+     - The copy loop's benches run on the extracted macro, with the
+       amplifier's two input devices moved onto ports of their own in a
+       copy of its netlist (the benches page). ``node_leakage`` is not
+       moved: its bench drives TNODE, which the drawn macro does not bring
+       out.
+     - The three copy rows at every corner on the extracted netlist; open
+       item ``block_rows_extracted`` for ``node_leakage``.
    * - L7
      - The bodies of the 157 rhigh segments float in Magic's netlist and
        hold 1.35 pF of its capacitance.
@@ -372,7 +377,8 @@ Runs
 
 Every bench named above runs in the signoff run that the README's results
 name, the macro benches on the extracted netlist and the block benches on
-the leaf schematics, at the corners of its rows: tt, slow and fast, with 30
+the leaf schematics, at the corners of its rows (``copy_loop`` and
+``copy_step`` have run on the extracted netlist since, see the README): tt, slow and fast, with 30
 mismatch seeds for ``long_duration_mismatch`` (tt) and
 ``bod_threshold_mismatch`` (each corner), and ``brownout_short`` at 0, 27 and
 70 C at each corner. The crossings, the 1 s hold at slow and fast (R4) and

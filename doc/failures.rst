@@ -675,3 +675,25 @@ perimeters and finger count, are equal, with tests that the flag is kept
 and unequal widths are not merged. Resistors pass unchanged: joining the
 rhigh segments in groups of ten gave no CPU back and moved the divider's
 taps.
+
+Copy loop's operating point at slow
+-----------------------------------
+
+The first form of ``copy_settle.sp`` took RANGE high at 3.5 ms, as the other
+benches in the released long range do, and ended at 4.5 ms. From its last
+node voltages as node sets, the loop's operating point converged at once at
+tt and fast, but at slow ngspice went through gmin and source stepping to a
+transient operating point, which the bench refuses (``signoff sim`` of
+``copy_loop`` at the three corners on the working tree before the fix). The
+macro releases later at slow, near 2.8 ms, so at 4.5 ms TNODE still sat at
+0.23 V and fell at 30 mV/ms on the long range's current, where its DC value
+is within a millivolt of ground. A node set that far from the DC point sends
+the first Newton step far off, and the kit's MOS model has no Newton
+limiting. Leaving out the node sets of the nodes still moving converged too,
+but leaving out a few more did not, so we did not rely on it.
+
+Fix: RANGE goes high at 5 ms, once TNODE has run down on the short range's
+current, and the run ends at 6 ms. TNODE is then within 0.2 mV of ground at
+slow, and the operating point converges at once, with 83.66 degrees of
+phase margin. The first form's state with TNODE's node set left out gave
+the same margin after gmin stepping.
