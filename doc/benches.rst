@@ -561,6 +561,52 @@ and the detector's reference and copy replace the old stack of 32 devices.
      - 13
      - 93
 
+``copy_loop`` and ``copy_step`` on the drawn macro took the CPU time below
+in ``signoff sim`` runs of commit bb651d0 at the three corners, made outside
+CI and summed the same way. Each repeats the settling power-up, which is
+most of its cost, and the loop gain's operating point and AC run take about
+1 s of it. Together they take about 490 s over the three corners, where the
+leaf-schematic decks took 13 s at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Runs
+     - Passes
+     - CPU (s)
+   * - ``copy_loop``
+     - fast
+     - 1
+     - 3
+     - 55
+   * - ``copy_loop``
+     - slow
+     - 1
+     - 7
+     - 90
+   * - ``copy_loop``
+     - tt
+     - 1
+     - 6
+     - 65
+   * - ``copy_step``
+     - fast
+     - 1
+     - 3
+     - 74
+   * - ``copy_step``
+     - slow
+     - 1
+     - 7
+     - 114
+   * - ``copy_step``
+     - tt
+     - 1
+     - 6
+     - 91
+
 In the CI run of commit a1da57e, before passes started from the earlier
 pass's state, the spec check took 103 minutes and its logs summed to 62,354 s
 (the ``dip_timing`` share of that sum was too high, see the design failures),

@@ -111,6 +111,26 @@ check at eight crossings of the specification's ranges on the same circuit
 with the lowest threshold 0.782 V (ff, 1.32 V, wcs resistors, run at 0 C);
 the crossings page of the docs has the runs and what they show.
 
+The copy loop's three rows have run on the drawn macro's extracted netlist
+since commit bb651d0 (the benches page says how the loop is broken there).
+`signoff sim signoff/aitset.toml copy_loop --corner tt,slow,fast --samples 0 -j 2`,
+and the same for `copy_step`, gave the figures below on that commit, outside
+CI. The schematic column is `copy_loop_block` and `copy_step_block`, the
+leaf-schematic decks, at tt on the same commit.
+
+| Row | Limit | tt | slow | fast | tt, schematic | Met |
+|---|---|---|---|---|---|---|
+| copy_loop_margin (own) | at least 60 deg | 81.0 deg | 83.7 deg | 83.5 deg | 80.0 deg | yes |
+| copy_step_overshoot (own) | at most 2 mV | 0.00001 mV | 0.00001 mV | 0.00005 mV | 0.0008 mV | yes |
+| copy_step_undershoot (own) | at most 2 mV | 0.00002 mV | 0.00036 mV | 0.00005 mV | 0.0002 mV | yes |
+
+The loop crosses over at 8.2 kHz at tt on the drawn macro (4.2 kHz at slow,
+11.3 kHz at fast), against 8.3 kHz on the schematic. The held gate sits
+0.77 mV below VR at tt (1.37 mV at slow, 0.35 mV at fast), against 0.08 mV
+on the schematic. No row holds that copy error, and the threshold rows,
+which run on the extracted macro, include it. The two benches took 217 s
+and 290 s of CPU over the three corners (`/usr/bin/time`).
+
 ![Long-range power-up at tt](doc/power_up_long_tt.png)
 
 The plot is `make sim`'s run of `power_up_long` at tt on commit f38e64a
