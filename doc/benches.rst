@@ -12,11 +12,11 @@ capacitance after ``scripts/reduce_extracted.py`` (see the layout page). A
 deck still names ``ip/aitset_por.spice`` and inner nodes as in the schematic
 (``v(xdut.xschmitt.lq)``), and ``benches/windowed.py`` drops the include and
 writes the extracted netlist's flat names (``v(xdut.xschmitt_lq)``). The
-block benches (``device_sweep``, ``divider_block``, ``timer_block`` and
-``leakage``) simulate the leaf schematics, because they drive nodes inside
-the macro, such as TNODE, that the drawn macro does not bring out. The copy
-loop's two benches break the loop inside the drawn macro instead (see
-below).
+block benches (``device_sweep``, ``divider_block`` and ``timer_block``)
+simulate the leaf schematics, because they drive nodes inside the macro that
+the drawn macro does not bring out. The copy loop's two benches and
+``leakage`` reach inside the drawn macro instead, through an edited copy of
+its extracted netlist (see below).
 
 Common to the macro benches: the supply comes from an ideal source through
 1 Ohm (the ripple bench adds 2 nH), RANGE is strapped through 1 kOhm (to the
@@ -175,11 +175,11 @@ Macro benches
        120 mV peak-to-peak at 100 MHz and dips to 0.7 V for 100 ns once a
        microsecond for 20 us.
    * - ``leakage``
-     - Power-up in 10 us in the long range with the clear switch off, then
-       TNODE forced down from VDD to 0.3 times VDD in 70 steps of 20 us,
-       each read 1 us before the next step; fast corner only. A transient,
-       because a DC sweep through the trigger's fold did not converge (see
-       Design failures).
+     - Released long-range state, then TNODE forced down from VDD to 0.3
+       times VDD in 70 steps of 20 us, each read 1 us before the next step;
+       the row is stated at fast. A transient, because a DC sweep through the
+       trigger's fold did not converge (see Design failures). TNODE is
+       brought out of the drawn macro as described below.
    * - ``dip_timing``
      - Undisturbed short-range power-up, then five runs with one dip each, at
        60% and 90% of the undisturbed duration. The script says why the
@@ -234,6 +234,49 @@ benches ``copy_loop_block`` and ``copy_step_block``, fed by the detector's
 own reference and the real bias and divider. No row uses them, so CI does
 not run them. They take seconds, which suits work on the loop itself.
 
+Leakage on the drawn macro
+--------------------------
+
+``leakage`` measures the current into TNODE other than the charge current,
+on the extracted netlist of the whole macro. ``benches/leakage_extracted.py``
+writes a copy of the netlist with TNODE on a port and the drain of the
+stage-3 output unit's top device moved onto a port of its own, ICH, as VCH
+parts that current off in the schematic deck. It finds the device by model,
+size and nets: exactly one sg13_lv_nmos of 0.3 um by 0.13 um with its gate
+on ``xdiv_ng3`` and its source or drain on ``tnode``. Any other count, any
+other device between that gate and TNODE (such as a short-range unit, see
+the design failures), or a missing net stops the bench before it
+simulates, with no figure. The edit shares its code with the copy loop's,
+in ``benches/extracted.py``.
+
+The bench starts from ``leakage_settle.sp``, the copy loop's power-up with
+TNODE left free. Two zero-volt sources join the ports there: VCH carries
+the output unit's current and VNODE the rest of TNODE's. The script checks
+the state at 6 ms as the circuit holds it after a release: RESET_N, GOOD,
+CLRN and RANGE above 90% of the supply, CLR and TRIP below 10%.
+``leakage_extracted.sp`` then goes on from there. A source on the joined
+node takes TNODE from its settled voltage (within a millivolt of ground,
+written in by the script) up to VDD by 6.01 ms, holds it to 6.2 ms and then
+steps it down as the schematic deck does, at a largest step of 0.5 us, to
+0.3 VDD at 7.6 ms. VNODE's current, 1 us before each edge, is the forcing current less
+the output unit's. The script checks the state again at every reading, and
+TNODE within 1 mV of its step. It prints the largest magnitude
+(``node_pa``), TNODE there as a share of VDD (``node_share``) and the output
+unit's current with TNODE at VDD (``charge_pa``).
+
+Taking TNODE up resets the trigger, and the latch holds RESET_N high. On
+the way down the trigger fires again only at slow, near 0.44 VDD; at tt and
+fast its low threshold lies below 0.3 VDD. Its nodes crawl for a few steps
+before it fires, and the readings there take in that motion: at slow the
+largest reading, 0.26 pA at 0.43 VDD, comes from it, and the leaf-schematic
+deck shows the same rise (0.19 pA at 0.47 VDD).
+
+The leaf-schematic deck ``leakage.sp`` stays as the bench ``leakage_block``,
+with CLRN, CLR and GOOD strapped through 1 kOhm. No row uses it, so CI does
+not run it. The other block benches and the old block benches of the
+detector and the trigger also stay on the leaf schematics, and none of them
+holds a row.
+
 CPU time
 --------
 
@@ -243,10 +286,11 @@ README (commit d8336d2), summed over its passes and runs by
 writes; the 30 mismatch samples of a corner make one row. Each pass reports
 the CPU time of its own ngspice run, so the five cases that ``dip_timing``
 runs side by side are counted once each. The deck benches (``device_sweep``,
-``divider_block``, ``timer_block``, ``leakage``) print no CPU time and take
-seconds. The fault run of ``power_up_short`` at the three corners comes on
-top. ``copy_loop`` and ``copy_step`` ran on the leaf schematics in that run
-and are not in the table; their cost on the drawn macro is given after it.
+``divider_block``, ``timer_block``, and ``leakage`` in that run) print no CPU
+time and take seconds. The fault run of ``power_up_short`` at the three
+corners comes on top. ``copy_loop``, ``copy_step`` and ``leakage`` ran on the
+leaf schematics in that run and are not in the table; their cost on the
+drawn macro is given after it.
 
 In that run the spec check took 897 s of wall time, 15 minutes, on 8 cores,
 the planted fault 32 s more, and the whole of ``.ci/run`` 16 minutes. The

@@ -11,9 +11,9 @@ Each finding below has the run that covers it. "Schematic" means the run
 exists on the transistor-level schematic, "extracted" that it runs on the
 drawn macro's extracted netlist. Since the macro was drawn, every macro bench
 of the models configuration simulates the extracted netlist, and so do
-``copy_loop`` and ``copy_step``, which break the copy loop inside it. The
-other block benches (``divider_block``, ``timer_block``, ``leakage``) still
-simulate the leaf schematics.
+``copy_loop`` and ``copy_step``, which break the copy loop inside it, and
+``leakage``, which drives TNODE inside it. The other block benches
+(``divider_block``, ``timer_block``) still simulate the leaf schematics.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ simulate the leaf schematics.
      - critical
      - The capacitor hangs from VDD and a stacked long-channel PMOS empties it,
        helped by the clear hold.
-     - ``leakage`` at fast (schematic); ``dip_long`` and ``dip_short`` print
+     - ``leakage`` at fast (extracted); ``dip_long`` and ``dip_short`` print
        ``clear_gap_mv``, TNODE's distance from VDD when CLR ends.
    * - R2
      - After a dip the detector recovers within a microsecond, before the weak
@@ -100,7 +100,9 @@ simulate the leaf schematics.
        schematic showed that this still leaks 9.9 pA through gate-drain overlap
        tunnelling, so the nine units moved into the stage-3 diode instead (see
        the design failures). TNODE now sees one output unit in both ranges.
-     - ``leakage`` in the long range at fast (schematic).
+     - ``leakage`` in the long range at fast (extracted), which also fails
+       before simulating when any device but the one output unit sits
+       between the stage-3 gate and TNODE.
    * - R10
      - The inverter pair after VS gives only 1 to 4 mV of hysteresis at VDD.
      - minor
@@ -359,11 +361,10 @@ simulate the leaf schematics.
      - moderate
      - The copy loop's benches run on the extracted macro, with the
        amplifier's two input devices moved onto ports of their own in a
-       copy of its netlist (the benches page). ``node_leakage`` is not
-       moved: its bench drives TNODE, which the drawn macro does not bring
-       out.
-     - The three copy rows at every corner on the extracted netlist; open
-       item ``block_rows_extracted`` for ``node_leakage``.
+       copy of its netlist (the benches page). ``leakage`` does the same
+       with TNODE and the stage-3 output unit's drain.
+     - The three copy rows at every corner and ``node_leakage`` at fast, on
+       the extracted netlist.
    * - L7
      - The bodies of the 157 rhigh segments float in Magic's netlist and
        hold 1.35 pF of its capacitance.
@@ -377,8 +378,9 @@ Runs
 
 Every bench named above runs in the signoff run that the README's results
 name, the macro benches on the extracted netlist and the block benches on
-the leaf schematics, at the corners of its rows (``copy_loop`` and
-``copy_step`` have run on the extracted netlist since, see the README): tt, slow and fast, with 30
+the leaf schematics, at the corners of its rows (``copy_loop``,
+``copy_step`` and ``leakage`` have run on the extracted netlist since, see
+the README): tt, slow and fast, with 30
 mismatch seeds for ``long_duration_mismatch`` (tt) and
 ``bod_threshold_mismatch`` (each corner), and ``brownout_short`` at 0, 27 and
 70 C at each corner. The crossings, the 1 s hold at slow and fast (R4) and

@@ -161,7 +161,7 @@ means that everything that failed is on the list in `signoff/pending`.
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a file: the three mirror units, the five blocks, the detector's reference (`aitset_bodref`) and held copy (`aitset_bodhold`), and the top `aitset_por` |
-| `benches/` | ngspice decks, `windowed.py` (forced time points for the macro decks), `measure.py` (the figures of the macro benches), `dip_timing.py`, `step_check.py` and `copy_extracted.py` (the copy loop on the drawn macro) |
+| `benches/` | ngspice decks, `windowed.py` (forced time points for the macro decks), `measure.py` (the figures of the macro benches), `dip_timing.py`, `step_check.py`, and `copy_extracted.py` and `leakage_extracted.py` (the copy loop and the leakage inside the drawn macro, with `extracted.py`, which edits its netlist) |
 | `layout/` | `aitset_por.py`, the KLayout script that draws the macro |
 | `signoff/` | the configurations (the macro's rows, and the drawn macro's DRC, LVS and extracted power-up), the locked limits and the open items |
 | `sweeps/` | the configuration of `make sweeps`: the CI configuration with the crossing corners and the sweeps' own benches |
