@@ -651,6 +651,38 @@ leaf-schematic decks took 13 s at tt.
      - 6
      - 91
 
+``leakage`` on the drawn macro took the CPU time below in the ``signoff
+sim`` run of commit 20e1414 at the three corners, made outside CI and
+summed the same way: 350 s in all, 215 s of wall time at two runs at a
+time. The settling power-up took 193 s of it (66 s at tt, 80 s at slow,
+47 s at fast) and the stepped TNODE 157 s. A pass over the steps costs
+about 45 s, and slow needs a second one for the trigger's window. The
+leaf-schematic deck took 11 s at fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Runs
+     - Passes
+     - CPU (s)
+   * - ``leakage``
+     - fast
+     - 1
+     - 3
+     - 96
+   * - ``leakage``
+     - slow
+     - 1
+     - 9
+     - 144
+   * - ``leakage``
+     - tt
+     - 1
+     - 6
+     - 110
+
 In the CI run of commit a1da57e, before passes started from the earlier
 pass's state, the spec check took 103 minutes and its logs summed to 62,354 s
 (the ``dip_timing`` share of that sum was too high, see the design failures),

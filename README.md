@@ -131,6 +131,30 @@ on the schematic. No row holds that copy error, and the threshold rows,
 which run on the extracted macro, include it. The two benches took 217 s
 and 290 s of CPU over the three corners (`/usr/bin/time`).
 
+The leakage row has run on the drawn macro's extracted netlist since commit
+20e1414, with TNODE and the stage-3 output unit's drain brought out onto
+ports of an edited copy (the benches page says how).
+`signoff sim signoff/aitset.toml leakage --corner tt,slow,fast --samples 0 -j 2`
+gave the figures below on that commit, outside CI. The row is stated at
+fast alone, and tt and slow are shown for reference. The schematic column
+is `leakage_block`, the leaf-schematic deck, at fast on the same commit.
+
+| Row | Limit | tt | slow | fast | fast, schematic | Met |
+|---|---|---|---|---|---|---|
+| node_leakage | at most 10 pA at fast | 0.041 pA | 0.258 pA | 0.988 pA | 1.199 pA | yes |
+
+At tt and fast the largest reading comes at the bottom of the steps,
+0.3 VDD, where the clear switch's off-current flows into TNODE. At slow it
+comes at 0.43 VDD, just before the trigger fires. The drawn macro reads 18%
+less than the schematic at fast because the extraction marks every
+transistor as drawn (`pre_layout=0`), which shortens the model's gate
+overlap by about 9 nm and with it the overlap tunnelling into TNODE. The
+schematic deck with that flag on every transistor, run by hand at fast,
+read 0.979 pA. With TNODE at VDD the output unit carries 199.9 pA at fast
+(102.2 pA at tt, 56.4 pA at slow). The bench took 350 s of CPU over the
+three corners (`/usr/bin/time` gave 364 s for the whole command), against
+11 s for the schematic deck at fast.
+
 ![Long-range power-up at tt](doc/power_up_long_tt.png)
 
 The plot is `make sim`'s run of `power_up_long` at tt on commit f38e64a
