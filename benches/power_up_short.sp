@@ -14,13 +14,15 @@ XDUT vddm 0 range reset_n aitset_por
 XLOAD load_out reset_n vsrc 0 sg13g2_buf_4
 CWIRE reset_n 0 200f
 
-* the run ends once RESET_N is up, or 2 ms after the longest allowed duration
+* the run ends once RESET_N is up, or at 25 ms, past the long range's longest
+* duration, so that a short range that runs as long as the long one still
+* gives a figure
 .csparam released={0.9*vdd}
 
 .control
 save vsrc vddm reset_n xdut.nb xdut.tnode xdut.clr xdut.good xdut.xbod.trip xdut.xschmitt.sout xdut.xschmitt.lq
 stop when v(reset_n) > $&released
-tran 2u 6m 0 2u
+tran 2u 25m 0 2u
 let nb = v(xdut.nb)
 let tnode = v(xdut.tnode)
 let fired = v(xdut.xschmitt.sout)

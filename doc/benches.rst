@@ -118,7 +118,9 @@ Macro benches
        current 1 ms after the ramp, and the detector's reference VR 1 ms
        after the ramp against its settled value (``ref_start_ratio``).
    * - ``power_up_short``
-     - The same in the short range (6 ms at most).
+     - The same in the short range, until the release (25 ms at most, past
+       the long range's longest duration, so that a short range that runs
+       as long as the long one still gives a figure).
    * - ``ramp_slow_long``, ``ramp_slow_short``
      - 10 ms ramp, held past the latest release that the duration's limit
        allows, then down to 0.5 V at 1 V/ms and up at 1 V/ms until TRIP

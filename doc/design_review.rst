@@ -333,11 +333,13 @@ of the models configuration simulates the extracted netlist, and so do
        widths are not merged, a finger turned the other way adds its areas
        to the other side).
    * - L3
-     - Joining rhigh segments in groups of ten moved the divider's taps and
-       gave no CPU back.
+     - Joining rhigh segments in groups of ten moved the divider's taps.
      - major
-     - Resistors pass unchanged.
-     - ``tests/test_reduce_extracted.py``.
+     - Segments join only through junctions that nothing else touches,
+       into pieces of at most 1,000 um, and a joined junction's
+       capacitance goes to the ends of its piece by its place along it.
+     - ``tests/test_reduce_extracted.py`` (taps kept, long chains cut,
+       capacitance split, unequal widths apart).
    * - L4
      - ``scripts/layout_rules.py`` counted a tie's diffusion and contact
        without Metal1 over it as a substrate tie, so LU.b could pass a

@@ -631,9 +631,28 @@ serpentines have a node between each pair of segments. A pass of ``power_up_long
 took 16 s of CPU against 6 s on the schematic, so the spec check would have
 run to about 17,000 s of CPU, far past the 9,000 s that a 2-core machine can
 afford. ``scripts/reduce_extracted.py`` merges the fingers back into
-multi-finger devices, drops the dummies and joins the segments in groups of
-ten (see the layout page). A pass then took 8.5 s, and the duration moved by
-0.03 ms.
+multi-finger devices and drops the dummies (see the layout page).
+
+Attempt 1 also joined the rhigh segments in groups of ten, which moved the
+divider's taps, and it left out the post-layout flag (the next entries).
+
+Attempt 2 passed every resistor and capacitor unchanged. The spec check on
+commit 36148bf then summed to 18,267 s of CPU in its pass logs. That run
+shared the machine with other simulations, which inflates the CPU time:
+alone, ``power_up_long`` at tt took 69 s and one of its mismatch samples
+80 s, against 222 s for the same sample in that run, and 48 s at tt on the
+schematic.
+
+Attempt 3, the fix: the reducer joins each series chain of rhigh segments
+into pieces of at most 1,000 um, cut only at junctions that nothing else
+touches, so every tap stays, and a joined junction's wiring capacitance
+goes to its piece's ends. The 157 segments become 13 pieces.
+``power_up_long`` at tt then took 50 s and the mismatch sample 51 s, and the
+duration at tt moved from 15.289 to 15.255 ms (windowed runs of the bench
+on the working tree after 36148bf, alone on the machine). Dropping the
+floating nets that Magic gives the segments' bodies as well took the
+netlist below half of Magic's wiring capacitance, which signoff does not
+accept as an extraction of the cell, so they stay.
 
 Hysteresis above 30 mV on the drawn macro
 -----------------------------------------
@@ -672,9 +691,9 @@ first runs on the drawn macro were taken on that netlist. The review of
 the drawn macro found it (L2 on the design review page). Fix: the reducer now passes every parameter
 through and merges only fingers whose parameters, but for the areas,
 perimeters and finger count, are equal, with tests that the flag is kept
-and unequal widths are not merged. Resistors pass unchanged: joining the
-rhigh segments in groups of ten gave no CPU back and moved the divider's
-taps.
+and unequal widths are not merged. Its joining of rhigh segments in groups
+of ten, which moved the divider's taps, went out with it (see CPU time of
+the whole extraction for the form that replaced it).
 
 Copy loop's operating point at slow
 -----------------------------------

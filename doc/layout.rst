@@ -99,9 +99,16 @@ on cells marked as finished tiles, and antennas not at all).
 The macro benches of ``signoff/aitset.toml`` simulate the extraction after
 ``scripts/reduce_extracted.py``. It merges the parallel fingers of one width
 and length into one multi-finger device, as the schematic has them, and
-drops the dummies, whose terminals all sit on one net. Every other device,
+drops the dummies, whose terminals all sit on one net. It joins each series
+chain of rhigh segments into pieces of at most 1,000 um, cut only at
+junctions that nothing else touches, so every tap stays where it is drawn.
+The wiring capacitance of a joined junction is split between the two ends
+of its piece in proportion to its place along it, and the kit's rhigh model
+puts each piece's own area capacitance at its ends. Every other device,
 capacitor and parameter passes unchanged. Magic's netlist has 692
-transistors, the smaller one 394.
+transistors and 157 rhigh segments, the smaller one 394 transistors and 13
+rhigh pieces: the divider's XB as six, XT1 as two and XTH as one, and the
+bias resistor as four.
 
 Magic's netlist leaves the body of each of the 157 rhigh segments as a net
 of its own, tied to ground through 1e15 ohm. These nets carry 1.35 pF of

@@ -71,13 +71,56 @@ def test_fingers_that_differ_stay_apart():
     assert len([item for item in found if item[0] == "X"]) == 3
 
 
-def test_resistors_and_capacitors_pass_unchanged():
-    found = elements("X0 A n1 VSS rhigh l=10u w=0.5u b=0\n"
-                     "X1 n1 B VSS rhigh l=20u w=0.5u b=0\n"
+def test_capacitors_between_kept_nets_pass_unchanged():
+    found = elements("X0 A g VSS VSS sg13_lv_nmos ad=27f pd=0.48u as=27f ps=0.48u w=0.3u l=0.13u\n"
+                     "C0 A g 4f\n"
+                     "R0 A B 1e4\n")
+    assert [item[1] for item in found] == ["X0", "C0", "R0"]
+    assert found[1][4]["value"] == pytest.approx(4e-15)
+
+
+def test_floating_bodies_stay():
+    found = elements("X0 A B VSS rhigh l=10u w=0.5u b=0\n"
+                     "R0 body 0 1e15\n"
+                     "C0 body VSS 4f\n"
+                     "C1 body A 1f\n")
+    assert [item[1] for item in found] == ["R0", "C0", "C1", "X0"]
+
+
+def test_series_segments_join_and_keep_their_taps():
+    found = elements("X0 A n1 VSS rhigh l=100u w=0.5u b=0\n"
+                     "X1 n1 n2 VSS rhigh l=300u w=0.5u b=0\n"
+                     "X2 n2 B VSS rhigh l=50u w=0.5u b=0\n"
+                     "X3 B n3 VSS rhigh l=10u w=0.5u b=0\n"
+                     "X4 n3 VSS VSS rhigh l=10u w=0.5u b=0\n"
+                     "X5 B g VSS VSS sg13_lv_nmos ad=27f pd=0.48u as=27f ps=0.48u w=0.3u l=0.13u\n"
                      "C0 n1 VSS 4f\n"
-                     "R0 f 0 1e15\n")
-    assert [item[1] for item in found] == ["X0", "X1", "C0", "R0"]
-    assert found[2][4]["value"] == pytest.approx(4e-15)
+                     "C1 n2 g 8f\n")
+    pieces = sorted((item[2][:2], item[4]["l"]) for item in found if item[0] == "X" and item[3] == "rhigh")
+    assert pieces == [(["A", "B"], "450u"), (["B", "VSS"], "20u")]
+    total = capacitance(found)
+    # n1 is 100 of 450 um along A to B, n2 400
+    assert total[("A", "VSS")] == pytest.approx(4e-15 * 350 / 450)
+    assert total[("B", "VSS")] == pytest.approx(4e-15 * 100 / 450)
+    assert total[("A", "g")] == pytest.approx(8e-15 * 50 / 450)
+    assert total[("B", "g")] == pytest.approx(8e-15 * 400 / 450)
+
+
+def test_long_chains_are_cut_into_pieces():
+    text = "".join(f"X{index} n{index} n{index + 1} VSS rhigh l=95u w=0.5u b=0\n" for index in range(30))
+    text = text.replace("n0 ", "A ", 1).replace("n30 ", "B ", 1)
+    found = elements(text)
+    pieces = [item for item in found if item[0] == "X"]
+    lengths = [reduce_extracted.value(item[4]["l"]) * 1e6 for item in pieces]
+    assert len(pieces) == 3
+    assert sum(lengths) == pytest.approx(2850)
+    assert max(lengths) <= reduce_extracted.PIECE_UM
+
+
+def test_segments_of_different_width_stay_apart():
+    found = elements("X0 A n1 VSS rhigh l=100u w=0.5u b=0\n"
+                     "X1 n1 B VSS rhigh l=100u w=1u b=0\n")
+    assert len([item for item in found if item[0] == "X"]) == 2
 
 
 def test_unknown_line_fails(tmp_path):
