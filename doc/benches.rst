@@ -283,30 +283,32 @@ CPU time
 --------
 
 The CPU time of each macro bench at each corner in the CI run named in the
-README (commit d8336d2), summed over its passes and runs by
-``scripts/cpu_table.py`` from the command logs that ``benches/windowed.py``
-writes; the 30 mismatch samples of a corner make one row. Each pass reports
-the CPU time of its own ngspice run, so the five cases that ``dip_timing``
-runs side by side are counted once each. The deck benches (``device_sweep``,
-``divider_block``, ``timer_block``, and ``leakage`` in that run) print no CPU
-time and take seconds. The fault run of ``power_up_short`` at the three
-corners comes on top. ``copy_loop``, ``copy_step`` and ``leakage`` ran on the
-leaf schematics in that run and are not in the table; their cost on the
-drawn macro is given after it.
+README (commit 6e4c3ab, on the drawn macro's extracted netlist), summed over
+its passes and runs by ``scripts/cpu_table.py`` from the command logs that
+``benches/windowed.py`` writes; the 30 mismatch samples of a corner make one
+row. Each pass reports the CPU time of its own ngspice run, so the five
+cases that ``dip_timing`` runs side by side are counted once each. The deck
+benches that no row uses are not run. The fault run of ``power_up_short``
+at the three corners comes on top.
 
-In that run the spec check took 897 s of wall time, 15 minutes, on 8 cores,
-the planted fault 32 s more, and the whole of ``.ci/run`` 16 minutes. The
-6,715 s of CPU stay under the 9,000 s that lets a 2-core machine finish
-inside CI's 120 minutes. ``brownout`` with its 93 runs took 35% of it. The
-same CPU time moves from run to run on this machine: the CI run of 9f2b449,
-with the same figures and exactly the same passes, took 8,022 s, and that of
-1d6c048 7,411 s, so a budget should keep room for about a fifth more than
-one run shows. The runner's latch check (see the design failures) added
-passes against the CI run of fc2f043 on the same circuit
-(``ramp_slow_short`` 22 against 16, ``brownout_short`` 75 against 66). The
-macro has 406 transistors now against 563 in the CI run of ce245ba
-(12,737 s): the nine switched stage-3 units are one unit of nine fingers,
-and the detector's reference and copy replace the old stack of 32 devices.
+In that run the spec check took 1,706 s of wall time, 28 minutes, on 8
+cores, the planted fault 85 s more, and the whole of ``.ci/run`` 32
+minutes. The 11,815 s of CPU are over the 9,000 s that lets a 2-core
+machine finish inside CI's 120 minutes, and stay on the open list.
+``brownout``'s 90 mismatch runs took 4,624 s and ``power_up_long``'s 30 took
+1,957 s. Each of them repeats the power-up, and the first 0.44 ms of a
+``brownout`` run, up to the end of the clear, take about two thirds of it.
+The extracted netlist costs more per time point than the schematic did,
+and the CPU time of a run grows with the number of simulations that share
+the machine: a ``brownout`` mismatch run that took 61 s in CI took 43 s with
+two other simulations beside it (the design failures have the attempts to
+cut it).
+
+On the schematic, the CI run of d8336d2 took 6,715 s, 2,297 s of it in
+``brownout``'s mismatch runs, and the same CPU time moved from run to run:
+the CI run of 9f2b449, with the same figures and exactly the same passes,
+took 8,022 s, and that of 1d6c048 7,411 s, so a budget should keep room for
+about a fifth more than one run shows.
 
 .. list-table::
    :header-rows: 1
@@ -319,371 +321,328 @@ and the detector's reference and copy replace the old stack of 32 devices.
    * - ``brownout``
      - fast
      - 1
-     - 2
-     - 13
+     - 4
+     - 39
    * - ``brownout``
      - fast, mismatch
      - 30
-     - 92
-     - 582
+     - 101
+     - 1297
    * - ``brownout``
      - slow
      - 1
-     - 5
-     - 23
+     - 6
+     - 53
    * - ``brownout``
      - slow, mismatch
      - 30
-     - 147
-     - 839
+     - 168
+     - 1660
    * - ``brownout``
      - tt
      - 1
-     - 6
-     - 34
+     - 4
+     - 37
    * - ``brownout``
      - tt, mismatch
      - 30
-     - 159
-     - 876
+     - 162
+     - 1667
    * - ``brownout_short``
      - fast
      - 1
      - 6
-     - 53
+     - 76
    * - ``brownout_short``
      - fast_temp_0
      - 1
-     - 6
-     - 37
+     - 10
+     - 75
    * - ``brownout_short``
      - fast_temp_27
      - 1
-     - 8
-     - 59
+     - 5
+     - 46
    * - ``brownout_short``
      - fast_temp_70
      - 1
      - 6
-     - 57
+     - 65
    * - ``brownout_short``
      - slow
      - 1
-     - 7
-     - 53
+     - 5
+     - 68
    * - ``brownout_short``
      - slow_temp_0
      - 1
-     - 7
-     - 61
+     - 5
+     - 64
    * - ``brownout_short``
      - slow_temp_27
      - 1
-     - 5
-     - 49
+     - 6
+     - 69
    * - ``brownout_short``
      - slow_temp_70
      - 1
-     - 6
-     - 52
+     - 7
+     - 72
    * - ``brownout_short``
      - tt
      - 1
-     - 7
-     - 52
+     - 5
+     - 65
    * - ``brownout_short``
      - tt_temp_0
      - 1
      - 6
-     - 47
+     - 63
    * - ``brownout_short``
      - tt_temp_27
      - 1
-     - 7
-     - 58
+     - 5
+     - 56
    * - ``brownout_short``
      - tt_temp_70
      - 1
      - 4
-     - 46
+     - 60
    * - ``collapse``
      - fast
      - 1
-     - 9
-     - 63
+     - 7
+     - 90
    * - ``collapse``
      - slow
-     - 1
-     - 10
-     - 73
-   * - ``collapse``
-     - tt
-     - 1
-     - 15
-     - 89
-   * - ``dip_long``
-     - fast
-     - 1
-     - 9
-     - 70
-   * - ``dip_long``
-     - slow
-     - 1
-     - 12
-     - 59
-   * - ``dip_long``
-     - tt
      - 1
      - 11
-     - 87
-   * - ``dip_short``
-     - fast
-     - 1
-     - 8
-     - 58
-   * - ``dip_short``
-     - slow
-     - 1
-     - 12
-     - 74
-   * - ``dip_short``
-     - tt
-     - 1
-     - 12
-     - 74
-   * - ``dip_timing``
-     - fast
-     - 1
-     - 25
-     - 141
-   * - ``dip_timing``
-     - slow
-     - 1
-     - 31
-     - 166
-   * - ``dip_timing``
-     - tt
-     - 1
-     - 32
-     - 164
-   * - ``hold``
-     - fast
-     - 1
-     - 4
-     - 35
-   * - ``hold``
-     - slow
-     - 1
-     - 5
-     - 40
-   * - ``hold``
+     - 92
+   * - ``collapse``
      - tt
      - 1
      - 7
-     - 59
-   * - ``iq``
-     - fast
-     - 1
-     - 3
-     - 26
-   * - ``iq``
-     - tt
-     - 1
-     - 5
-     - 40
-   * - ``power_up_long``
-     - fast
-     - 1
-     - 3
-     - 20
-   * - ``power_up_long``
-     - slow
-     - 1
-     - 5
-     - 30
-   * - ``power_up_long``
-     - tt
-     - 1
-     - 8
-     - 48
-   * - ``power_up_long``
-     - tt, mismatch
-     - 30
-     - 194
-     - 1097
-   * - ``power_up_short``
-     - fast
-     - 1
-     - 2
-     - 18
-   * - ``power_up_short``
-     - slow
-     - 1
-     - 5
-     - 27
-   * - ``power_up_short``
-     - tt
-     - 1
-     - 3
-     - 20
-   * - ``ramp_100ms``
+     - 84
+   * - ``copy_loop``
      - fast
      - 1
      - 4
-     - 29
-   * - ``ramp_100ms``
+     - 45
+   * - ``copy_loop``
      - slow
      - 1
-     - 6
-     - 35
-   * - ``ramp_100ms``
+     - 7
+     - 61
+   * - ``copy_loop``
      - tt
      - 1
-     - 5
-     - 29
-   * - ``ramp_slow_long``
+     - 4
+     - 36
+   * - ``copy_step``
      - fast
      - 1
-     - 8
-     - 58
-   * - ``ramp_slow_long``
-     - slow
-     - 1
-     - 11
-     - 96
-   * - ``ramp_slow_long``
-     - tt
-     - 1
-     - 11
-     - 70
-   * - ``ramp_slow_short``
-     - fast
-     - 1
-     - 6
-     - 46
-   * - ``ramp_slow_short``
+     - 4
+     - 62
+   * - ``copy_step``
      - slow
      - 1
      - 7
      - 77
+   * - ``copy_step``
+     - tt
+     - 1
+     - 4
+     - 54
+   * - ``dip_long``
+     - fast
+     - 1
+     - 8
+     - 126
+   * - ``dip_long``
+     - slow
+     - 1
+     - 12
+     - 117
+   * - ``dip_long``
+     - tt
+     - 1
+     - 15
+     - 123
+   * - ``dip_short``
+     - fast
+     - 1
+     - 5
+     - 107
+   * - ``dip_short``
+     - slow
+     - 1
+     - 13
+     - 111
+   * - ``dip_short``
+     - tt
+     - 1
+     - 9
+     - 94
+   * - ``dip_timing``
+     - fast
+     - 1
+     - 20
+     - 239
+   * - ``dip_timing``
+     - slow
+     - 1
+     - 33
+     - 294
+   * - ``dip_timing``
+     - tt
+     - 1
+     - 22
+     - 203
+   * - ``hold``
+     - fast
+     - 1
+     - 2
+     - 34
+   * - ``hold``
+     - slow
+     - 1
+     - 7
+     - 76
+   * - ``hold``
+     - tt
+     - 1
+     - 5
+     - 64
+   * - ``iq``
+     - fast
+     - 1
+     - 3
+     - 43
+   * - ``iq``
+     - tt
+     - 1
+     - 4
+     - 50
+   * - ``leakage``
+     - fast
+     - 1
+     - 5
+     - 106
+   * - ``power_up_long``
+     - fast
+     - 1
+     - 3
+     - 41
+   * - ``power_up_long``
+     - slow
+     - 1
+     - 8
+     - 82
+   * - ``power_up_long``
+     - tt
+     - 1
+     - 7
+     - 62
+   * - ``power_up_long``
+     - tt, mismatch
+     - 30
+     - 201
+     - 1957
+   * - ``power_up_short``
+     - fast
+     - 1
+     - 2
+     - 33
+   * - ``power_up_short``
+     - slow
+     - 1
+     - 7
+     - 75
+   * - ``power_up_short``
+     - tt
+     - 1
+     - 7
+     - 72
+   * - ``ramp_100ms``
+     - fast
+     - 1
+     - 6
+     - 51
+   * - ``ramp_100ms``
+     - slow
+     - 1
+     - 5
+     - 46
+   * - ``ramp_100ms``
+     - tt
+     - 1
+     - 4
+     - 34
+   * - ``ramp_slow_long``
+     - fast
+     - 1
+     - 6
+     - 65
+   * - ``ramp_slow_long``
+     - slow
+     - 1
+     - 10
+     - 117
+   * - ``ramp_slow_long``
+     - tt
+     - 1
+     - 11
+     - 133
+   * - ``ramp_slow_short``
+     - fast
+     - 1
+     - 5
+     - 66
+   * - ``ramp_slow_short``
+     - slow
+     - 1
+     - 10
+     - 118
    * - ``ramp_slow_short``
      - tt
      - 1
      - 9
-     - 54
+     - 87
    * - ``ripple``
      - fast
      - 1
-     - 4
-     - 130
+     - 3
+     - 138
    * - ``ripple``
      - slow
      - 1
      - 5
-     - 107
+     - 145
    * - ``ripple``
      - tt
      - 1
      - 7
-     - 122
+     - 174
    * - ``sag``
      - fast
      - 1
-     - 9
-     - 73
+     - 7
+     - 85
    * - ``sag``
      - slow
      - 1
-     - 9
-     - 51
+     - 11
+     - 93
    * - ``sag``
      - tt
      - 1
      - 9
-     - 76
+     - 85
    * - ``step_check``
      - tt
      - 1
-     - 13
-     - 93
-
-``copy_loop`` and ``copy_step`` on the drawn macro took the CPU time below
-in ``signoff sim`` runs of commit bb651d0 at the three corners, made outside
-CI and summed the same way. Each repeats the settling power-up, which is
-most of its cost, and the loop gain's operating point and AC run take about
-1 s of it. Together they take about 490 s over the three corners, where the
-leaf-schematic decks took 13 s at tt.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Corner
-     - Runs
-     - Passes
-     - CPU (s)
-   * - ``copy_loop``
-     - fast
-     - 1
-     - 3
-     - 55
-   * - ``copy_loop``
-     - slow
-     - 1
-     - 7
-     - 90
-   * - ``copy_loop``
-     - tt
-     - 1
-     - 6
-     - 65
-   * - ``copy_step``
-     - fast
-     - 1
-     - 3
-     - 74
-   * - ``copy_step``
-     - slow
-     - 1
-     - 7
-     - 114
-   * - ``copy_step``
-     - tt
-     - 1
-     - 6
-     - 91
-
-``leakage`` on the drawn macro took the CPU time below in the ``signoff
-sim`` run of commit 20e1414 at the three corners, made outside CI and
-summed the same way: 350 s in all, 215 s of wall time at two runs at a
-time. The settling power-up took 193 s of it (66 s at tt, 80 s at slow,
-47 s at fast) and the stepped TNODE 157 s. A pass over the steps costs
-about 45 s, and slow needs a second one for the trigger's window. The
-leaf-schematic deck took 11 s at fast.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Corner
-     - Runs
-     - Passes
-     - CPU (s)
-   * - ``leakage``
-     - fast
-     - 1
-     - 3
-     - 96
-   * - ``leakage``
-     - slow
-     - 1
-     - 9
-     - 144
-   * - ``leakage``
-     - tt
-     - 1
-     - 6
-     - 110
+     - 12
+     - 136
 
 In the CI run of commit a1da57e, before passes started from the earlier
 pass's state, the spec check took 103 minutes and its logs summed to 62,354 s

@@ -253,7 +253,8 @@ of the models configuration simulates the extracted netlist, and so do
        minutes once the extracted runs come.
      - major
      - Devices and forced points that serve no figure are cut, and the
-       CPU is held at 9,000 s.
+       CPU is held at 9,000 s. On the extracted netlist it is not met
+       (11,815 s in the CI run that the README names, on the open list).
      - The CPU table on the benches page, from the CI run that it names,
        on the extracted netlist after ``scripts/reduce_extracted.py``.
    * - D1
@@ -379,16 +380,15 @@ Runs
 ----
 
 Every bench named above runs in the signoff run that the README's results
-name, the macro benches on the extracted netlist and the block benches on
-the leaf schematics, at the corners of its rows (``copy_loop``,
-``copy_step`` and ``leakage`` have run on the extracted netlist since, see
-the README): tt, slow and fast, with 30
-mismatch seeds for ``long_duration_mismatch`` (tt) and
+name, on the extracted netlist, at the corners of its rows: tt, slow and
+fast, with 30 mismatch seeds for ``long_duration_mismatch`` (tt) and
 ``bod_threshold_mismatch`` (each corner), and ``brownout_short`` at 0, 27 and
 70 C at each corner. The crossings, the 1 s hold at slow and fast (R4) and
 the long-range mismatch at slow and fast belong to ``make sweeps``, recorded
 on the crossings page: on the schematic, and for the detector's and the
-power-up's benches again on the extracted netlist. The detector's and trigger's old block benches,
-which ran past signoff's 30 minutes, are not run, and stand in
-``signoff/pending``. The one-off runs named in E2 and in the design failures
+power-up's benches again on the extracted netlist. The block benches that
+no row uses (``divider_block``, ``timer_block`` and the leaf-schematic
+decks of the copy loop and the leakage) are not run by CI, and the
+detector's and trigger's old block benches, which ran past signoff's 30
+minutes, stand in ``signoff/pending``. The one-off runs named in E2 and in the design failures
 were made once, outside CI, on the commits that they name.

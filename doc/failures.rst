@@ -654,6 +654,26 @@ floating nets that Magic gives the segments' bodies as well took the
 netlist below half of Magic's wiring capacitance, which signoff does not
 accept as an extraction of the cell, so they stay.
 
+The CI run of 6e4c3ab with that reducer still took 11,815 s of CPU in the
+spec check, 2,800 s over the budget, and 32 minutes of wall time.
+``brownout``'s 90 mismatch runs took 4,624 s and ``power_up_long``'s 30
+took 1,957 s, about twice what they took on the schematic.
+
+Attempt 4 trimmed the netlist further, outside CI: leaving out the
+floating body nets, or the coupling capacitors under 0.1 fF between
+signal nets (or moving them to VSS). One mismatch run of ``brownout`` at
+tt took 43 s as reduced, 32 s without the bodies and 30 s without the
+small capacitors. With the small capacitors moved to VSS, the nominal runs
+at tt took 50 s against 32 s as reduced for ``brownout``, 57 against 52 s
+for ``power_up_long`` and 143 against 123 s for ``dip_long``, worse, because a different netlist moves
+the runner's stops and with them the number of passes, which decides the
+CPU time more than the netlist does. None of them was kept.
+
+Not met: the CPU budget stays on the open list with the 11,815 s of that
+CI run. The next step is in the benches rather than the netlist: each
+mismatch run of ``brownout`` spends about two thirds of its CPU on the
+power-up before the clear ends, which every run repeats.
+
 Hysteresis above 30 mV on the drawn macro
 -----------------------------------------
 

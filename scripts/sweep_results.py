@@ -38,20 +38,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^(\w+)=({NUMBER})(?:\.\.({NUMBER})(?:\(sigma ({NUMBER})\))?)?$")
 
 
-def read_config(path, seen=None):
-    """Rows of a configuration and of every file that it includes."""
-    seen = seen or set()
-    if path in seen:
-        return []
-    seen.add(path)
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-    rows = []
-    for included in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
-        rows += read_config(included, seen)
-    return rows + data.get("spec", [])
-
-
 def read_tables(path, key, seen=None):
     """The entries of one array of tables ([[bench]], [[cell]]) of a configuration and its includes."""
     seen = seen or set()
@@ -64,6 +50,11 @@ def read_tables(path, key, seen=None):
     for included in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
         found += read_tables(included, key, seen)
     return found + data.get(key, [])
+
+
+def read_config(path):
+    """Rows of a configuration and of every file that it includes."""
+    return read_tables(path, "spec")
 
 
 def netlist(config, bench):
