@@ -302,7 +302,8 @@ The extracted netlist costs more per time point than the schematic did,
 and the CPU time of a run grows with the number of simulations that share
 the machine: a ``brownout`` mismatch run that took 61 s in CI took 43 s with
 two other simulations beside it (the design failures have the attempts to
-cut it).
+cut it). The CI run of the next commit, 9b1c1fa, with the same figures,
+took 10,626 s.
 
 On the schematic, the CI run of d8336d2 took 6,715 s, 2,297 s of it in
 ``brownout``'s mismatch runs, and the same CPU time moved from run to run:

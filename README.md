@@ -63,8 +63,11 @@ run gave SIGNOFF PASS (DRC, LVS, `drawn_long_duration` of 9.69 to 19.82 ms
 on Magic's whole extraction, and both layout faults caught). `.ci/run`
 ended '169 passed, 0 failed' after 32 minutes. The spec check took
 11,815 s of CPU, over the 9,000 s that a 2-core machine can afford, which
-stays on the open list (the benches page has each bench's share). Nothing
-here is signed off.
+stays on the open list (the benches page has each bench's share). The CI
+run of the next commit, 9b1c1fa, which changed only docs and a report
+script, gave exactly the same figures, ended '169 passed, 0 failed' after
+28 minutes, and took 10,626 s of CPU in the spec check. Nothing here is
+signed off.
 
 | Row | Limit | tt | slow | fast | Met |
 |---|---|---|---|---|---|
