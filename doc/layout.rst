@@ -104,7 +104,12 @@ chain of rhigh segments into pieces of at most 1,000 um, cut only at
 junctions that nothing else touches, so every tap stays where it is drawn.
 The wiring capacitance of a joined junction is split between the two ends
 of its piece in proportion to its place along it, and the kit's rhigh model
-puts each piece's own area capacitance at its ends. Every other device,
+puts each piece's own area capacitance at its ends. The kit's rhigh
+mismatch scales with area, so a piece draws the spread of its segments
+together: in ``tests/test_reduce_extracted.py``, 200 draws of a 950 um piece
+and of ten 95 um segments in series must give the same sigma (0.25% for
+both, and 0.79% for a single 95 um segment, in a one-off run of such a deck
+with seed 7 outside CI). Every other device,
 capacitor and parameter passes unchanged. Magic's netlist has 692
 transistors and 157 rhigh segments, the smaller one 394 transistors and 13
 rhigh pieces: the divider's XB as six, XT1 as two and XTH as one, and the

@@ -1,4 +1,6 @@
 import os
+import re
+import statistics
 import subprocess
 import sys
 
@@ -142,3 +144,34 @@ def test_missing_file_fails(tmp_path):
 def test_two_subcircuits_fail():
     with pytest.raises(reduce_extracted.NetlistError):
         reduce_extracted.reduce(HEAD + TAIL + HEAD + TAIL)
+
+
+def test_joined_rhigh_keeps_the_mismatch_of_its_segments(tmp_path):
+    # The kit's rhigh mismatch must scale with area for a joined piece to
+    # stand for its segments: one 950 um piece against ten 95 um segments in
+    # series, 200 draws of each in one run of the kit's mismatch model.
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
+    lines = ["joined rhigh against its segments",
+             f".lib {kit}/models/cornerRES.lib res_typ_mismatch", ".option seed=7"]
+    for index in range(200):
+        lines += [f"Ip{index} 0 p{index} 1n", f"Xp{index} p{index} 0 0 rhigh w=0.5u l=950u",
+                  f"Is{index} 0 s{index}_0 1n"]
+        lines += [f"Xs{index}_{k} s{index}_{k} {'0' if k == 9 else f's{index}_{k + 1}'} 0 rhigh w=0.5u l=95u"
+                  for k in range(10)]
+    lines += [".control", f"pre_osdi {kit}/osdi/r3_cmc.osdi", "op",
+              "print " + " ".join(f"v(p{index})" for index in range(200)) + " > pieces.txt",
+              "print " + " ".join(f"v(s{index}_0)" for index in range(200)) + " > segments.txt",
+              ".endc", ".end"]
+    (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0
+
+    def spread(name):
+        values = [float(item) for item in re.findall(r"= ([-+0-9.eE]+)", (tmp_path / name).read_text())]
+        assert len(values) == 200
+        return statistics.stdev(values) / statistics.mean(values)
+
+    pieces, segments = spread("pieces.txt"), spread("segments.txt")
+    # 200 draws give each sigma to about 5%
+    assert pieces == pytest.approx(segments, rel=0.2)
+    assert 0.001 < pieces < 0.01
