@@ -270,8 +270,13 @@ Taking TNODE up resets the trigger, and the latch holds RESET_N high. On
 the way down the trigger fires again only at slow, near 0.44 VDD; at tt and
 fast its low threshold lies below 0.3 VDD. Its nodes crawl for a few steps
 before it fires, and the readings there take in that motion: at slow the
-largest reading, 0.26 pA at 0.43 VDD, comes from it, and the leaf-schematic
-deck shows the same rise (0.19 pA at 0.47 VDD).
+largest reading, 0.26 pA at 0.43 VDD, comes from it (``signoff sim`` of
+commit 20e1414, before the resistor pieces of the reducer), and the
+leaf-schematic deck shows the same rise (0.19 pA at 0.47 VDD). At fast the
+steps end above the trigger's low threshold, and the reading still rises
+as TNODE falls (0.967 pA at 0.31 VDD, 0.988 pA at 0.30 VDD in the CI run of
+6e4c3ab), so the figure is a lower bound for the timing range there (open
+list).
 
 The leaf-schematic deck ``leakage.sp`` stays as the bench ``leakage_block``,
 with CLRN, CLR and GOOD strapped through 1 kOhm. No row uses it, so CI does

@@ -6,7 +6,8 @@ through it at the worst corner. A second review of the plan added two more
 cases (S1, S2), and a review of the first assembled macro added N1 to N9. A
 review of the corners and held states added C1 to C7, a review of the plan's
 answer D1 to D3, a review of the rebuilt detector and its crossing runs
-E1 to E3, and a review of the drawn macro and its extraction L1 to L7.
+E1 to E3, a review of the drawn macro and its extraction L1 to L7, and a review of
+the extracted benches and the reducer's resistor pieces L8 to L10.
 Each finding below has the run that covers it. "Schematic" means the run
 exists on the transistor-level schematic, "extracted" that it runs on the
 drawn macro's extracted netlist. Since the macro was drawn, every macro bench
@@ -375,6 +376,32 @@ of the models configuration simulates the extracted netlist, and so do
      - The kit's rhigh model carries the 0.68 pF to VSS itself; the
        0.67 pF between neighbouring segments is left out (the layout page).
      - Not simulated; an estimate on the layout page.
+   * - L8
+     - ``leakage`` steps TNODE down to 0.3 VDD, but at fast the trigger's
+       low threshold lies below that, and the reading still rises at the
+       last step (0.967 pA at 0.31 VDD, 0.988 pA at 0.30 VDD), so
+       ``node_pa`` is a lower bound there.
+     - minor
+     - Not fixed: the steps are to go down to the trigger's threshold. The
+       slope adds about 0.1 pA against the 10 pA of ``node_leakage``.
+     - Open item ``leakage_range``.
+   * - L9
+     - The loop-gain benches read the phase margin as 180 degrees plus the
+       loop's phase, so a copy loop with its inputs swapped in schematic
+       and layout alike, which LVS passes, would read about 360 degrees.
+     - minor
+     - None in ``copy_loop``: such a loop fails the settled state's check
+       that VH is within 5 mV of VR, and ``copy_step``'s check that VH
+       follows each step.
+     - ``copy_loop`` and ``copy_step`` at every corner.
+   * - L10
+     - The reducer cut a chain at the junctions nearest to equal shares, so
+       21 segments of 95 um gave a 1,045 um piece against the stated
+       1,000 um at most.
+     - minor
+     - More pieces until each is within the limit or is one segment; the
+       drawn macro's netlist came out the same.
+     - ``tests/test_reduce_extracted.py`` (21 segments, a long segment).
 
 Runs
 ----

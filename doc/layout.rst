@@ -45,7 +45,7 @@ edge and a VDD rail along its top edge on Metal3.
      - bottom edge at x = 132.3 um
 
 The area goal of 100 um by 100 um is missed by a factor of 2.5. The
-detector alone is 112 um by 100 um, half of it the divider's 7,182 um of rhigh
+detector alone is 112 um by 100 um, half of it the divider's 7,197 um of rhigh
 at a 0.7 um pitch, and the core's bias resistor takes 56 um by 41 um. The
 space above the core (about 95 um by 50 um) is empty, because the core's
 ports face right and the detector's face left.
@@ -100,8 +100,8 @@ The macro benches of ``signoff/aitset.toml`` simulate the extraction after
 ``scripts/reduce_extracted.py``. It merges the parallel fingers of one width
 and length into one multi-finger device, as the schematic has them, and
 drops the dummies, whose terminals all sit on one net. It joins each series
-chain of rhigh segments into pieces of at most 1,000 um, cut only at
-junctions that nothing else touches, so every tap stays where it is drawn.
+chain of rhigh segments into pieces of at most 1,000 um (or one segment,
+where a segment is longer), cut only at junctions that nothing else touches, so every tap stays where it is drawn.
 The wiring capacitance of a joined junction is split between the two ends
 of its piece in proportion to its place along it, and the kit's rhigh model
 puts each piece's own area capacitance at its ends. The kit's rhigh

@@ -8,8 +8,8 @@ as in the schematic, and transistors with every terminal on one net (dummies)
 are dropped.
 
 Segments of rhigh in series through a node that nothing else touches are
-joined into pieces of at most PIECE_UM, cut at the junction nearest to an
-equal share, and a dropped junction's capacitance is split between the two
+joined into pieces of at most PIECE_UM (or one segment, where a segment is
+longer), cut at the junctions nearest to equal shares, and a dropped junction's capacitance is split between the two
 ends of its piece in proportion to its place along it. The floating nets that
 Magic gives each segment's body stay as they are.
 
@@ -140,10 +140,17 @@ def join_segments(elements, ports):
         lengths = [value(segment[4]["l"]) * 1e6 for segment in chain]
         place = [sum(lengths[:index]) for index in range(len(nodes))]
         total = place[-1]
+        # more pieces until each is within PIECE_UM, or is one segment
         count = max(1, int(-(-total // PIECE_UM)))
-        cuts = sorted({min(range(1, len(nodes) - 1), key=lambda index: abs(place[index] - total * part / count))
-                       for part in range(1, count)} if len(nodes) > 2 else set())
-        bounds = [0] + cuts + [len(nodes) - 1]
+        while count < len(chain):
+            cuts = sorted({min(range(1, len(nodes) - 1), key=lambda index: abs(place[index] - total * part / count))
+                           for part in range(1, count)} if len(nodes) > 2 else set())
+            bounds = [0] + cuts + [len(nodes) - 1]
+            if all(place[high] - place[low] <= PIECE_UM or high - low == 1 for low, high in zip(bounds, bounds[1:])):
+                break
+            count += 1
+        else:
+            bounds = list(range(len(nodes)))
         for low, high in zip(bounds, bounds[1:]):
             first = chain[low]
             params = dict(first[4])

@@ -119,6 +119,21 @@ def test_long_chains_are_cut_into_pieces():
     assert max(lengths) <= reduce_extracted.PIECE_UM
 
 
+def test_no_piece_runs_past_the_limit():
+    text = "".join(f"X{index} n{index} n{index + 1} VSS rhigh l=95u w=0.5u b=0\n" for index in range(21))
+    text = text.replace("n0 ", "A ", 1).replace("n21 ", "B ", 1)
+    lengths = [reduce_extracted.value(item[4]["l"]) * 1e6 for item in elements(text) if item[0] == "X"]
+    assert sum(lengths) == pytest.approx(1995)
+    assert max(lengths) <= reduce_extracted.PIECE_UM
+
+
+def test_a_long_segment_stands_alone():
+    found = elements("X0 A n1 VSS rhigh l=100u w=0.5u b=0\n"
+                     "X1 n1 n2 VSS rhigh l=1800u w=0.5u b=0\n"
+                     "X2 n2 B VSS rhigh l=100u w=0.5u b=0\n")
+    assert sorted(item[4]["l"] for item in found if item[0] == "X") == ["100u", "100u", "1800u"]
+
+
 def test_segments_of_different_width_stay_apart():
     found = elements("X0 A n1 VSS rhigh l=100u w=0.5u b=0\n"
                      "X1 n1 B VSS rhigh l=100u w=1u b=0\n")
