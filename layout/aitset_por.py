@@ -1207,6 +1207,19 @@ def edge_port(b, net, y, pad_y=None):
     b.port(net, "Metal3", EDGE_X, pad_y)
 
 
+def inverter(b, x, wn, wp, gate_column, out_column):
+    """NMOS under PMOS, gates joined on Metal1 and the output on Metal3."""
+    n = stack(b, x, Y_N, "n", wn, [0.13])
+    p = stack(b, x, Y_P, "p", wp, [0.13], gate_side="bottom", well=False)
+    vss_drop(b, *n["nodes"][0])
+    vdd_rise(b, *p["nodes"][0])
+    pair_column(b, "Metal1", n["gates"][0][0], n["gates"][0][1], p["gates"][0][1], gate_column)
+    node_via(b, *n["nodes"][1])
+    node_via(b, *p["nodes"][1])
+    pair_column(b, "Metal3", n["nodes"][1][0], n["nodes"][1][1], p["nodes"][1][1], out_column)
+    return n, p
+
+
 def draw_schmitt(layout):
     b = Block(layout, "aitset_schmitt")
 
@@ -1309,16 +1322,9 @@ def draw_schmitt(layout):
     node_to_track(b, *xr["nodes"][2], 2)
 
     # trigger output inverse
-    xi2 = stack(b, 15.21, Y_N, "n", 0.15, [0.13])
-    xi1 = stack(b, 15.21, Y_P, "p", 0.15, [0.13], gate_side="bottom", well=False)
-    vss_drop(b, *xi2["nodes"][0])
-    vdd_rise(b, *xi1["nodes"][0])
-    pair_column(b, "Metal1", xi2["gates"][0][0], xi2["gates"][0][1], xi1["gates"][0][1], 2)
+    xi2, _ = inverter(b, 15.21, 0.15, 0.15, 2, 0)
     track(b, 2, xn3["gates"][0][0], xi2["gates"][0][0])
     x = xi2["nodes"][1][0]
-    node_via(b, *xi2["nodes"][1])
-    node_via(b, *xi1["nodes"][1])
-    pair_column(b, "Metal3", x, xi2["nodes"][1][1], xi1["nodes"][1][1], 0)
 
     # qualification delay
     xq34 = stack(b, 16.38, Y_N, "n", 0.15, [0.13, 0.13])
@@ -1367,17 +1373,10 @@ def draw_schmitt(layout):
     pair_column(b, "Metal3", qual_x, xd5["nodes"][1][1], xd4["nodes"][1][1], 0)
 
     # clear inverse
-    xc2 = stack(b, 21.26, Y_N, "n", 0.3, [0.13])
-    xc1 = stack(b, 21.26, Y_P, "p", 0.3, [0.13], gate_side="bottom", well=False)
-    vss_drop(b, *xc2["nodes"][0])
-    vdd_rise(b, *xc1["nodes"][0])
-    pair_column(b, "Metal1", xc2["gates"][0][0], xc2["gates"][0][1], xc1["gates"][0][1], 3)
+    xc2, _ = inverter(b, 21.26, 0.3, 0.3, 3, 1)
     track(b, 3, xr["gates"][0][0], EDGE_X)
     edge_port(b, "CLR", TRACK[3])
     clearn_x = xc2["nodes"][1][0]
-    node_via(b, *xc2["nodes"][1])
-    node_via(b, *xc1["nodes"][1])
-    pair_column(b, "Metal3", clearn_x, xc2["nodes"][1][1], xc1["nodes"][1][1], 1)
 
     # set gate
     sn = stack(b, 22.43, Y_N, "n", 0.3, [0.13] * 3, contacts=[1, 2], gates="each")
@@ -1429,16 +1428,9 @@ def draw_schmitt(layout):
     vertical(b, "Metal3", top[0], top[1], Y_VDD + 0.5)
 
     # driver input
-    xv2 = stack(b, 27.38, Y_N, "n", 0.5, [0.13])
-    xv1 = stack(b, 27.38, Y_P, "p", 1.0, [0.13], gate_side="bottom", well=False)
-    vss_drop(b, *xv2["nodes"][0])
-    vdd_rise(b, *xv1["nodes"][0])
-    pair_column(b, "Metal1", xv2["gates"][0][0], xv2["gates"][0][1], xv1["gates"][0][1], 4)
+    xv2, _ = inverter(b, 27.38, 0.5, 1.0, 4, 1)
     track(b, 4, ln["nodes"][0][0], xv2["gates"][0][0])
     driven_x = xv2["nodes"][1][0]
-    node_via(b, *xv2["nodes"][1])
-    node_via(b, *xv1["nodes"][1])
-    pair_column(b, "Metal3", driven_x, xv2["nodes"][1][1], xv1["nodes"][1][1], 1)
 
     # output stage
     # Each 9 um PMOS is three mirrored fingers of 3 um. Pull and drive then
