@@ -241,29 +241,28 @@ def stack(block, x, y, kind, w, lengths, contacts=None, gates="tie", gate_side="
     return {"nodes": nodes, "gates": gate_spots, "x_end": x_end}
 
 
-def ptap(block, x, y, length, width=0.3):
-    """Substrate tie along x from (x, y): P+ Activ, contacts, Metal1."""
+def tie_contacts(block, x, y, length, width):
+    """A tie's Activ with a centred row of contacts under Metal1."""
     block.rect("Activ", x, y, x + length, y + width)
-    block.rect("pSD", x - 0.03, y - 0.03, x + length + 0.03, y + width + 0.03)
     n = max(1, int((length - 2 * ACT_CONT + 0.18) // 0.34))
     x0 = x + length / 2 - (n - 1) * 0.34 / 2
     for k in range(n):
         block.cont(x0 + k * 0.34, y + width / 2)
     block.rect("Metal1", x + ACT_CONT - 0.05, y + width / 2 - 0.08,
                x + length - ACT_CONT + 0.05, y + width / 2 + 0.08)
+
+
+def ptap(block, x, y, length, width=0.3):
+    """Substrate tie along x from (x, y): P+ Activ, contacts, Metal1."""
+    tie_contacts(block, x, y, length, width)
+    block.rect("pSD", x - 0.03, y - 0.03, x + length + 0.03, y + width + 0.03)
 
 
 def ntap(block, x, y, length, width=0.3, well=True):
     """Well tie along x from (x, y): N+ Activ in NWell, contacts, Metal1."""
-    block.rect("Activ", x, y, x + length, y + width)
+    tie_contacts(block, x, y, length, width)
     if well:
         block.rect("NWell", x - 0.24, y - 0.24, x + length + 0.24, y + width + 0.24)
-    n = max(1, int((length - 2 * ACT_CONT + 0.18) // 0.34))
-    x0 = x + length / 2 - (n - 1) * 0.34 / 2
-    for k in range(n):
-        block.cont(x0 + k * 0.34, y + width / 2)
-    block.rect("Metal1", x + ACT_CONT - 0.05, y + width / 2 - 0.08,
-               x + length - ACT_CONT + 0.05, y + width / 2 + 0.08)
 
 
 # ---- mirror core: bias, divider and timer ----
