@@ -272,7 +272,8 @@ fast its low threshold lies below 0.3 VDD. Its nodes crawl for a few steps
 before it fires, and the readings there take in that motion: at slow the
 largest reading, 0.26 pA at 0.43 VDD, comes from it (``signoff sim`` of
 commit 20e1414, before the resistor pieces of the reducer), and the
-leaf-schematic deck shows the same rise (0.19 pA at 0.47 VDD). At fast the
+leaf-schematic deck shows the same rise (0.19 pA at 0.47 VDD in a one-off
+run of that deck at slow outside CI, on the same commit). At fast the
 steps end above the trigger's low threshold, and the reading still rises
 as TNODE falls (0.967 pA at 0.31 VDD, 0.988 pA at 0.30 VDD in the CI run of
 6e4c3ab), so the figure is a lower bound for the timing range there (open

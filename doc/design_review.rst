@@ -317,7 +317,8 @@ of the models configuration simulates the extracted netlist, and so do
    * - L1
      - Magic's netlist of the drawn macro has 692 transistors against the
        schematic's 406; a pass of ``power_up_long`` took 16 s of CPU against
-       6 s, so the spec check would run to about 17,000 s.
+       6 s (one-off runs outside CI, the design failures), so the spec
+       check would run to about 17,000 s.
      - critical
      - ``scripts/reduce_extracted.py`` merges parallel fingers of equal
        parameters into one multi-finger device and drops dummies.
@@ -379,7 +380,8 @@ of the models configuration simulates the extracted netlist, and so do
    * - L8
      - ``leakage`` steps TNODE down to 0.3 VDD, but at fast the trigger's
        low threshold lies below that, and the reading still rises at the
-       last step (0.967 pA at 0.31 VDD, 0.988 pA at 0.30 VDD), so
+       last step (0.967 pA at 0.31 VDD, 0.988 pA at 0.30 VDD in the CI run
+       of 6e4c3ab, extracted), so
        ``node_pa`` is a lower bound there.
      - minor
      - Not fixed: the steps are to go down to the trigger's threshold. The

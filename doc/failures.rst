@@ -628,8 +628,10 @@ Magic's netlist of the drawn macro has 692 transistors against the
 schematic's 406, and 157 rhigh segments against 13 resistors. Each finger of
 a multi-finger device is a device of its own, the dummies are there, and the
 serpentines have a node between each pair of segments. A pass of ``power_up_long`` at tt
-took 16 s of CPU against 6 s on the schematic, so the spec check would have
-run to about 17,000 s of CPU, far past the 9,000 s that a 2-core machine can
+took 16 s of CPU against 6 s on the schematic (one-off windowed runs outside
+CI while the macro was drawn, before commit 3810cea, on Magic's whole
+netlist and on the schematic), so the spec check would have run to about
+17,000 s of CPU, far past the 9,000 s that a 2-core machine can
 afford. ``scripts/reduce_extracted.py`` merges the fingers back into
 multi-finger devices and drops the dummies (see the layout page).
 
@@ -736,3 +738,17 @@ current, and the run ends at 6 ms. TNODE is then within 0.2 mV of ground at
 slow, and the operating point converges at once, with 83.66 degrees of
 phase margin. The first form's state with TNODE's node set left out gave
 the same margin after gmin stepping.
+
+A planted fault that gave no figure
+-----------------------------------
+
+The layout fault ``stage3_switch_unwired`` takes stage 3's switched diode
+units to VSS, so the short range runs as long as the long one, about
+15 ms at tt. ``power_up_short`` ended its run at 6 ms, 2 ms past the
+longest short duration allowed, so it printed no duration and signoff
+counted the fault as an error, not a catch (the models configuration's run
+on commit bb7bfc7). Fix: the bench runs until RESET_N is up or 25 ms, past
+the long range's longest duration. A healthy run still stops at its
+release, and the fault then reads 15.25 ms at tt and fails
+``short_duration`` (the CI run of 6e4c3ab).
+

@@ -39,11 +39,7 @@ XTH t1 VDIV VSS rhigh w=0.5u l=72u
 XB VDIV VSS VSS rhigh w=0.5u l=5320u
 
 * hysteresis, 0.38 segment (72 um) shorted while TRIP is low
-* 9 mV at rest at tt. A 1 V/ms fall and rise add 12 to 19 mV on the drawn
-* macro: the held gate droops 2 to 10 mV over the fall, and the decision lags
-* the supply by several microseconds each way, as VS carries 8 fF of wiring.
-* 0.55 segment gave 26 to 33 mV on the drawn macro and 0.3 gave 21 to 25 mV,
-* so 0.38 centres the three corners in the 20 to 30 mV window.
+* 9 mV at rest; VH's droop and VS's wiring add 12 to 19 mV at 1 V/ms
 XHY t1 TRIP VDIV VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * comparator, mirrored to a full-swing output VS, high while VDIV > VH
